@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-UNITS = {"hz": 1.0, "khz": 1e3, "mhz": 1e6, "ghz": 1e9}
+UNITS = ("hz", "khz", "mhz", "ghz")
 
 
 def read(path):
@@ -13,14 +13,14 @@ def read(path):
     if not path.is_file():
         raise FileNotFoundError(f"touchstone file not found: {path}")
 
+    # skrf takes data before the option line, a second option line, Y-parameters or a
+    # negative reference, and drops points out of order, all without a word
     options = None
-    rows = []
+    frequencies = []
     for number, raw in enumerate(path.read_text().splitlines(), start=1):
         line = raw.split("!", 1)[0].strip()
         if not line:
             continue
-
-        # option line
         if line.startswith("#"):
             if options is not None:
                 raise ValueError(f"{path}:{number}: second option line")
@@ -28,46 +28,31 @@ def read(path):
             continue
         if options is None:
             raise ValueError(f"{path}:{number}: data before the option line")
-
-        # data line
         fields = line.split()
         if len(fields) != 9:
             raise ValueError(f"{path}:{number}: {len(fields)} numbers, a two-port line has 9")
         try:
-            rows.append([float(field) for field in fields])
+            frequencies.append(float(fields[0]))
         except ValueError:
             raise ValueError(f"{path}:{number}: not a number in '{line}'") from None
-
+        if len(frequencies) > 1 and frequencies[-1] <= frequencies[-2]:
+            raise ValueError(f"{path}:{number}: frequencies are not strictly increasing")
     if options is None:
         raise ValueError(f"{path}: no option line ('# Hz S RI R 50')")
-    if not rows:
+    if not frequencies:
         raise ValueError(f"{path}: no data")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
+
+    try:
+        network = skrf.Network(str(path))
+    except (ValueError, IndexError) as error:
+        raise ValueError(f"{path}: not a two-port Touchstone file ({error})") from None
+    if network.nports != 2 or len(network.f) != len(frequencies):
+        raise ValueError(f"{path}: read {len(network.f)} points of a {network.nports}-port, "
+                         f"the file has {len(frequencies)} two-port lines")
+    if not np.all(np.isfinite(network.s)):
         raise ValueError(f"{path}: value is not finite")
-
-    scale, form, z0 = options
-    freq = table[:, 0] * scale
-    if np.any(np.diff(freq) <= 0):
-        raise ValueError(f"{path}: frequencies are not strictly increasing")
-
-    # pairs in file order S11 S21 S12 S22
-    first = table[:, 1::2]
-    second = table[:, 2::2]
-    if form == "ri":
-        values = first + 1j * second
-    elif form == "ma":
-        values = first * np.exp(1j * np.radians(second))
-    else:
-        values = 10 ** (first / 20) * np.exp(1j * np.radians(second))
-    s = np.empty((len(freq), 2, 2), dtype=complex)
-    s[:, 0, 0] = values[:, 0]
-    s[:, 1, 0] = values[:, 1]
-    s[:, 0, 1] = values[:, 2]
-    s[:, 1, 1] = values[:, 3]
-
-    frequency = skrf.Frequency.from_f(freq, unit="hz")
-    return skrf.Network(frequency=frequency, s=s, z0=z0, name=path.stem)
+    network.name = path.stem
+    return network
 
 
 def _options(path, number, line):
@@ -95,7 +80,7 @@ def _options(path, number, line):
         raise ValueError(f"{path}:{number}: {parameter.upper()}-parameters, only S is read")
     if not z0 > 0:
         raise ValueError(f"{path}:{number}: reference resistance must be positive")
-    return UNITS[unit], form, z0
+    return unit, form, z0
 
 
 def _index(network, param):

@@ -61,8 +61,8 @@ def test_unilateral_order_of_s21_and_s12():
     assert sparam.s_db(measured, "S12", f) == -np.inf
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 def test_ngspice_writes_the_committed_case(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is needed for this case"
     shutil.copy(CASES / "lc_section.cir", tmp_path)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     subprocess.run(["ngspice", "-b", "lc_section.cir"], cwd=tmp_path, env=environment,
@@ -204,6 +204,7 @@ def test_missing_file(tmp_path):
     (lambda lines: [lines[0]] + lines[2:], "data before the option line"),
     (lambda lines: lines[:3] + [lines[1]] + lines[3:], "second option line"),
     (lambda lines: lines[:3] + [lines[3].replace("e", "x", 1)] + lines[4:], ":4: not a number"),
+    (lambda lines: lines[:3] + [lines[3].rsplit(" ", 1)[0] + " 0.1x"] + lines[4:], "not a two-port"),
     (lambda lines: lines[:3] + [lines[3] + " 0.1"] + lines[4:], ":4: 10 numbers"),
     (lambda lines: lines[:3] + [" ".join(lines[3].split()[:7])] + lines[4:], ":4: 7 numbers"),
     (lambda lines: lines[:2] + [lines[3], lines[2]] + lines[4:], "not strictly increasing"),
