@@ -1,6 +1,8 @@
+import atexit
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -16,6 +18,9 @@ EDGE = 100e-12
 CODES = range(16)
 # codes that the search may leave, from the calibration loss limit
 NEAR_DB = 0.5
+# Long transients run at reltol 1e-3 against the header's 1e-4. The deck's own
+# .options line comes after the header and overrides it.
+LOOSE_RELTOL = 1e-3
 
 # detector and comparator lines held low outside the search benches
 IDLE_LOGIC = "Vrst rst 0 0\nVsa sa 0 0\nVsb sb 0 0\nVcclk cclk 0 0\n"
@@ -41,15 +46,17 @@ def corner():
         sys.exit(f"{missing} is not set: run the bench through signoff")
 
 
-def preamble(title, setting):
-    return "\n".join([
+def preamble(title, setting, reltol=None):
+    lines = [
         f"* {title}",
         f".include {setting['header']}",
         f".include {setting['netlist']}",
         f".include {ROOT / 'ip' / 'coil.sp'}",
         f".include {ROOT / 'ip' / 'parlo.sp'}",
-        "",
-    ])
+    ]
+    if reltol is not None:
+        lines.append(f".options reltol={reltol:g}")
+    return "\n".join(lines + [""])
 
 
 def bits(code):
@@ -107,6 +114,15 @@ def run(setting, name, text):
         print(result.stdout[-3000:], file=sys.stderr)
         sys.exit(f"ngspice failed on {deck.name} (exit {result.returncode}): {bad[:3]}")
     return result.stdout
+
+
+def report_cpu():
+    """ngspice CPU time of the whole bench, summed over its finished runs."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# cpu_s {usage.ru_utime + usage.ru_stime:.1f}")
+
+
+atexit.register(report_cpu)
 
 
 def figure(name, value):
@@ -173,17 +189,19 @@ def code_at(data, index, vdd):
     return sum((1 << bit) for bit, level in enumerate(levels) if level > 0.5 * vdd)
 
 
-SEARCH_NODES = ["v(b0)", "v(b1)", "v(b2)", "v(b3)", "v(done)", "v(cmp)", "v(x1.va)", "v(x1.vb)"]
+CODE_NODES = ["v(b0)", "v(b1)", "v(b2)", "v(b3)"]
 
 
-def search_run(setting, name, stop):
+def search_run(setting, name, stop, nodes):
     """Whole circuit with cal_search acting, tone applied, EN at 100 ns."""
     from meas import wrdata
     vdd = setting["vdd"]
-    deck = [preamble(f"parlo {name}: self-tuning with the logic acting", setting),
+    # The XSPICE devices would lower trtol to 1 for the whole circuit and halve
+    # the analog step. xtrtol keeps the default of 7, .options trtol does not.
+    deck = [preamble(f"parlo {name}: self-tuning with the logic acting", setting, LOOSE_RELTOL),
             supplies(vdd), tone_source(), logic(vdd), DUT,
-            ".control\nsave " + " ".join(SEARCH_NODES) + "\n",
-            f"tran 10p {stop} 0 10p\nset wr_singlescale\nset wr_vecnames\n",
-            f"wrdata {name}.txt " + " ".join(SEARCH_NODES) + "\n.endc\n.end\n"]
+            ".control\nsave " + " ".join(nodes) + "\nset xtrtol=7\n",
+            f"tran 10p {stop:.6e} 0 10p\nset wr_singlescale\nset wr_vecnames\n",
+            f"wrdata {name}.txt " + " ".join(nodes) + "\n.endc\n.end\n"]
     run(setting, name, "".join(deck))
-    return wrdata.read(setting["dir"] / f"{name}.txt", SEARCH_NODES)
+    return wrdata.read(setting["dir"] / f"{name}.txt", nodes)

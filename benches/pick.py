@@ -2,8 +2,8 @@ import os
 
 import numpy as np
 
-from common import (CLOCK_PERIOD, DUT, ac_gain_sweep, corner, figure, preamble, pwl, run,
-                    supplies, tone_source)
+from common import (CLOCK_PERIOD, DUT, LOOSE_RELTOL, ac_gain_sweep, corner, figure, preamble, pwl,
+                    run, supplies, tone_source)
 from meas import sparam, wrdata
 
 START = 20e-9
@@ -49,7 +49,7 @@ for index, (low, high) in enumerate(inside):
     reads.append(start + 4 * CLOCK_PERIOD + HALF)
 stop = reads[-1] + 2e-9
 
-lines = [preamble("parlo pick: single compare steps with the tone applied", setting),
+lines = [preamble("parlo pick: single compare steps with the tone applied", setting, LOOSE_RELTOL),
          supplies(vdd), tone_source(), f"Ven en 0 {vdd}\n"]
 for bit in range(4):
     lines.append(pwl(f"b{bit}", f"b{bit}", [(t, (code >> bit) & 1) for t, code, *_ in events], vdd))

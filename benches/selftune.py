@@ -1,18 +1,20 @@
 import numpy as np
 
-from common import ac_gain_sweep, code_at, corner, figure, search_run
+from common import CODE_NODES, ac_gain_sweep, code_at, corner, figure, search_run
 from meas import sparam
 
 ENABLE = 100e-9
+# DONE comes 1.66 us after EN at the worst clock phase
+STOP = ENABLE + 1.66e-6 + 50e-9
 
 setting = corner()
 vdd = setting["vdd"]
 
-data = search_run(setting, "selftune", 2.2e-6)
+data = search_run(setting, "selftune", STOP, CODE_NODES + ["v(done)"])
 time, done = data["time"], data["v(done)"]
 rising = np.nonzero((done[:-1] < vdd / 2) & (done[1:] >= vdd / 2))[0]
 if rising.size == 0:
-    raise SystemExit("DONE never rose within 2.2 us")
+    raise SystemExit(f"DONE never rose within {STOP * 1e6:.2f} us")
 first = rising[0] + 1
 code = code_at(data, len(time) - 1, vdd)
 
