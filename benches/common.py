@@ -94,6 +94,14 @@ def pwl(name, node, points, vdd):
 
 
 DUT = "X1 vdd 0 iref rfin rfout en b0 b1 b2 b3 rst sa sb cclk cmp parlo\n"
+PORTS = "V1 rfin 0 dc 0 ac 1 portnum 1 z0 50\nV2 rfout 0 dc 0 ac 1 portnum 2 z0 50\n"
+
+
+def fixture(title, setting, ports, code=0, reltol=None):
+    """Whole circuit enabled at a fixed code, detector logic idle, behind the given ports."""
+    vdd = setting["vdd"]
+    return "".join([preamble(title, setting, reltol), supplies(vdd), code_sources(code, vdd),
+                    f"Ven en 0 {vdd}\n", IDLE_LOGIC, ports, DUT])
 
 
 def source_emf(dbm, impedance=50.0):
@@ -133,11 +141,8 @@ def figure(name, value):
 
 def ac_gain_sweep(setting, name, vdd, codes=CODES, frequency=F0):
     """S21 in dB at one frequency for each code, from one ngspice run."""
-    lines = [preamble(f"parlo {name}: S21 against code", setting), supplies(vdd),
-             code_sources(0, vdd), f"Ven en 0 {vdd}\n",
-             IDLE_LOGIC,
-             "V1 rfin 0 dc 0 ac 1 portnum 1 z0 50\nV2 rfout 0 dc 0 ac 0 portnum 2 z0 50\n",
-             DUT, ".control\n"]
+    ports = "V1 rfin 0 dc 0 ac 1 portnum 1 z0 50\nV2 rfout 0 dc 0 ac 0 portnum 2 z0 50\n"
+    lines = [fixture(f"parlo {name}: S21 against code", setting, ports), ".control\n"]
     for code in codes:
         lines.append(code_alters(code, vdd) + "\n")
         lines.append(f"sp lin 1 {frequency} {frequency}\n")

@@ -1,7 +1,6 @@
 import numpy as np
 
-from common import (DUT, F0, IDLE_LOGIC, NEAR_DB, TONE_DBM, ac_gain_sweep, code_sources,
-                    corner, figure, preamble, run, source_emf, supplies)
+from common import F0, NEAR_DB, TONE_DBM, ac_gain_sweep, corner, figure, fixture, run, tone_source
 from meas import compression, sparam, tone, wrdata
 
 INPUTS_DBM = [-30, -20, -17, -15, -13, -12, -11, -10, -8]
@@ -23,11 +22,8 @@ names = ["v(rfout)", "v(x1.t)", "v(x1.xout.d)", "v(x1.d1)", "v(x1.xin.x)",
 
 def tone_run(code, level):
     name = f"comp_c{code}_{-level}"
-    deck = [preamble(f"parlo comp: single tone at {level} dBm, code {code}", setting),
-            supplies(vdd), code_sources(code, vdd), f"Ven en 0 {vdd}\n",
-            IDLE_LOGIC,
-            f"Vs src 0 dc 0 sin(0 {source_emf(level):.6g} {F0} 0.5n)\nRs src rfin 50\nRl rfout 0 50\n",
-            DUT,
+    deck = [fixture(f"parlo comp: single tone at {level} dBm, code {code}", setting,
+                    tone_source(level), code),
             ".control\nsave " + " ".join(names) + "\n",
             f"tran 5p {STOP} 0 5p\nset wr_singlescale\nset wr_vecnames\n",
             f"wrdata {name}.txt " + " ".join(names) + "\n.endc\n.end\n"]

@@ -1,7 +1,6 @@
 import numpy as np
 
-from common import (DUT, IDLE_LOGIC, code_alters, code_sources, corner, figure, preamble, run,
-                    supplies)
+from common import code_alters, corner, figure, fixture, run
 from meas import wrdata
 
 CODES = (0, 8, 15)
@@ -10,10 +9,8 @@ setting = corner()
 vdd = setting["vdd"]
 
 # IMPEDANCE AT THE TANK, PORTS TERMINATED
-lines = [preamble("parlo span: tank resonance at codes 0, 8 and 15", setting), supplies(vdd),
-         code_sources(0, vdd), f"Ven en 0 {vdd}\n",
-         IDLE_LOGIC,
-         "Rs rfin 0 50\nRl rfout 0 50\nIprobe 0 x1.t dc 0 ac 1\n", DUT,
+ports = "Rs rfin 0 50\nRl rfout 0 50\nIprobe 0 x1.t dc 0 ac 1\n"
+lines = [fixture("parlo span: tank resonance at codes 0, 8 and 15", setting, ports),
          ".control\nset wr_singlescale\nset wr_vecnames\n"]
 for code in CODES:
     lines.append(code_alters(code, vdd) + "\n")

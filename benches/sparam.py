@@ -1,18 +1,13 @@
 import re
 
-from common import (BAND, CODES, DUT, F0, IDLE_LOGIC, NEAR_DB, code_alters, code_sources,
-                    corner, figure, preamble, run, supplies)
+from common import BAND, CODES, F0, NEAR_DB, PORTS, code_alters, corner, figure, fixture, run
 from meas import sparam
 
 setting = corner()
 vdd = setting["vdd"]
 
 # SWEEP EVERY CODE
-lines = [preamble("parlo sparam: two-port at every bank code", setting), supplies(vdd),
-         code_sources(0, vdd), f"Ven en 0 {vdd}\n",
-         IDLE_LOGIC,
-         "V1 rfin 0 dc 0 ac 1 portnum 1 z0 50\nV2 rfout 0 dc 0 ac 1 portnum 2 z0 50\n",
-         DUT, ".control\n"]
+lines = [fixture("parlo sparam: two-port at every bank code", setting, PORTS), ".control\n"]
 
 # gm of M2 at the operating point, for the record of the gain budget
 lines.append("op\nlet gm2 = @n.x1.xout.xm2.nsg13_lv_nmos[gm]\necho \"gm2 $&gm2\"\n")

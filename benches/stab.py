@@ -1,15 +1,11 @@
-from common import (CODES, DUT, IDLE_LOGIC, code_alters, code_sources, corner, figure, preamble,
-                    run, supplies)
+from common import CODES, PORTS, code_alters, corner, figure, fixture, run
 from meas import sparam
 
 setting = corner()
 vdd = setting["vdd"]
 
-lines = [preamble("parlo stab: two-port from 0.1 to 20 GHz at every bank code", setting),
-         supplies(vdd), code_sources(0, vdd), f"Ven en 0 {vdd}\n",
-         IDLE_LOGIC,
-         "V1 rfin 0 dc 0 ac 1 portnum 1 z0 50\nV2 rfout 0 dc 0 ac 1 portnum 2 z0 50\n",
-         DUT, ".control\n"]
+lines = [fixture("parlo stab: two-port from 0.1 to 20 GHz at every bank code", setting, PORTS),
+         ".control\n"]
 for code in CODES:
     lines.append(code_alters(code, vdd) + "\n")
     lines.append("sp lin 200 1e8 2e10\nlet Rbase = 50\n")

@@ -1,7 +1,6 @@
 import numpy as np
 
-from common import (DUT, F0, IDLE_LOGIC, TONE_DBM, ac_gain_sweep, code_sources, corner, figure,
-                    preamble, run, source_emf, supplies)
+from common import ac_gain_sweep, corner, figure, fixture, run, tone_source
 from meas import sparam, wrdata
 
 SETTLE = 5e-9
@@ -13,11 +12,8 @@ vdd = setting["vdd"]
 gains = ac_gain_sweep(setting, "supply_codes", vdd)
 best = sparam.best([gains[code] for code in sorted(gains)])
 
-deck = [preamble("parlo supply: VDD current with the tone applied", setting), supplies(vdd),
-        code_sources(best, vdd), f"Ven en 0 {vdd}\n",
-        IDLE_LOGIC,
-        f"Vs src 0 dc 0 sin(0 {source_emf(TONE_DBM):.6g} {F0} 0.5n)\nRs src rfin 50\nRl rfout 0 50\n",
-        DUT, ".control\nsave i(vdd)\n",
+deck = [fixture("parlo supply: VDD current with the tone applied", setting, tone_source(), best),
+        ".control\nsave i(vdd)\n",
         f"tran 5p {SETTLE + SPAN} 0 5p\nset wr_singlescale\nset wr_vecnames\n",
         "wrdata supply.txt i(vdd)\n.endc\n.end\n"]
 run(setting, "supply", "".join(deck))
