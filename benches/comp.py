@@ -1,12 +1,15 @@
 import numpy as np
 
-from common import F0, NEAR_DB, TONE_DBM, ac_gain_sweep, corner, figure, fixture, run, tone_source
+from common import (F0, LOOSE_RELTOL, NEAR_DB, TONE_DBM, ac_gain_sweep, corner, figure, fixture,
+                    run, tone_source)
 from meas import compression, sparam, tone, wrdata
 
 INPUTS_DBM = [-30, -20, -17, -15, -13, -12, -11, -10, -8]
 NEAR_INPUTS_DBM = [-30, -16, -14, -12, -10]
 STOP = 8e-9
 WINDOW = 8 / F0
+# A 10 ps step still gives 41 points a period. Against 5 ps it moved compression by 0.03 dB at most.
+STEP = 10e-12
 
 setting = corner()
 vdd = setting["vdd"]
@@ -16,16 +19,18 @@ best = sparam.best([gains[code] for code in sorted(gains)])
 print(f"# best code {best}")
 
 # POWER SWEEP
-names = ["v(rfout)", "v(x1.t)", "v(x1.xout.d)", "v(x1.d1)", "v(x1.xin.x)",
-         "v(x1.xbank.n0)", "v(x1.xbank.n1)", "v(x1.xbank.n2)", "v(x1.xbank.n3)"]
+# saved at the tone's level on the best code alone
+stress_nodes = ["v(x1.t)", "v(x1.xout.d)", "v(x1.d1)", "v(x1.xin.x)",
+                "v(x1.xbank.n0)", "v(x1.xbank.n1)", "v(x1.xbank.n2)", "v(x1.xbank.n3)"]
 
 
 def tone_run(code, level):
     name = f"comp_c{code}_{-level}"
+    names = ["v(rfout)"] + (stress_nodes if code == best and level == TONE_DBM else [])
     deck = [fixture(f"parlo comp: single tone at {level} dBm, code {code}", setting,
-                    tone_source(level), code),
+                    tone_source(level), code, LOOSE_RELTOL),
             ".control\nsave " + " ".join(names) + "\n",
-            f"tran 5p {STOP} 0 5p\nset wr_singlescale\nset wr_vecnames\n",
+            f"tran {STEP:.6e} {STOP} 0 {STEP:.6e}\nset wr_singlescale\nset wr_vecnames\n",
             f"wrdata {name}.txt " + " ".join(names) + "\n.endc\n.end\n"]
     run(setting, name, "".join(deck))
     return wrdata.read(setting["dir"] / f"{name}.txt", names)
