@@ -8,8 +8,11 @@ INPUTS_DBM = [-30, -20, -17, -15, -13, -12, -11, -10, -8]
 NEAR_INPUTS_DBM = [-30, -16, -14, -12, -10]
 STOP = 8e-9
 WINDOW = 8 / F0
-# A 10 ps step still gives 41 points a period. Against 5 ps it moved compression by 0.03 dB at most.
-STEP = 10e-12
+STEP = 5e-12
+# The codes near the best feed only the worst compression at 0 dBm, which a 10 ps
+# step moved by 0.01 dB at most. OP1dB and the tone's compression moved by up to
+# 0.05 dB at ss_cold, so the best code keeps 5 ps.
+NEAR_STEP = 10e-12
 
 setting = corner()
 vdd = setting["vdd"]
@@ -24,13 +27,13 @@ stress_nodes = ["v(x1.t)", "v(x1.xout.d)", "v(x1.d1)", "v(x1.xin.x)",
                 "v(x1.xbank.n0)", "v(x1.xbank.n1)", "v(x1.xbank.n2)", "v(x1.xbank.n3)"]
 
 
-def tone_run(code, level):
+def tone_run(code, level, step=STEP):
     name = f"comp_c{code}_{-level}"
     names = ["v(rfout)"] + (stress_nodes if code == best and level == TONE_DBM else [])
     deck = [fixture(f"parlo comp: single tone at {level} dBm, code {code}", setting,
                     tone_source(level), code, LOOSE_RELTOL),
             ".control\nsave " + " ".join(names) + "\n",
-            f"tran {STEP:.6e} {STOP} 0 {STEP:.6e}\nset wr_singlescale\nset wr_vecnames\n",
+            f"tran {step:.6e} {STOP} 0 {step:.6e}\nset wr_singlescale\nset wr_vecnames\n",
             f"wrdata {name}.txt " + " ".join(names) + "\n.endc\n.end\n"]
     run(setting, name, "".join(deck))
     return wrdata.read(setting["dir"] / f"{name}.txt", names)
@@ -65,7 +68,7 @@ worst = compression.comp_at_pout(INPUTS_DBM, outputs, 0.0)
 for code in near:
     if code == best:
         continue
-    levels = [tone_run(code, level) for level in NEAR_INPUTS_DBM]
+    levels = [tone_run(code, level, NEAR_STEP) for level in NEAR_INPUTS_DBM]
     near_outputs = [output_dbm(data) for data in levels]
     compressed = compression.comp_at_pout(NEAR_INPUTS_DBM, near_outputs, 0.0)
     print(f"# code {code}: compression at 0 dBm {compressed:.3f} dB")
