@@ -1,13 +1,18 @@
 import numpy as np
 
-from common import (DUT, F0, IDLE_LOGIC, NEAR_DB, TONE_DBM, ac_gain_sweep, code_sources,
-                    corner, figure, preamble, run, source_emf, supplies)
+from common import (F0, LOOSE_RELTOL, NEAR_DB, TONE_DBM, ac_gain_sweep, corner, figure, fixture,
+                    run, tone_source)
 from meas import compression, sparam, tone, wrdata
 
 INPUTS_DBM = [-30, -20, -17, -15, -13, -12, -11, -10, -8]
 NEAR_INPUTS_DBM = [-30, -16, -14, -12, -10]
 STOP = 8e-9
 WINDOW = 8 / F0
+STEP = 5e-12
+# The codes near the best feed only the worst compression at 0 dBm, which a 10 ps
+# step moved by 0.01 dB at most. OP1dB and the tone's compression moved by up to
+# 0.05 dB at ss_cold, so the best code keeps 5 ps.
+NEAR_STEP = 10e-12
 
 setting = corner()
 vdd = setting["vdd"]
@@ -17,19 +22,18 @@ best = sparam.best([gains[code] for code in sorted(gains)])
 print(f"# best code {best}")
 
 # POWER SWEEP
-names = ["v(rfout)", "v(x1.t)", "v(x1.xout.d)", "v(x1.d1)", "v(x1.xin.x)",
-         "v(x1.xbank.n0)", "v(x1.xbank.n1)", "v(x1.xbank.n2)", "v(x1.xbank.n3)"]
+# saved at the tone's level on the best code alone
+stress_nodes = ["v(x1.t)", "v(x1.xout.d)", "v(x1.d1)", "v(x1.xin.x)",
+                "v(x1.xbank.n0)", "v(x1.xbank.n1)", "v(x1.xbank.n2)", "v(x1.xbank.n3)"]
 
 
-def tone_run(code, level):
+def tone_run(code, level, step=STEP):
     name = f"comp_c{code}_{-level}"
-    deck = [preamble(f"parlo comp: single tone at {level} dBm, code {code}", setting),
-            supplies(vdd), code_sources(code, vdd), f"Ven en 0 {vdd}\n",
-            IDLE_LOGIC,
-            f"Vs src 0 dc 0 sin(0 {source_emf(level):.6g} {F0} 0.5n)\nRs src rfin 50\nRl rfout 0 50\n",
-            DUT,
+    names = ["v(rfout)"] + (stress_nodes if code == best and level == TONE_DBM else [])
+    deck = [fixture(f"parlo comp: single tone at {level} dBm, code {code}", setting,
+                    tone_source(level), code, LOOSE_RELTOL),
             ".control\nsave " + " ".join(names) + "\n",
-            f"tran 5p {STOP} 0 5p\nset wr_singlescale\nset wr_vecnames\n",
+            f"tran {step:.6e} {STOP} 0 {step:.6e}\nset wr_singlescale\nset wr_vecnames\n",
             f"wrdata {name}.txt " + " ".join(names) + "\n.endc\n.end\n"]
     run(setting, name, "".join(deck))
     return wrdata.read(setting["dir"] / f"{name}.txt", names)
@@ -64,7 +68,7 @@ worst = compression.comp_at_pout(INPUTS_DBM, outputs, 0.0)
 for code in near:
     if code == best:
         continue
-    levels = [tone_run(code, level) for level in NEAR_INPUTS_DBM]
+    levels = [tone_run(code, level, NEAR_STEP) for level in NEAR_INPUTS_DBM]
     near_outputs = [output_dbm(data) for data in levels]
     compressed = compression.comp_at_pout(NEAR_INPUTS_DBM, near_outputs, 0.0)
     print(f"# code {code}: compression at 0 dBm {compressed:.3f} dB")
