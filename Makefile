@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl unit logic-test synth selftune test signoff timing-shift clean
+.PHONY: all rtl unit logic-test synth selftune test signoff timing-shift layout clean
 
 all: rtl
 
@@ -24,6 +24,15 @@ synth:
 	mkdir -p build/rtl
 	yosys -q -l build/rtl/synth.log -p "read_slang rtl/cal_search.sv; synth -top cal_search; select -assert-none t:\$$*latch*; stat"
 
+# LAYOUT
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/gds/capbank.gds
+
+build/gds/capbank.gds build/gds/outstage.gds &: layout/core.py
+	klayout -zz -r layout/core.py
+
 # TESTS
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -35,7 +44,7 @@ selftune: rtl
 signoff: rtl
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-test: unit logic-test synth rtl signoff
+test: unit logic-test synth rtl layout signoff
 
 # R4: pick with CCLK and RST moved against SA and SB
 timing-shift: rtl

@@ -1,0 +1,578 @@
+from pathlib import Path
+
+import pya
+
+# DEVICE SIZES
+# Transistors: total width and fingers in um, as in ip/capbank.sp and ip/outstage.sp.
+# The drivers may have more fingers than the schematic, because LVS ignores ng.
+BANK = {
+    "unit": 9.0,                       # unit cmim side
+    "switch": [(32, 8), (64, 16), (128, 32), (256, 64)],
+    "inverter": ((0.5, 1), (1.0, 1)),  # n, p
+    "driver_n": [(2, 1), (4, 1), (8, 2), (16, 4)],
+    "driver_p": [(4, 1), (8, 2), (16, 4), (32, 8)],
+    "bias_length": 40.0,               # Rm1, Rm2
+    "hold_length": 100.0,              # R0 to R3
+}
+OUTSTAGE = {
+    "coupling": 26.0,                  # Cc side
+    "decoupling": 35.0,                # Cd side
+    "fixed": 11.0,                     # Cf side
+    "series": 24.0,                    # Cs side
+    "gate_length": 20.0,               # Rg
+    "gain": (304, 76),                 # M2
+    "cascode": (456, 114),             # M2c
+}
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "gds"
+
+# LAYERS
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
+    "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
+    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "TopVia2": (133, 0), "TopMetal2": (134, 0), "NWell": (31, 0), "pSD": (14, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+VIA_SIZE = {"Via1": 0.19, "Via2": 0.19, "Via3": 0.19, "Via4": 0.19, "TopVia1": 0.42, "TopVia2": 0.9}
+# the spacing of a via array larger than 3 x 3
+VIA_SPACE = {"Via1": 0.29, "Via2": 0.29, "Via3": 0.29, "Via4": 0.29, "TopVia1": 0.42, "TopVia2": 1.06}
+# enclosure by the metal below and the metal above
+VIA_ENCLOSURE = {"Via1": (0.05, 0.05), "Via2": (0.05, 0.05), "Via3": (0.05, 0.05),
+                 "Via4": (0.05, 0.05), "TopVia1": (0.1, 0.42), "TopVia2": (0.5, 0.5)}
+
+
+class Canvas:
+    def __init__(self, name):
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell(name)
+        self.layers = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.layers[layer]).insert(
+            pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def place(self, pcell, params, x, y, rotation=0):
+        cell = self.layout.create_cell(pcell, "SG13_dev", params)
+        if cell is None:
+            raise SystemExit(f"PCell {pcell} did not build with {params}")
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, False, x, y)))
+        return cell
+
+    def shapes_of(self, cell, layer):
+        boxes = set()
+        for index in self.layout.layer_indexes():
+            info = self.layout.get_info(index)
+            if (info.layer, info.datatype) == LAYERS[layer]:
+                iterator = cell.begin_shapes_rec(index)
+                while not iterator.at_end():
+                    box = iterator.shape().dbbox().transformed(iterator.dtrans())
+                    boxes.add((round(box.left, 3), round(box.bottom, 3),
+                               round(box.right, 3), round(box.top, 3)))
+                    iterator.next()
+        return sorted(boxes)
+
+    def via_array(self, via, x1, y1, x2, y2):
+        """Vias filling a rectangle of the metal below, with the enclosures of both metals."""
+        size, space = VIA_SIZE[via], VIA_SPACE[via]
+        enclosure = max(VIA_ENCLOSURE[via])
+        left, right = min(x1, x2) + enclosure, max(x1, x2) - enclosure
+        bottom, top = min(y1, y2) + enclosure, max(y1, y2) - enclosure
+        columns = max(1, int((right - left + space) // (size + space)))
+        rows = max(1, int((top - bottom + space) // (size + space)))
+        width = columns * size + (columns - 1) * space
+        height = rows * size + (rows - 1) * space
+        x0 = round((left + right - width) / 2, 3)
+        y0 = round((bottom + top - height) / 2, 3)
+        for column in range(columns):
+            for row in range(rows):
+                x = x0 + column * (size + space)
+                y = y0 + row * (size + space)
+                self.box(via, x, y, x + size, y + size)
+
+    def stack(self, low, high, x1, y1, x2, y2):
+        """Metals from low to high over one rectangle, with via arrays between them."""
+        first, last = METALS.index(low), METALS.index(high)
+        for level in range(first, last + 1):
+            self.box(METALS[level], x1, y1, x2, y2)
+        for level in range(first, last):
+            self.via_array(VIAS[level], x1, y1, x2, y2)
+
+    def label(self, layer, text, x, y, x1, y1, x2, y2):
+        """Port label and pin shape on a metal of the top cell."""
+        number, _ = LAYERS[layer]
+        self.top.shapes(self.layout.layer(number, 2)).insert(pya.DBox(x1, y1, x2, y2))
+        self.top.shapes(self.layout.layer(number, 25)).insert(pya.DText(text, x, y))
+
+    def write(self):
+        OUT.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(OUT / f"{self.top.name}.gds"))
+
+
+class Mos:
+    """A multi-finger PCell transistor and the positions of its stripes and gates."""
+
+    def __init__(self, canvas, kind, width, fingers, x, y, length=0.13):
+        finger = width / fingers
+        if round(finger * 100) != finger * 100 or finger < 0.3:
+            raise SystemExit(f"{kind} finger of {finger} um: not a multiple of 10 nm or under 0.3 um")
+        cell = canvas.place(kind, {"w": f"{width}u", "l": f"{length}u", "ng": fingers}, x, y)
+        self.canvas = canvas
+        self.stripes = [box for box in canvas.shapes_of(cell, "Metal1")]
+        self.gates = canvas.shapes_of(cell, "GatPoly")
+        self.bottom, self.top = y, y + finger
+        self.left = x
+        self.right = x + fingers * (length + 0.38) + 0.3
+        self.x = x
+        self.y = y
+        if len(self.stripes) != fingers + 1 or len(self.gates) != fingers:
+            raise SystemExit(f"{kind} {width}/{fingers}: unexpected PCell geometry")
+
+    def centre(self, index):
+        left, _, right, _ = self.stripes[index]
+        return self.x + (left + right) / 2
+
+    def gate_centre(self, index):
+        left, _, right, _ = self.gates[index]
+        return self.x + (left + right) / 2
+
+    def sources(self):
+        return [self.centre(index) for index in range(0, len(self.stripes), 2)]
+
+    def drains(self):
+        return [self.centre(index) for index in range(1, len(self.stripes), 2)]
+
+    def gate_strap(self, above):
+        """Poly bar joining the gates beyond one end of the diffusion, contacted to a Metal1 bar."""
+        canvas = self.canvas
+        first, last = self.gate_centre(0), self.gate_centre(len(self.gates) - 1)
+        if above:
+            low, high = self.top + 0.18, self.top + 0.60
+        else:
+            low, high = self.bottom - 0.60, self.bottom - 0.18
+        canvas.box("GatPoly", first - 0.15, low, last + 0.15, high)
+        middle = (low + high) / 2
+        for index in range(len(self.gates)):
+            centre = self.gate_centre(index)
+            canvas.box("Cont", centre - 0.08, middle - 0.08, centre + 0.08, middle + 0.08)
+        canvas.box("Metal1", first - 0.13, middle - 0.13, last + 0.13, middle + 0.13)
+        return first - 0.13, middle - 0.13, last + 0.13, middle + 0.13
+
+    def widen(self):
+        """Stripes 0.21 um wide, so that a Via1 has its Metal1 enclosure."""
+        for index in range(len(self.stripes)):
+            centre = self.centre(index)
+            self.canvas.box("Metal1", centre - 0.105, self.bottom, centre + 0.105, self.top)
+
+
+def drop(canvas, x, y_from, track):
+    """Metal1 line from a stripe end to a Metal2 track, with one via on the track."""
+    canvas.box("Metal1", x - 0.105, min(y_from, track - 0.15), x + 0.105, max(y_from, track + 0.15))
+    canvas.box("Via1", x - 0.095, track - 0.095, x + 0.095, track + 0.095)
+
+
+def track(canvas, y, x1, x2):
+    canvas.box("Metal2", x1, y - 0.2, x2, y + 0.2)
+
+
+# CAPACITOR BANK
+PITCH = BANK["unit"] + 2.0   # the 2 um gap keeps TopMetal1 plates 2.18 um apart
+# inner 4 x 4 of the 6 x 6 array, top row first; None is a dummy
+BRANCHES = [
+    [3, 3, 3, 3],
+    [3, 3, 3, 3],
+    [2, 2, 2, 2],
+    [0, 1, 1, None],
+]
+DUMMY = "dummy"
+JOG_ROWS = [-3.8, -4.6, -5.4, -6.2]   # Metal3 from each switch node to its hold resistor
+SWITCH_TOP = -7.2
+RAIL = "Metal3"
+
+
+def bank_grid():
+    grid = {}
+    for row in range(6):
+        for column in range(6):
+            inner = 1 <= row <= 4 and 1 <= column <= 4
+            branch = BRANCHES[4 - row][column - 1] if inner else None
+            grid[row, column] = DUMMY if branch is None else branch
+    return grid
+
+
+def plate(row, column):
+    """Metal5 bottom plate of one unit."""
+    x, y = column * PITCH, row * PITCH
+    return x - 0.6, y - 0.6, x + BANK["unit"] + 0.6, y + BANK["unit"] + 0.6
+
+
+def draw_array(canvas):
+    grid = bank_grid()
+    unit = f"{BANK['unit']}u"
+    for (row, column) in grid:
+        cell = canvas.place("cmim", {"w": unit, "l": unit}, column * PITCH, row * PITCH)
+    inset = canvas.shapes_of(cell, "TopMetal1")[0][0]
+
+    # PLATES JOINED
+    # Bottom plates join within a branch, top plates across all branches (T). The dummies
+    # form one group with both plates tied by TopVia1 in the gaps.
+    side = BANK["unit"]
+    for (row, column), group in grid.items():
+        x, y = column * PITCH, row * PITCH
+        for neighbour, across in (((row, column + 1), True), ((row + 1, column), False)):
+            other = grid.get(neighbour)
+            if other is None:
+                continue
+            if other == group:
+                if across:
+                    canvas.box("Metal5", x + side + 0.6, y - 0.6, x + PITCH - 0.6, y + side + 0.6)
+                else:
+                    canvas.box("Metal5", x - 0.6, y + side + 0.6, x + side + 0.6, y + PITCH - 0.6)
+            if (other == DUMMY) == (group == DUMMY):
+                if across:
+                    canvas.box("TopMetal1", x + side - inset, y + inset, x + PITCH + inset, y + side - inset)
+                else:
+                    canvas.box("TopMetal1", x + inset, y + side - inset, x + side - inset, y + PITCH + inset)
+            if group == DUMMY and other == DUMMY:
+                centre_x = x + side + 1.0 if across else x + side / 2
+                centre_y = y + side / 2 if across else y + side + 1.0
+                canvas.box("TopVia1", centre_x - 0.21, centre_y - 0.21, centre_x + 0.21, centre_y + 0.21)
+    return grid
+
+
+def branch_span(grid, branch):
+    """x range of the lowest row of a branch, and that row."""
+    row = min(r for (r, c), group in grid.items() if group == branch)
+    columns = [c for (r, c), group in grid.items() if group == branch and r == row]
+    left, _, _, _ = plate(row, min(columns))
+    _, _, right, _ = plate(row, max(columns))
+    return left + 0.1, right - 0.3, row
+
+
+def draw_drivers(canvas, bit, x0, top, below, above):
+    """Two inverters from B to the switch gate, ptap at the left and ntap at the right."""
+    (n_width, n_fingers), (p_width, p_fingers) = BANK["driver_n"][bit], BANK["driver_p"][bit]
+    (inverter_n, inverter_p) = BANK["inverter"]
+    x = x0
+    ptap_bottom = top - 3.0
+    canvas.place("ptap1", {"w": "1u", "l": "3u"}, x, ptap_bottom)
+    drop(canvas, x + 0.5, ptap_bottom + 0.2, below["VSS"])
+    x += 1.6
+
+    devices = []
+    for kind, (width, fingers), source, drain, gate in [
+            ("nmos", (n_width, n_fingers), "VSS", "G", "GN"),
+            ("nmos", inverter_n, "VSS", "GN", "B"),
+            ("pmos", inverter_p, "VDD", "GN", "B"),
+            ("pmos", (p_width, p_fingers), "VDD", "G", "GN")]:
+        if kind == "pmos" and devices[-1][0] == "nmos":
+            x += 0.4
+            well_left = x - 0.5
+        finger = width / fingers
+        mos = Mos(canvas, kind, width, fingers, x, top - finger)
+        mos.widen()
+        for centre in mos.sources():
+            drop(canvas, centre, mos.bottom, below[source])
+        for centre in mos.drains():
+            drop(canvas, centre, mos.bottom, below[drain])
+        _, _, _, strap_top = mos.gate_strap(above=True)
+        drop(canvas, mos.gate_centre(0), strap_top - 0.13, above[gate])
+        devices.append((kind, mos))
+        x = mos.right + 0.8
+
+    # NWELL AND ITS TIE
+    x += 0.4
+    canvas.place("ntap1", {"w": "1u", "l": "3u"}, x, top - 3.0)
+    drop(canvas, x + 0.5, top - 2.8, below["VDD"])
+    well_bottom = min(mos.bottom for kind, mos in devices if kind == "pmos") - 0.31
+    canvas.box("NWell", well_left, well_bottom, x + 1.24, top + 0.7)
+    return x + 1.24 + 1.0
+
+
+def draw_capbank():
+    canvas = Canvas("capbank")
+    grid = draw_array(canvas)
+    switch_bottom = SWITCH_TOP - BANK["switch"][0][0] / BANK["switch"][0][1]
+    gate_y = switch_bottom - 0.39
+    rows = {"B": gate_y - 1.2, "GN": gate_y - 2.0}
+    driver_top = rows["GN"] - 1.2
+    tallest = max(width / fingers for width, fingers in BANK["driver_n"] + BANK["driver_p"])
+    first = driver_top - tallest - 0.8
+    rows.update({"G": first, "GNlow": first - 0.8, "VSS": first - 1.6, "VDD": first - 2.4})
+
+    # SWITCHES AND DRIVERS, BIT 0 TO 3 FROM THE LEFT
+    x = PITCH - 0.5
+    rail_left = x
+    strap_x = {}
+    for bit, (width, fingers) in enumerate(BANK["switch"]):
+        finger = width / fingers
+        switch = Mos(canvas, "nmos", width, fingers, x, SWITCH_TOP - finger)
+        switch.widen()
+        low, high = switch.bottom + 0.2, switch.bottom + finger / 2 - 0.2
+        canvas.box("Metal2", switch.left, low, switch.right, high)
+        canvas.box(RAIL, switch.left, low, switch.right, high)
+        for centre in switch.sources():
+            canvas.via_array("Via1", centre - 0.105, low, centre + 0.105, high)
+        canvas.via_array("Via2", switch.left, low, switch.right, high)
+        d_low, d_high = switch.bottom + finger / 2 + 0.2, switch.top - 0.2
+        canvas.box("Metal2", switch.left, d_low, switch.right, d_high)
+        for centre in switch.drains():
+            canvas.via_array("Via1", centre - 0.105, d_low, centre + 0.105, d_high)
+        switch.gate_strap(above=False)
+
+        # switch node: from the lowest unit of the branch straight down to the drain strap
+        left, right, row = branch_span(grid, bit)
+        strap = max(left + 0.3, min(right, switch.left + 1.5))
+        if not switch.left + 0.3 <= strap <= switch.right - 0.3:
+            raise SystemExit(f"bit {bit}: switch at {switch.left:.2f}..{switch.right:.2f} misses its branch")
+        strap_x[bit] = strap
+        via_y = row * PITCH - 0.6
+        canvas.box("Metal4", strap - 0.2, d_low, strap + 0.2, via_y + 0.35)
+        canvas.box("Via4", strap - 0.095, via_y + 0.1, strap + 0.095, via_y + 0.29)
+        canvas.stack("Metal2", "Metal4", strap - 0.3, d_low, strap + 0.3, d_high)
+
+        # ptap between switches, tied to the rail
+        tap = switch.right + 0.8
+        canvas.place("ptap1", {"w": "1u", "l": f"{round(finger - 0.4, 2)}u"}, tap, switch.bottom + 0.2)
+        canvas.stack("Metal1", RAIL, tap + 0.08, low, tap + 0.92, high)
+        rail_right = tap + 1.0
+
+        # drivers below, gate line up to the switch
+        below = {"GN": rows["GNlow"], "G": rows["G"], "VSS": rows["VSS"], "VDD": rows["VDD"]}
+        above = {"GN": rows["GN"], "B": rows["B"]}
+        end = draw_drivers(canvas, bit, x, driver_top, below, above)
+        region_right = max(end, tap + 1.8)
+        for name in ("B", "GN", "G", "GNlow"):
+            track(canvas, rows[name], x, region_right - 1.0)
+        gate_line = x + 1.5
+        canvas.stack("Metal1", "Metal3", gate_line - 0.2, gate_y - 0.2, gate_line + 0.2, gate_y + 0.2)
+        canvas.box("Metal3", gate_line - 0.2, rows["G"] - 0.2, gate_line + 0.2, gate_y)
+        canvas.via_array("Via2", gate_line - 0.2, rows["G"] - 0.2, gate_line + 0.2, rows["G"] + 0.2)
+        link = x + 0.5
+        canvas.box("Metal3", link - 0.2, rows["GNlow"] - 0.2, link + 0.2, rows["GN"] + 0.2)
+        for y in (rows["GN"], rows["GNlow"]):
+            canvas.via_array("Via2", link - 0.2, y - 0.2, link + 0.2, y + 0.2)
+        canvas.label("Metal2", f"B{bit}", x + 0.3, rows["B"], x, rows["B"] - 0.2, x + 0.6, rows["B"] + 0.2)
+
+        # rail down to the VSS track, so that the two meet in metal and not only in the substrate
+        tie = region_right - 1.3
+        canvas.box(RAIL, tie - 0.2, rows["VSS"] - 0.2, tie + 0.2, low)
+        canvas.via_array("Via2", tie - 0.2, rows["VSS"] - 0.2, tie + 0.2, rows["VSS"] + 0.2)
+        x = region_right
+    canvas.box(RAIL, rail_left, low, rail_right, high)
+    return canvas, strap_x, rows
+
+
+def draw_bank_bias(canvas, strap_x, rows):
+    # HOLD AND BIAS RESISTORS, LEFT OF THE SWITCHES
+    top_terminal = SWITCH_TOP - 0.1
+    columns = {"Rm1": -12.0, "Rm2": -10.0, 0: -8.0, 1: -6.0, 2: -4.0, 3: -2.0}
+    for name, x in columns.items():
+        length = BANK["bias_length"] if name in ("Rm1", "Rm2") else BANK["hold_length"]
+        y = top_terminal - 0.28 - length
+        canvas.place("rppd", {"w": "0.5u", "l": f"{length}u"}, x, y)
+        columns[name] = (x + 0.25, y - 0.28)
+    for bit in range(4):
+        x, _ = columns[bit]
+        jog = JOG_ROWS[bit]
+        canvas.stack("Metal1", "Metal3", x - 0.2, top_terminal - 0.2, x + 0.2, top_terminal + 0.2)
+        canvas.box("Metal3", x - 0.2, top_terminal, x + 0.2, jog)
+        canvas.box("Metal3", x - 0.2, jog - 0.2, strap_x[bit] + 0.2, jog + 0.2)
+        canvas.via_array("Via3", strap_x[bit] - 0.2, jog - 0.2, strap_x[bit] + 0.2, jog + 0.2)
+
+    # MID: bias divider to the four hold resistors
+    spine = -13.0
+    _, bias_bottom = columns["Rm1"]
+    _, hold_bottom = columns[0]
+    for name, (x, bottom) in columns.items():
+        canvas.stack("Metal1", "Metal2", x - 0.2, bottom - 0.15, x + 0.2, bottom + 0.15)
+    canvas.box("Metal2", spine - 0.2, bias_bottom - 0.2, columns["Rm2"][0] + 0.2, bias_bottom + 0.2)
+    canvas.box("Metal2", spine - 0.2, hold_bottom - 0.2, columns[3][0] + 0.2, hold_bottom + 0.2)
+    canvas.box("Metal2", spine - 0.2, hold_bottom, spine + 0.2, bias_bottom)
+
+    # SUPPLIES
+    right = canvas.top.dbbox().right
+    for name, supply in (("Rm1", "VDD"), ("Rm2", "VSS")):
+        x, _ = columns[name]
+        canvas.stack("Metal1", "Metal2", x - 0.2, top_terminal - 0.15, x + 0.2, top_terminal + 0.15)
+        canvas.box("Metal2", x - 0.2, top_terminal, x + 0.2, rows[supply])
+        track(canvas, rows[supply], x - 0.2, right)
+        canvas.label("Metal2", supply, x, rows[supply], x - 0.2, rows[supply] - 0.2, x + 0.2, rows[supply] + 0.2)
+
+    # DUMMY RING TO THE RAIL
+    ring = 5 * PITCH + BANK["unit"] / 2
+    rail_y = SWITCH_TOP - 3.0
+    canvas.box("Metal4", ring - 0.3, rail_y - 0.3, ring + 0.3, -0.25)
+    canvas.via_array("Via4", ring - 0.3, -0.6, ring + 0.3, -0.25)
+    canvas.via_array("Via3", ring - 0.3, rail_y - 0.3, ring + 0.3, rail_y + 0.3)
+
+    # T OUT OVER THE TOP ROW OF DUMMIES
+    x = 2 * PITCH + BANK["unit"] / 2
+    y = 4 * PITCH + BANK["unit"] / 2
+    edge = 6 * PITCH + 1.0
+    canvas.box("TopMetal2", x - 1.5, y - 1.5, x + 1.5, edge)
+    canvas.via_array("TopVia2", x - 1.5, y - 1.5, x + 1.5, y + 1.5)
+    canvas.label("TopMetal2", "T", x, edge - 1.0, x - 1.5, edge - 2.0, x + 1.5, edge)
+
+
+# OUTPUT STAGE
+def cascode_pattern(gain_fingers, cascode_fingers):
+    """Stripe nets and gate nets along one diffusion shared by M2 and M2c.
+
+    Each group runs VSS, M2, D, then pairs of M2c around a T stripe, then D, M2, VSS, so
+    that every D stripe lies between the two transistors and no current runs along D.
+    """
+    groups = gain_fingers // 2
+    pairs = cascode_fingers // 2
+    if gain_fingers % 2 or cascode_fingers % 2 or pairs < groups:
+        raise SystemExit("M2 and M2c need even finger counts and M2c at least as many as M2")
+    stripes, gates = [], []
+    for group in range(groups):
+        count = (group + 1) * pairs // groups - group * pairs // groups
+        stripes += ["VSS", "D"]
+        gates += ["G"]
+        for pair in range(count):
+            stripes += ["T", "D"]
+            gates += ["VC2", "VC2"]
+        gates += ["G"]
+    stripes.append("VSS")
+    return stripes, gates
+
+
+def gate_bar(canvas, mos, gates, net, above):
+    """Poly bar beyond one end of the diffusion, reaching only the gates of one net."""
+    chosen = [mos.gate_centre(index) for index, name in enumerate(gates) if name == net]
+    if above:
+        extension, bar = (mos.top + 0.17, mos.top + 0.38), (mos.top + 0.37, mos.top + 0.79)
+    else:
+        extension, bar = (mos.bottom - 0.38, mos.bottom - 0.17), (mos.bottom - 0.79, mos.bottom - 0.37)
+    for centre in chosen:
+        canvas.box("GatPoly", centre - 0.065, extension[0], centre + 0.065, extension[1])
+        middle = (bar[0] + bar[1]) / 2
+        canvas.box("Cont", centre - 0.08, middle - 0.08, centre + 0.08, middle + 0.08)
+    canvas.box("GatPoly", chosen[0] - 0.15, bar[0], chosen[-1] + 0.15, bar[1])
+    middle = (bar[0] + bar[1]) / 2
+    canvas.box("Metal1", chosen[0] - 0.13, middle - 0.13, chosen[-1] + 0.13, middle + 0.13)
+    return middle
+
+
+def draw_outstage():
+    canvas = Canvas("outstage")
+    (gain_width, gain_fingers), (cascode_width, cascode_fingers) = OUTSTAGE["gain"], OUTSTAGE["cascode"]
+    finger = gain_width / gain_fingers
+    if cascode_width / cascode_fingers != finger:
+        raise SystemExit("M2 and M2c share one diffusion, so their fingers must be equally wide")
+    stripes, gates = cascode_pattern(gain_fingers, cascode_fingers)
+
+    # GAIN PAIR ON ONE DIFFUSION
+    pair = Mos(canvas, "nmos", finger * len(gates), len(gates), 0.0, 0.0)
+    pair.widen()
+    third = (finger - 0.4) / 3
+    bands = {"VSS": (0.2, 0.2 + third - 0.15), "D": (0.2 + third + 0.15, 0.2 + 2 * third - 0.15),
+             "T": (0.2 + 2 * third + 0.15, finger - 0.2)}
+    for net, (low, high) in bands.items():
+        canvas.box("Metal2", pair.left, low, pair.right, high)
+    for index, net in enumerate(stripes):
+        low, high = bands[net]
+        centre = pair.centre(index)
+        canvas.via_array("Via1", centre - 0.105, low, centre + 0.105, high)
+    for net in ("VSS", "T"):
+        low, high = bands[net]
+        canvas.box("Metal3", pair.left, low, pair.right, high)
+        canvas.via_array("Via2", pair.left, low, pair.right, high)
+    gate_y = gate_bar(canvas, pair, gates, "G", above=False)
+    cascode_y = gate_bar(canvas, pair, gates, "VC2", above=True)
+
+    # GROUND STRAP AND SUBSTRATE TIES
+    # Metal3 carries 2 mA/um and Via2 0.4 mA a cut (the kit's technology LEF), so the strap
+    # takes the 10 mA straight down across the whole width of the pair.
+    ground = -13.0
+    canvas.box("Metal3", pair.left, ground, pair.right, bands["VSS"][1])
+    tie = pair.bottom - 2.6
+    canvas.place("ptap1", {"w": f"{round(pair.right - pair.left, 2)}u", "l": "1u"}, pair.left, tie)
+    canvas.box("Metal1", pair.left + 0.08, tie + 0.1, pair.right - 0.08, tie + 0.9)
+    canvas.stack("Metal1", "Metal3", pair.left + 0.08, tie + 0.1, pair.right - 0.08, tie + 0.9)
+    canvas.label("Metal3", "VSS", pair.left + 2.0, ground + 2.0, pair.left + 1.0, ground + 1.0,
+                 pair.left + 3.0, ground + 3.0)
+
+    # CAPACITORS ABOVE THE PAIR
+    row = 10.0
+    decoupling, fixed, series = OUTSTAGE["decoupling"], OUTSTAGE["fixed"], OUTSTAGE["series"]
+    decoupling_x = 0.0
+    fixed_x = decoupling_x + decoupling + 2.2
+    series_x = fixed_x + fixed + 3.8
+    plates = {}
+    for name, side, x in (("Cd", decoupling, decoupling_x), ("Cf", fixed, fixed_x), ("Cs", series, series_x)):
+        cell = canvas.place("cmim", {"w": f"{side}u", "l": f"{side}u"}, x, row)
+        left, bottom, right, top = canvas.shapes_of(cell, "TopMetal1")[0]
+        plates[name] = (x + left, row + bottom, x + right, row + top)
+    # Cd and Cf share their VSS bottom plate
+    canvas.box("Metal5", decoupling_x + decoupling, row - 0.6, fixed_x, row + fixed + 0.6)
+
+    # T: pair to the top plates of Cf and Cs
+    gap_left, gap_right = fixed_x + fixed + 0.6, series_x - 0.6
+    canvas.box("Metal3", gap_left - 6.0, bands["T"][0], gap_right + 6.0, 8.0)
+    pad = (gap_left - 1.8, 5.0, gap_right + 1.8, 8.0)
+    canvas.stack("Metal3", "Metal5", *pad)
+    canvas.box("TopMetal1", pad[0], pad[1], pad[2], pad[3])
+    canvas.via_array("TopVia1", *pad)
+    bridge_bottom = min(plates["Cf"][1], plates["Cs"][1])
+    bridge_top = min(plates["Cf"][3], plates["Cs"][3])
+    canvas.box("TopMetal1", gap_left, pad[1], gap_right, bridge_top)
+    canvas.box("TopMetal1", plates["Cf"][2], bridge_bottom, plates["Cs"][0], bridge_top)
+    canvas.label("TopMetal1", "T", (gap_left + gap_right) / 2, 6.5, gap_left, 5.5, gap_right, 7.5)
+
+    # VC2: cascode gates to the top plate of Cd
+    riser = 20.0
+    canvas.stack("Metal1", "Metal4", riser - 0.2, cascode_y - 0.2, riser + 0.2, cascode_y + 0.2)
+    canvas.box("Metal4", riser - 0.2, cascode_y, riser + 0.2, 7.4)
+    canvas.stack("Metal4", "Metal5", riser - 0.35, 6.7, riser + 0.35, 7.4)
+    canvas.box("TopMetal1", riser - 0.9, 6.2, riser + 0.9, row + 1.0)
+    canvas.box("TopVia1", riser - 0.21, 6.84, riser + 0.21, 7.26)
+    canvas.label("TopMetal1", "VC2", riser, 8.0, riser - 0.9, 7.5, riser + 0.9, 8.5)
+
+    # Cd and Cf bottom plates down to the ground strap
+    for x in (5.0, 10.0, 30.0):
+        canvas.box("Metal4", x - 0.3, bands["VSS"][0], x + 0.3, row - 0.1)
+        canvas.via_array("Via4", x - 0.3, row - 0.55, x + 0.3, row - 0.1)
+        canvas.via_array("Via3", x - 0.3, bands["VSS"][0], x + 0.3, bands["VSS"][1])
+
+    # RFOUT on the bottom plate of Cs
+    canvas.label("Metal5", "RFOUT", series_x + series / 2, row - 0.3, series_x, row - 0.6,
+                 series_x + series, row)
+
+    # INPUT: Cc and Rg left of the pair, on the gate bar
+    coupling = OUTSTAGE["coupling"]
+    coupling_x, coupling_y = -4.0 - coupling, -1.0 - coupling
+    canvas.place("cmim", {"w": f"{coupling}u", "l": f"{coupling}u"}, coupling_x, coupling_y)
+    canvas.box("Metal1", -4.4, gate_y - 0.13, pair.gate_centre(0), gate_y + 0.13)
+    canvas.stack("Metal1", "Metal5", -4.4, gate_y - 0.4, -3.6, gate_y + 0.4)
+    canvas.label("TopMetal1", "IN", coupling_x + coupling / 2, coupling_y + coupling / 2,
+                 coupling_x + 1.0, coupling_y + 1.0, coupling_x + coupling - 1.0,
+                 coupling_y + coupling - 1.0)
+    length = OUTSTAGE["gate_length"]
+    resistor_x, resistor_y = -2.25, gate_y - 1.0 - length
+    canvas.place("rppd", {"w": "0.5u", "l": f"{length}u"}, resistor_x, resistor_y)
+    canvas.box("Metal1", resistor_x + 0.02, resistor_y + length + 0.13, resistor_x + 0.48, gate_y + 0.13)
+    canvas.label("Metal1", "VG2", resistor_x + 0.25, resistor_y - 0.28, resistor_x + 0.02,
+                 resistor_y - 0.43, resistor_x + 0.48, resistor_y - 0.13)
+
+    # VDD passes the stage unused
+    canvas.box("Metal2", pair.left, ground - 3.0, pair.right, ground - 1.0)
+    canvas.label("Metal2", "VDD", pair.left + 2.0, ground - 2.0, pair.left + 1.0, ground - 3.0,
+                 pair.left + 3.0, ground - 1.0)
+    return canvas
+
+
+def main():
+    canvas, strap_x, rows = draw_capbank()
+    draw_bank_bias(canvas, strap_x, rows)
+    canvas.write()
+    draw_outstage().write()
+
+
+main()
