@@ -25,9 +25,8 @@ XL1 VDD D1 VSS coil l=3.3n
 XLt VDD T VSS coil l=2n
 
 * WIRE LOADS
+* T, RFOUT and B0 to B3 have none here, because the extracted outstage and capbank carry them.
 Cw_rfin RFIN VSS 30f
-Cw_rfout RFOUT VSS 30f
-Cw_t T VSS 30f
 Cw_d1 D1 VSS 15f
 Cw_g G VSS 10f
 Cw_va VA VSS 5f
@@ -37,8 +36,4 @@ Cw_vg2 VG2 VSS 10f
 Cw_vc1 VC1 VSS 10f
 Cw_vc2 VC2 VSS 10f
 Cw_vdb VDB VSS 10f
-Cw_b0 B0 VSS 5f
-Cw_b1 B1 VSS 5f
-Cw_b2 B2 VSS 5f
-Cw_b3 B3 VSS 5f
 .ends parlo
