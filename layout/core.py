@@ -470,15 +470,15 @@ def draw_outstage():
 
     # GAIN PAIR ON ONE DIFFUSION
     pair = Mos(canvas, "nmos", finger * len(gates), len(gates), 0.0, 0.0)
-    pair.widen()
-    third = (finger - 0.4) / 3
-    bands = {"VSS": (0.2, 0.2 + third - 0.15), "D": (0.2 + third + 0.15, 0.2 + 2 * third - 0.15),
-             "T": (0.2 + 2 * third + 0.15, finger - 0.2)}
+    # D carries no current along the pair, so its strap is one via high and kept away from T
+    middle = finger / 2
+    bands = {"VSS": (0.2, middle - 0.7), "D": (middle - 0.2, middle + 0.2), "T": (middle + 0.7, finger - 0.2)}
     for net, (low, high) in bands.items():
         canvas.box("Metal2", pair.left, low, pair.right, high)
     for index, net in enumerate(stripes):
         low, high = bands[net]
         centre = pair.centre(index)
+        canvas.box("Metal1", centre - 0.105, low - 0.05, centre + 0.105, high + 0.05)
         canvas.via_array("Via1", centre - 0.105, low, centre + 0.105, high)
     for net in ("VSS", "T"):
         low, high = bands[net]
