@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl unit logic-test synth selftune test signoff timing-shift layout clean
+.PHONY: all rtl unit logic-test synth selftune test signoff timing-shift layout extract plots clean
 
 all: rtl
 
@@ -28,10 +28,24 @@ synth:
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-layout: build/gds/capbank.gds
+layout: build/gds/capbank.gds build/gds/outstage.gds
 
 build/gds/capbank.gds build/gds/outstage.gds &: layout/core.py
 	klayout -zz -r layout/core.py
+
+plots: layout
+	klayout -zz -r layout/plot.py
+
+# EXTRACTION
+# The whole-circuit benches simulate the core with the gate fingers of each transistor joined.
+extract: build/joined/outstage.spice build/joined/capbank.spice
+
+.PRECIOUS: build/extracted/%.spice
+build/extracted/%.spice: build/gds/%.gds
+	signoff extract signoff/core.toml $*
+
+build/joined/%.spice: build/extracted/%.spice layout/join_fingers.py
+	$(PYTHON) layout/join_fingers.py $< $@
 
 # TESTS
 unit:
@@ -44,7 +58,7 @@ selftune: rtl
 signoff: rtl
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-test: unit logic-test synth rtl layout signoff
+test: unit logic-test synth rtl layout extract signoff
 
 # R4: pick with CCLK and RST moved against SA and SB
 timing-shift: rtl
