@@ -44,8 +44,8 @@ extract: build/joined/outstage.spice build/joined/capbank.spice
 build/extracted/%.spice: build/gds/%.gds
 	signoff extract signoff/core.toml $*
 
-build/joined/%.spice: build/extracted/%.spice layout/join_fingers.py
-	$(PYTHON) layout/join_fingers.py $< $@
+build/joined/%.spice: build/extracted/%.spice ip/%.sp layout/join_fingers.py
+	$(PYTHON) layout/join_fingers.py $< ip/$*.sp $@
 
 # TESTS
 unit:

@@ -22,9 +22,10 @@ def value(text, line_number):
 
 
 def logical_lines(text):
-    """Lines with SPICE continuations joined, each with the number of its first line."""
+    """Lines with SPICE continuations joined and end-of-line comments cut, with line numbers."""
     lines = []
     for number, line in enumerate(text.splitlines(), start=1):
+        line = line.split(";", 1)[0]
         if line.startswith("+"):
             if not lines:
                 raise NetlistError(f"line {number}: continuation with nothing to continue")
@@ -78,8 +79,31 @@ def check_other(line, number):
     raise NetlistError(f"line {number}: not a line of an extracted netlist: {line}")
 
 
-def join(text):
-    """Magic's netlist with the fingers of each transistor joined into one device with ng."""
+def schematic_names(text):
+    """Transistor names of a schematic by model, gate, bulk and channel nets, where unique."""
+    names, seen = {}, set()
+    for number, line in logical_lines(text):
+        if not is_mos(line):
+            continue
+        tokens = [token for token in line.split() if "=" not in token]
+        if len(tokens) != 6:
+            raise NetlistError(f"schematic line {number}: a transistor needs four nets and a model: {line}")
+        name, drain, gate, source, bulk, model = (token.lower() for token in tokens)
+        key = (model, gate, bulk, frozenset((drain, source)))
+        if key in seen:
+            names.pop(key, None)
+        else:
+            names[key] = tokens[0]
+        seen.add(key)
+    return names
+
+
+def join(text, names=None):
+    """Magic's netlist with the fingers of each transistor joined into one device with ng.
+
+    A joined device takes the name of the schematic's transistor on the same nets, so that
+    probes such as @n.x1.xout.xm2.nsg13_lv_nmos[gm] reach it.
+    """
     groups = {}
     order = []
     output = []
@@ -101,12 +125,18 @@ def join(text):
     if not order:
         raise NetlistError("no transistor found")
 
-    joined = {key: device_line(groups[key]) for key in order}
+    joined = {}
+    for key in order:
+        fingers = groups[key]
+        first = fingers[0]
+        wanted = (first["model"].lower(), first["gate"].lower(), first["bulk"].lower(),
+                  frozenset((first["drain"].lower(), first["source"].lower())))
+        joined[key] = device_line(fingers, (names or {}).get(wanted, first["name"]))
     lines = [joined[item] if isinstance(item, tuple) else item for item in output]
     return "* fingers joined by layout/join_fingers.py\n" + "\n".join(lines) + "\n"
 
 
-def device_line(fingers):
+def device_line(fingers, name):
     first = fingers[0]
     drain, source = first["drain"], first["source"]
     # junction areas and perimeters follow the net that each finger's side sits on
@@ -125,19 +155,20 @@ def device_line(fingers):
         as_, ps = area[source]["area"], area[source]["perimeter"]
     width = sum(finger["w"] for finger in fingers)
     rest = " ".join(f"{key}={text}" for key, text in first["rest"].items())
-    return (f"{first['name']} {drain} {first['gate']} {source} {first['bulk']} {first['model']} "
+    return (f"{name} {drain} {first['gate']} {source} {first['bulk']} {first['model']} "
             f"w={width:.6g} l={first['l']:.6g} ng={len(fingers)} ad={ad:.6g} as={as_:.6g} "
             f"pd={pd:.6g} ps={ps:.6g} {rest}").rstrip()
 
 
 def main(arguments):
-    if len(arguments) != 2:
-        sys.exit("usage: join_fingers.py MAGIC_NETLIST OUTPUT")
-    source, target = Path(arguments[0]), Path(arguments[1])
-    if not source.is_file():
-        sys.exit(f"{source} is missing")
+    if len(arguments) != 3:
+        sys.exit("usage: join_fingers.py MAGIC_NETLIST SCHEMATIC OUTPUT")
+    source, schematic, target = (Path(argument) for argument in arguments)
+    for path in (source, schematic):
+        if not path.is_file():
+            sys.exit(f"{path} is missing")
     try:
-        text = join(source.read_text())
+        text = join(source.read_text(), schematic_names(schematic.read_text()))
     except NetlistError as error:
         sys.exit(f"{source}: {error}")
     target.parent.mkdir(parents=True, exist_ok=True)

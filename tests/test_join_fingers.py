@@ -57,7 +57,15 @@ def test_bad_capacitor_value_fails():
         join_fingers.join(text)
 
 
+def test_joined_devices_take_the_schematic_names(tmp_path):
+    target = tmp_path / "pair.spice"
+    join_fingers.main([str(CASES / "fingers.spice"), str(CASES / "pair.sp"), str(target)])
+    assert sorted(devices(target.read_text())) == ["XMn", "XMp"]
+
+
 def test_missing_file_fails(tmp_path):
-    with pytest.raises(SystemExit, match="missing"):
-        join_fingers.main([str(tmp_path / "absent.spice"), str(tmp_path / "out.spice")])
-    assert not (tmp_path / "out.spice").exists()
+    for arguments in ([tmp_path / "absent.spice", CASES / "pair.sp"],
+                      [CASES / "fingers.spice", tmp_path / "absent.sp"]):
+        with pytest.raises(SystemExit, match="missing"):
+            join_fingers.main([str(path) for path in arguments] + [str(tmp_path / "out.spice")])
+        assert not (tmp_path / "out.spice").exists()
