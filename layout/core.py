@@ -15,13 +15,13 @@ BANK = {
     "hold_length": 100.0,              # R0 to R3
 }
 OUTSTAGE = {
-    "coupling": 26.0,                  # Cc side
+    "coupling": 24.0,                  # Cc side
     "decoupling": 35.0,                # Cd side
-    "fixed": 11.0,                     # Cf side
-    "series": 24.0,                    # Cs side
+    "series": 39.0,                    # Cs side
+    "shunt": 19.0,                     # Cp side
     "gate_length": 20.0,               # Rg
-    "gain": (304, 76),                 # M2
-    "cascode": (456, 114),             # M2c
+    "gain": (456, 114),                # M2
+    "cascode": (684, 171),             # M2c
 }
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -423,23 +423,24 @@ def draw_bank_bias(canvas, strap_x, rows):
 def cascode_pattern(gain_fingers, cascode_fingers):
     """Stripe nets and gate nets along one diffusion shared by M2 and M2c.
 
-    Each group runs VSS, M2, D, then pairs of M2c around a T stripe, then D, M2, VSS, so
-    that every D stripe lies between the two transistors and no current runs along D.
+    Every other stripe is D, between one finger of each transistor, so no current runs
+    along D. The stripes between are VSS (M2 on both sides) or T (M2c on both sides),
+    spread evenly, and an end stripe of VSS or T makes an odd finger count.
     """
-    groups = gain_fingers // 2
-    pairs = cascode_fingers // 2
-    if gain_fingers % 2 or cascode_fingers % 2 or pairs < groups:
-        raise SystemExit("M2 and M2c need even finger counts and M2c at least as many as M2")
-    stripes, gates = [], []
-    for group in range(groups):
-        count = (group + 1) * pairs // groups - group * pairs // groups
-        stripes += ["VSS", "D"]
-        gates += ["G"]
-        for pair in range(count):
-            stripes += ["T", "D"]
-            gates += ["VC2", "VC2"]
-        gates += ["G"]
-    stripes.append("VSS")
+    ends = {(0, 0): ("VSS", "VSS"), (0, 1): (None, "T"), (1, 0): (None, "VSS"), (1, 1): ("VSS", "T")}
+    left, right = ends[gain_fingers % 2, cascode_fingers % 2]
+    inner_gain = (gain_fingers - [left, right].count("VSS")) // 2
+    inner_cascode = (cascode_fingers - [left, right].count("T")) // 2
+    total = inner_gain + inner_cascode
+    stripes = ([left] if left else []) + ["D"]
+    for index in range(total):
+        gain = (index + 1) * inner_gain // total > index * inner_gain // total
+        stripes += ["VSS" if gain else "T", "D"]
+    if right:
+        stripes.append(right)
+    gates = ["G" if "VSS" in pair else "VC2" for pair in zip(stripes, stripes[1:])]
+    if gates.count("G") != gain_fingers or gates.count("VC2") != cascode_fingers:
+        raise SystemExit(f"no shared diffusion for {gain_fingers} and {cascode_fingers} fingers")
     return stripes, gates
 
 
@@ -450,14 +451,20 @@ def gate_bar(canvas, mos, gates, net, above):
         extension, bar = (mos.top + 0.17, mos.top + 0.38), (mos.top + 0.37, mos.top + 0.79)
     else:
         extension, bar = (mos.bottom - 0.38, mos.bottom - 0.17), (mos.bottom - 0.79, mos.bottom - 0.37)
+    middle = (bar[0] + bar[1]) / 2
     for centre in chosen:
         canvas.box("GatPoly", centre - 0.065, extension[0], centre + 0.065, extension[1])
-        middle = (bar[0] + bar[1]) / 2
         canvas.box("Cont", centre - 0.08, middle - 0.08, centre + 0.08, middle + 0.08)
     canvas.box("GatPoly", chosen[0] - 0.15, bar[0], chosen[-1] + 0.15, bar[1])
-    middle = (bar[0] + bar[1]) / 2
     canvas.box("Metal1", chosen[0] - 0.13, middle - 0.13, chosen[-1] + 0.13, middle + 0.13)
-    return middle
+    return middle, chosen[0]
+
+
+def place_cmim(canvas, side, x, y):
+    """A cmim and its top plate on TopMetal1, whose inset from the MIM depends on the size."""
+    cell = canvas.place("cmim", {"w": f"{side}u", "l": f"{side}u"}, x, y)
+    left, bottom, right, top = canvas.shapes_of(cell, "TopMetal1")[0]
+    return x + left, y + bottom, x + right, y + top
 
 
 def draw_outstage():
@@ -484,47 +491,51 @@ def draw_outstage():
         low, high = bands[net]
         canvas.box("Metal3", pair.left, low, pair.right, high)
         canvas.via_array("Via2", pair.left, low, pair.right, high)
-    gate_y = gate_bar(canvas, pair, gates, "G", above=False)
-    cascode_y = gate_bar(canvas, pair, gates, "VC2", above=True)
+    gate_y, gate_start = gate_bar(canvas, pair, gates, "G", above=False)
+    cascode_y, _ = gate_bar(canvas, pair, gates, "VC2", above=True)
 
     # GROUND STRAP AND SUBSTRATE TIES
     # Metal3 carries 2 mA/um and Via2 0.4 mA a cut (the kit's technology LEF), so the strap
-    # takes the 10 mA straight down across the whole width of the pair.
+    # takes the drain current straight down across the whole width of the pair.
     ground = -13.0
     canvas.box("Metal3", pair.left, ground, pair.right, bands["VSS"][1])
     tie = pair.bottom - 2.6
     canvas.place("ptap1", {"w": f"{round(pair.right - pair.left, 2)}u", "l": "1u"}, pair.left, tie)
-    canvas.box("Metal1", pair.left + 0.08, tie + 0.1, pair.right - 0.08, tie + 0.9)
     canvas.stack("Metal1", "Metal3", pair.left + 0.08, tie + 0.1, pair.right - 0.08, tie + 0.9)
     canvas.label("Metal3", "VSS", pair.left + 2.0, ground + 2.0, pair.left + 1.0, ground + 1.0,
                  pair.left + 3.0, ground + 3.0)
 
-    # CAPACITORS ABOVE THE PAIR
+    # CAPACITORS ABOVE THE PAIR: Cd, Cp, Cs
     row = 10.0
-    decoupling, fixed, series = OUTSTAGE["decoupling"], OUTSTAGE["fixed"], OUTSTAGE["series"]
+    decoupling, shunt, series = OUTSTAGE["decoupling"], OUTSTAGE["shunt"], OUTSTAGE["series"]
     decoupling_x = 0.0
-    fixed_x = decoupling_x + decoupling + 2.2
-    series_x = fixed_x + fixed + 3.8
-    plates = {}
-    for name, side, x in (("Cd", decoupling, decoupling_x), ("Cf", fixed, fixed_x), ("Cs", series, series_x)):
-        cell = canvas.place("cmim", {"w": f"{side}u", "l": f"{side}u"}, x, row)
-        left, bottom, right, top = canvas.shapes_of(cell, "TopMetal1")[0]
-        plates[name] = (x + left, row + bottom, x + right, row + top)
-    # Cd and Cf share their VSS bottom plate
-    canvas.box("Metal5", decoupling_x + decoupling, row - 0.6, fixed_x, row + fixed + 0.6)
+    shunt_x = decoupling_x + decoupling + 2.2
+    series_x = shunt_x + shunt + 6.0
+    place_cmim(canvas, decoupling, decoupling_x, row)
+    shunt_plate = place_cmim(canvas, shunt, shunt_x, row)
+    series_plate = place_cmim(canvas, series, series_x, row)
+    # Cd and Cp share their VSS bottom plate
+    canvas.box("Metal5", decoupling_x + decoupling, row - 0.6, shunt_x, row + shunt + 0.6)
 
-    # T: pair to the top plates of Cf and Cs
-    gap_left, gap_right = fixed_x + fixed + 0.6, series_x - 0.6
-    canvas.box("Metal3", gap_left - 6.0, bands["T"][0], gap_right + 6.0, 8.0)
-    pad = (gap_left - 1.8, 5.0, gap_right + 1.8, 8.0)
+    # RFOUT: bottom plate of Cs to the top plate of Cp, TopVia1 on a tab of the Cs plate.
+    # The tab keeps the RFOUT TopMetal1 1.8 um from the top plate of Cs (T).
+    tab = series_x - 3.0
+    canvas.box("Metal5", tab, row - 0.6, series_x, row + shunt)
+    canvas.box("TopMetal1", shunt_plate[2] - 0.5, shunt_plate[1], series_x - 1.8, shunt_plate[3])
+    canvas.via_array("TopVia1", tab - 0.2, row + 1.0, series_x - 1.8, shunt_plate[3] - 1.0)
+    canvas.label("Metal5", "RFOUT", series_x + series / 2, row - 0.3, series_x, row - 0.6,
+                 series_x + series, row)
+
+    # T: pair to the top plate of Cs, on its right
+    strap_left, strap_right = series_x + series + 0.6, series_x + series + 3.2
+    canvas.box("Metal3", strap_left - 6.0, bands["T"][0], strap_right + 6.0, 8.0)
+    pad = (strap_left - 1.8, 5.0, strap_right + 1.8, 8.0)
     canvas.stack("Metal3", "Metal5", *pad)
-    canvas.box("TopMetal1", pad[0], pad[1], pad[2], pad[3])
+    canvas.box("TopMetal1", *pad)
     canvas.via_array("TopVia1", *pad)
-    bridge_bottom = min(plates["Cf"][1], plates["Cs"][1])
-    bridge_top = min(plates["Cf"][3], plates["Cs"][3])
-    canvas.box("TopMetal1", gap_left, pad[1], gap_right, bridge_top)
-    canvas.box("TopMetal1", plates["Cf"][2], bridge_bottom, plates["Cs"][0], bridge_top)
-    canvas.label("TopMetal1", "T", (gap_left + gap_right) / 2, 6.5, gap_left, 5.5, gap_right, 7.5)
+    canvas.box("TopMetal1", strap_left, pad[1], strap_right, series_plate[3])
+    canvas.box("TopMetal1", series_plate[2] - 0.5, series_plate[1], strap_right, series_plate[3])
+    canvas.label("TopMetal1", "T", (strap_left + strap_right) / 2, 6.5, strap_left, 5.5, strap_right, 7.5)
 
     # VC2: cascode gates to the top plate of Cd
     riser = 20.0
@@ -535,21 +546,17 @@ def draw_outstage():
     canvas.box("TopVia1", riser - 0.21, 6.84, riser + 0.21, 7.26)
     canvas.label("TopMetal1", "VC2", riser, 8.0, riser - 0.9, 7.5, riser + 0.9, 8.5)
 
-    # Cd and Cf bottom plates down to the ground strap
-    for x in (5.0, 10.0, 30.0):
+    # Cd and Cp bottom plates down to the ground strap
+    for x in (5.0, 10.0, 30.0, shunt_x + shunt / 2):
         canvas.box("Metal4", x - 0.3, bands["VSS"][0], x + 0.3, row - 0.1)
         canvas.via_array("Via4", x - 0.3, row - 0.55, x + 0.3, row - 0.1)
         canvas.via_array("Via3", x - 0.3, bands["VSS"][0], x + 0.3, bands["VSS"][1])
 
-    # RFOUT on the bottom plate of Cs
-    canvas.label("Metal5", "RFOUT", series_x + series / 2, row - 0.3, series_x, row - 0.6,
-                 series_x + series, row)
-
     # INPUT: Cc and Rg left of the pair, on the gate bar
     coupling = OUTSTAGE["coupling"]
     coupling_x, coupling_y = -4.0 - coupling, -1.0 - coupling
-    canvas.place("cmim", {"w": f"{coupling}u", "l": f"{coupling}u"}, coupling_x, coupling_y)
-    canvas.box("Metal1", -4.4, gate_y - 0.13, pair.gate_centre(0), gate_y + 0.13)
+    place_cmim(canvas, coupling, coupling_x, coupling_y)
+    canvas.box("Metal1", -4.4, gate_y - 0.13, gate_start, gate_y + 0.13)
     canvas.stack("Metal1", "Metal5", -4.4, gate_y - 0.4, -3.6, gate_y + 0.4)
     canvas.label("TopMetal1", "IN", coupling_x + coupling / 2, coupling_y + coupling / 2,
                  coupling_x + 1.0, coupling_y + 1.0, coupling_x + coupling - 1.0,
