@@ -32,7 +32,7 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
     "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
     "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "TopVia2": (133, 0), "TopMetal2": (134, 0), "NWell": (31, 0), "pSD": (14, 0),
+    "TopVia2": (133, 0), "TopMetal2": (134, 0), "NWell": (31, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
@@ -56,11 +56,11 @@ class Canvas:
         self.top.shapes(self.layers[layer]).insert(
             pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
-    def place(self, pcell, params, x, y, rotation=0):
+    def place(self, pcell, params, x, y):
         cell = self.layout.create_cell(pcell, "SG13_dev", params)
         if cell is None:
             raise SystemExit(f"PCell {pcell} did not build with {params}")
-        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, False, x, y)))
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
         return cell
 
     def shapes_of(self, cell, layer):
@@ -122,13 +122,12 @@ class Mos:
             raise SystemExit(f"{kind} finger of {finger} um: not a multiple of 10 nm or under 0.3 um")
         cell = canvas.place(kind, {"w": f"{width}u", "l": f"{length}u", "ng": fingers}, x, y)
         self.canvas = canvas
-        self.stripes = [box for box in canvas.shapes_of(cell, "Metal1")]
+        self.stripes = canvas.shapes_of(cell, "Metal1")
         self.gates = canvas.shapes_of(cell, "GatPoly")
         self.bottom, self.top = y, y + finger
         self.left = x
         self.right = x + fingers * (length + 0.38) + 0.3
         self.x = x
-        self.y = y
         if len(self.stripes) != fingers + 1 or len(self.gates) != fingers:
             raise SystemExit(f"{kind} {width}/{fingers}: unexpected PCell geometry")
 
@@ -189,7 +188,7 @@ BRANCHES = [
     [0, 1, 1, None],
 ]
 DUMMY = "dummy"
-JOG_ROWS = [-3.8, -4.6, -5.4, -6.2]   # Metal3 from each switch node to its hold resistor
+HOLD_ROWS = [-3.8, -4.6, -5.4, -6.2]   # Metal3 from each switch node to its hold resistor
 SWITCH_TOP = -7.2
 RAIL = "Metal3"
 
@@ -378,11 +377,11 @@ def draw_bank_bias(canvas, strap_x, rows):
         columns[name] = (x + 0.25, y - 0.28)
     for bit in range(4):
         x, _ = columns[bit]
-        jog = JOG_ROWS[bit]
+        level = HOLD_ROWS[bit]
         canvas.stack("Metal1", "Metal3", x - 0.2, top_terminal - 0.2, x + 0.2, top_terminal + 0.2)
-        canvas.box("Metal3", x - 0.2, top_terminal, x + 0.2, jog)
-        canvas.box("Metal3", x - 0.2, jog - 0.2, strap_x[bit] + 0.2, jog + 0.2)
-        canvas.via_array("Via3", strap_x[bit] - 0.2, jog - 0.2, strap_x[bit] + 0.2, jog + 0.2)
+        canvas.box("Metal3", x - 0.2, top_terminal, x + 0.2, level)
+        canvas.box("Metal3", x - 0.2, level - 0.2, strap_x[bit] + 0.2, level + 0.2)
+        canvas.via_array("Via3", strap_x[bit] - 0.2, level - 0.2, strap_x[bit] + 0.2, level + 0.2)
 
     # MID: bias divider to the four hold resistors
     spine = -13.0
