@@ -1,14 +1,16 @@
 .subckt outstage VDD VSS IN VG2 VC2 T RFOUT
 * INPUT COUPLING
-XCc IN G cap_cmim w=26u l=26u   ; 1 pF, 2.5 x the gate capacitance
+XCc IN G cap_cmim w=24u l=24u   ; 0.87 pF, divides against the gate to set S21 near 13.5 dB at tt
 XRg VG2 G VSS rppd w=0.5u l=20u ; about 10 kohm, well above the stage-1 load
 
 * GAIN PAIR
-XM2 D G VSS VSS sg13_lv_nmos w=304u l=0.13u ng=76   ; 10 mA at low Vdsat for headroom at 1.08 V
-XM2c T VC2 D VSS sg13_lv_nmos w=456u l=0.13u ng=114 ; 1.5 x M2, lower Vgs leaves M2 more drain voltage at 1.08 V
+XM2 D G VSS VSS sg13_lv_nmos w=456u l=0.13u ng=114   ; 11 mA at low current density, keeps gm linear at 0 dBm
+XM2c T VC2 D VSS sg13_lv_nmos w=684u l=0.13u ng=171 ; 1.5 x M2, lower Vgs leaves M2 more drain voltage at 1.08 V
 XCd VC2 VSS cap_cmim w=35u l=35u                    ; cascode gate decoupling, 1.8 pF
 
 * TANK AND MATCH
-XCf T VSS cap_cmim w=11u l=11u  ; fixed tank capacitance, puts the tt optimum at code 6.5
-XCs T RFOUT cap_cmim w=24u l=24u ; series arm of the L-section, about 0.9 pF
+* Capacitive tap: the load at T goes as the square of (Cs + Cp) / Cs, a ratio of
+* two cmims that move together, so the cmim corner moves it by about 4% (near 95 ohm at tt).
+XCs T RFOUT cap_cmim w=39u l=39u ; 2.3 pF series arm
+XCp RFOUT VSS cap_cmim w=19u l=19u ; 0.54 pF shunt arm, with the RFOUT wire
 .ends outstage

@@ -22,7 +22,7 @@ Xcmp VDD VSS VA VB CCLK CMP comparator
 XLg LGA G VSS coil l=7.5n
 XLs S VSS VSS coil l=0.3n
 XL1 VDD D1 VSS coil l=3.3n
-XLt VDD T VSS coil l=2n
+XLt VDD T VSS coil l=1.85n   ; tunes the tank at code 6.5 with the wider M2c
 
 * WIRE LOADS
 Cw_rfin RFIN VSS 30f
