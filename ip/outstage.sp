@@ -1,6 +1,6 @@
 .subckt outstage VDD VSS IN VG2 VC2 T RFOUT
 * INPUT COUPLING
-XCc IN G cap_cmim w=24u l=24u   ; 0.87 pF, divides against the gate to set S21 near 13.5 dB at tt
+XCc IN G cap_cmim w=28u l=28u   ; 1.2 pF, a smaller one trims gain but compresses against the gate's varying capacitance
 XRg VG2 G VSS rppd w=0.5u l=20u ; about 10 kohm, well above the stage-1 load
 
 * GAIN PAIR
