@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl unit logic-test synth selftune test signoff timing-shift clean
+.PHONY: all rtl unit logic-test synth selftune test signoff timing-shift crossed clean
 
 all: rtl
 
@@ -40,6 +40,13 @@ test: unit logic-test synth rtl signoff
 # R4: pick with CCLK and RST moved against SA and SB
 timing-shift: rtl
 	for shift in -200 200; do PICK_SHIFT_PS=$$shift signoff sim signoff/parlo.toml pick --corner tt || exit 1; done
+
+# CROSSED CORNERS
+# Each block's short bench at the crossings of benches/crossed.toml, outside CI
+CROSSINGS := ss_cold_bcs,ss_hot_bcs,ss_cold_high,ff_hot_low,ff_hot_low_wcs,ff_cold_wcs
+
+crossed: rtl
+	signoff sim benches/crossed.toml sparam comp supply span stab pick --corner $(CROSSINGS) -j 2 --out build/crossed
 
 clean:
 	rm -rf build
