@@ -10,7 +10,7 @@ XCd VC2 VSS cap_cmim w=35u l=35u                    ; cascode gate decoupling, 1
 
 * TANK AND MATCH
 * Capacitive tap: the load at T goes as the square of (Cs + Cp) / Cs, a ratio of
-* two cmims that move together, so the cmim corner moves it by about 4% (near 95 ohm at tt).
-XCs T RFOUT cap_cmim w=39u l=39u ; 2.3 pF series arm
-XCp RFOUT VSS cap_cmim w=19u l=19u ; 0.54 pF shunt arm, with the RFOUT wire
+* two cmims that move together, so the cmim corner moves it by about 5% (near 110 ohm at tt).
+XCs T RFOUT cap_cmim w=36u l=36u ; 1.95 pF series arm
+XCp RFOUT VSS cap_cmim w=20u l=20u ; 0.6 pF shunt arm, with the RFOUT wire
 .ends outstage
