@@ -15,10 +15,10 @@ BANK = {
     "hold_length": 100.0,              # R0 to R3
 }
 OUTSTAGE = {
-    "coupling": 24.0,                  # Cc side
+    "coupling": 28.0,                  # Cc side
     "decoupling": 35.0,                # Cd side
-    "series": 39.0,                    # Cs side
-    "shunt": 19.0,                     # Cp side
+    "series": 36.0,                    # Cs side
+    "shunt": 20.0,                     # Cp side
     "gate_length": 20.0,               # Rg
     "gain": (456, 114),                # M2
     "cascode": (684, 171),             # M2c
