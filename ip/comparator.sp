@@ -1,23 +1,26 @@
 .subckt comparator VDD VSS VA VB CCLK CMP
 
 * CLOCK INVERTER
-XCKP CKB CCLK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1  ; drives tail and five precharge gates in ~50 ps
-XCKN CKB CCLK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  ; same
+XCKP CKB CCLK VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4  ; drives the wide tail and the long precharge gates in ~60 ps at ss_cold
+XCKN CKB CCLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2  ; same
 
 * TAIL AND INPUT PAIR
-XMT S CKB VDD VDD sg13_lv_pmos w=12u l=0.13u ng=6  ; fast tail rise, decision ~1.3 ns at ss_cold
-XM1 X VA S VDD sg13_lv_pmos w=30u l=1u ng=6  ; 30 um2 pmos pair for the 0.15 to 0.5 V input, offset sigma ~0.7 mV
-XM2 Y VB S VDD sg13_lv_pmos w=30u l=1u ng=6  ; same as XM1
+XMT S CKB VDD VDD sg13_lv_pmos w=24u l=0.13u ng=12  ; S up in ~80 ps with the wide pair
+XM1 X VA S VDD sg13_lv_pmos w=60u l=1.1u ng=12  ; long for the kit's fixed length sigma, wide for current at 0.5 V and ss_cold
+XM2 Y VB S VDD sg13_lv_pmos w=60u l=1.1u ng=12  ; same as XM1
 
 * LATCH
-XM3 OA OB X VDD sg13_lv_pmos w=4u l=0.13u ng=1  ; regeneration speed
-XM4 OB OA Y VDD sg13_lv_pmos w=4u l=0.13u ng=1  ; same as XM3
-XM5 OA OB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1  ; regeneration speed
-XM6 OB OA VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1  ; same as XM5
+XM3 OA OB X VDD sg13_lv_pmos w=8u l=0.2u ng=2  ; 0.8 mV offset term, a longer L moves the offset onto XM5
+XM4 OB OA Y VDD sg13_lv_pmos w=8u l=0.2u ng=2  ; same as XM3
+XM5 OA OB VSS VSS sg13_lv_nmos w=4u l=0.52u ng=2  ; long L keeps its gain from the pair high, 0.35 mV offset term
+XM6 OB OA VSS VSS sg13_lv_nmos w=4u l=0.52u ng=2  ; same as XM5
 
 * PRECHARGE LOW
-XP1 X CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; minimum, 31 ns to reset
-XP2 Y CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; minimum
+* When S rises the pair's channel charge pulls X and Y below ground, and XP1 and XP2
+* conduct in reverse until they recover. The offset that their mismatch leaves does not
+* shrink with their current, only with their area.
+XP1 X CKB VSS VSS sg13_lv_nmos w=1u l=1u ng=1  ; 1 um2, offset term ~0.25 mV
+XP2 Y CKB VSS VSS sg13_lv_nmos w=1u l=1u ng=1  ; same as XP1
 XP3 OA CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; minimum
 XP4 OB CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; minimum
 * Hold the common source low while idle. Left floating it follows the higher input
@@ -25,22 +28,22 @@ XP4 OB CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; minimum
 XP5 S CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; minimum
 
 * OUTPUT INVERTERS
-XIAP AN OA VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1  ; high threshold, ignores the common rise of OA and OB
-XIAN AN OA VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  ; weak pull-down for the high threshold
-XIBP BN OB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1  ; same as XIAP
-XIBN BN OB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  ; same as XIAN
+XIAP AN OA VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2  ; high threshold, ignores the common rise of OA and OB
+XIAN AN OA VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  ; weak pull-down for the high threshold
+XIBP BN OB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2  ; same as XIAP
+XIBN BN OB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  ; same as XIAN
 
 * NAND SR LATCH
-XSP1 Q AN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  ; minimum logic
-XSP2 Q QB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  ; minimum logic
-XSN1 Q AN NQ VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; minimum logic
-XSN2 NQ QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; minimum logic
-XRP1 QB BN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  ; minimum logic
-XRP2 QB Q VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  ; minimum logic
-XRN1 QB BN NQB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; minimum logic
-XRN2 NQB Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; minimum logic
+XSP1 Q AN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  ; twice minimum, sets CMP sooner at ss_cold
+XSP2 Q QB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  ; same
+XSN1 Q AN NQ VSS sg13_lv_nmos w=1u l=0.13u ng=1  ; same
+XSN2 NQ QB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  ; same
+XRP1 QB BN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  ; same
+XRP2 QB Q VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  ; same
+XRN1 QB BN NQB VSS sg13_lv_nmos w=1u l=0.13u ng=1  ; same
+XRN2 NQB Q VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  ; same
 
 * OUTPUT
-XOP CMP QB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  ; drives the adc_bridge only
-XON CMP QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; same
+XOP CMP QB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1  ; drives the adc_bridge only
+XON CMP QB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  ; same
 .ends comparator
