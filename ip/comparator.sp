@@ -1,11 +1,11 @@
 .subckt comparator VDD VSS VA VB CCLK CMP
 
 * CLOCK INVERTER
-XCKP CKB CCLK VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4  ; drives the wide tail and the long precharge gates in ~60 ps at ss_cold
+XCKP CKB CCLK VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4  ; CKB ~85 ps after CCLK at ss_cold with the wide tail and precharge gates
 XCKN CKB CCLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2  ; same
 
 * TAIL AND INPUT PAIR
-XMT S CKB VDD VDD sg13_lv_pmos w=24u l=0.13u ng=12  ; S up in ~80 ps with the wide pair
+XMT S CKB VDD VDD sg13_lv_pmos w=24u l=0.13u ng=12  ; S up ~60 ps after CKB at ss_cold with the wide pair
 XM1 X VA S VDD sg13_lv_pmos w=60u l=1.1u ng=12  ; long for the kit's fixed length sigma, wide for current at 0.5 V and ss_cold
 XM2 Y VB S VDD sg13_lv_pmos w=60u l=1.1u ng=12  ; same as XM1
 
