@@ -34,3 +34,36 @@ Left floating while idle, the common source of the comparator's input pair follo
 
 ## Reset missed at time zero in d_cosim
 Icarus under d_cosim sets every input to 0 before the logic starts, so an RSTN that is already low at t = 0 gives no falling edge and the logic stays unknown. The unknown outputs looked like 0 on the analog side, because the bridge reports only changes. The benches now hold RSTN low from 0 to 80 ns, across a rising and a falling CLK edge.
+
+## Compression at the slow corners with the capacitors at bcs
+The locked slow corners pair ss with wcs capacitors. With ss devices at 1.08 V and the cmim at bcs, the series match capacitor of the L-section fell to about 0.78 pF and the load at T rose from about 143 to 190 ohm, so compression at 0 dBm reached 1.23 dB at 85 C and 1.11 dB at -20 C. The L-section's transformation followed one cmim on its own. The match is now a capacitive tap (Cs in series, Cp from RFOUT to VSS), whose ratio sets the load at T near 110 ohm and moves about 5% over the cmim corners. M2 and M2c were widened and the coupling capacitor raised to 1.2 pF so that stage 2 stays linear at the lower load.
+
+## Decision offset over 3.5 mV on one seed
+On the 10 fixed seeds at tt the decision path's offset reached 3.62 mV (sigma 1.7 mV). The input pair was not the main term. When the tail turns on, the pair's channel charge pulls X and Y below ground and the precharge devices conduct backwards, so their threshold mismatch reaches the input at about 1/16. The 0.13 um latch devices and the length sigma of the pair, which does not shrink with area, added the rest. The pair went to 60u/1.1u, the latch to 8u/0.2u (pMOS) and 4u/0.52u (nMOS), and the X and Y precharge devices to 1u/1u. The worst seed is now 2.23 mV (sigma 1.26 mV).
+
+## Offset bench held the wrong level
+The offset bench first drove T at 0.4 V peak, taken from the plan. The held levels then sat at 0.26 V, while pick holds 0.42 to 0.46 V, and three seeds failed with the worst at 7.2 mV. The tone at T is 0.745 V peak at the best code (comp, tt), so the bench now drives 0.75 V and holds about 0.45 V.
+
+## comp at a 10 ps step
+A 10 ps step on every tone run moved the compression at the tone by up to 0.045 dB and OP1dB by about 0.05 dB at ss_cold. The best code keeps the 5 ps step, and only the codes near the best, which feed the worst compression at 0 dBm, run at 10 ps.
+
+## Bank layout: T open and VSS through the substrate
+In the first drawn bank three units had their top plates off T, because the TopMetal1 plates were joined within each branch only. The switches' Metal3 rail also met the labelled VSS only through the substrate. Every active top plate is now on one T strap, and each bit has a Metal3 tie to the VSS track.
+
+## Bank and output stage DRC
+The first drawn cells broke pSD.b (pMOS 0.6 um apart), M2.d (gate pads under the minimum area) and V2.b1 (via arrays over 3 x 3 need 0.29 um spacing). The output stage's fixed capacitor was open, because the cmim PCell insets its TopMetal1 by an amount that depends on the size (0.09 um at 9 um, 0.46 um at 11 um). Plates are now read back from the PCell, the pMOS sit 0.8 um apart, gate pads are 0.4 um and every small via array uses the wider spacing.
+
+## Output stage after the capacitive tap
+With M2c at 171 fingers the finger pattern began with a cascode finger and the strap to the gate of M2 missed it, and an RFOUT strap sat closer to the Cs plate than TM1.b allows. The pattern now handles odd finger counts and the RFOUT strap keeps its spacing.
+
+## Separate fingers in the extracted core
+Magic extracts every gate finger as a transistor. The whole circuit grew from 116 to 530 PSP devices and a 100 ns transient took 581 CPU s against 95 s on the schematic. layout/join_fingers.py joins the fingers of each transistor into one device with ng and the summed junction areas and keeps every one of Magic's capacitors. The same transient takes 104 CPU s on the joined netlist.
+
+## Probes lost on the extracted core
+sparam prints gm of M2 through @n.x1.xout.xm2..., which Magic's device names do not reach. Joined devices take the schematic's names where the model, gate, bulk and channel nets identify one transistor.
+
+## Gain 1.3 dB higher on the extracted core
+After extraction S21 at tt rose from 15.0 to 16.3 dB and the pick margin fell from 11.6 to 6.1 mV, because the -12 dBm tone sat deeper in compression. Most of the rise comes from Magic's netlist, which sets pre_layout=0, so the kit's model drops its own overlap and fringe estimates. T also carries about 180 fF of drawn wiring against the 30 fF estimate. Stage 1 is now damped harder (R1 18u, Mr 72u), which puts S21 at 12.7 to 14.3 dB on the schematic and 14.0 to 15.7 dB extracted. The lower gain also lowers the tone's level at T, so the pick margin at tt moved from 6.1 to 5.5 mV.
+
+## Bank fault after the bank was drawn
+The planted bank fault patched ip/capbank.sp. Once capbank had its layout key, the simulated netlist came from the layout, and signoff reported the patched schematic as no extraction of the cell, so the row had no value rather than a failing one. The circuit fault now sits in the bias block, which stays schematic.
