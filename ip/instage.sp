@@ -13,7 +13,7 @@ XCd VC1 VSS cap_cmim w=30u l=30u                  ; cascode gate decoupling, 1.3
 * Part of the damping is an nMOS in triode, AC coupled, with a gate a fixed
 * overdrive above threshold. Its resistance follows 1/mobility, so the stage
 * gain rises with temperature and offsets the fall of gm in both stages.
-XR1 VDD D1 VSS rppd w=18u l=2u       ; 34 ohm across L1, stage 1 near +4 dB
+XR1 VDD D1 VSS rppd w=12u l=2u       ; 50 ohm across L1
 XCr D1 RD cap_cmim w=40u l=40u       ; 2.5 pF coupling
-XMr RD VC2 VSS VSS sg13_lv_nmos w=72u l=0.13u ng=18  ; about 13 ohm at tt
+XMr RD VC2 VSS VSS sg13_lv_nmos w=48u l=0.13u ng=12  ; about 20 ohm at tt
 .ends instage
