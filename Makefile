@@ -69,7 +69,7 @@ timing-shift: rtl
 CROSSINGS := ss_cold_bcs,ss_hot_bcs,ss_cold_high,ff_hot_low,ff_hot_low_wcs,ff_cold_wcs
 
 crossed: rtl
-	signoff sim benches/crossed.toml sparam comp supply span stab pick --corner $(CROSSINGS) -j 2 --out build/crossed
+	signoff sim benches/crossed.toml sparam comp supply span stab pick offset --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossed
 
 clean:
 	rm -rf build

@@ -9,7 +9,7 @@ from common import (F0, LOOSE_RELTOL, NEAR_DB, TONE_DBM, ac_gain_sweep, corner, 
                     run, tone_source)
 from meas import compression, sparam, tone, wrdata
 
-INPUTS_DBM = [-30, -20, -17, -15, -13, -12, -11, -10, -8]
+INPUTS_DBM = [-30, -20, -17, -15, -13, -12, -11, -10, -8, -6, -4]
 NEAR_INPUTS_DBM = [-30, -16, -14, -12, -10]
 STOP = 8e-9
 WINDOW = 8 / F0

@@ -63,7 +63,10 @@ Magic extracts every gate finger as a transistor. The whole circuit grew from 11
 sparam prints gm of M2 through @n.x1.xout.xm2..., which Magic's device names do not reach. Joined devices take the schematic's names where the model, gate, bulk and channel nets identify one transistor.
 
 ## Gain 1.3 dB higher on the extracted core
-After extraction S21 at tt rose from 15.0 to 16.3 dB and the pick margin fell from 11.6 to 6.1 mV, because the -12 dBm tone sat deeper in compression. Most of the rise comes from Magic's netlist, which sets pre_layout=0, so the kit's model drops its own overlap and fringe estimates. T also carries about 180 fF of drawn wiring against the 30 fF estimate. Stage 1 is now damped harder (R1 18u, Mr 72u), which puts S21 at 12.7 to 14.3 dB on the schematic and 14.0 to 15.7 dB extracted. The lower gain also lowers the tone's level at T, so the pick margin at tt moved from 6.1 to 5.5 mV.
+After extraction S21 at tt rose from 15.0 to 16.3 dB and the pick margin fell from 6.4 mV (schematic) to 6.1 mV. Most of the rise comes from Magic's netlist, which sets pre_layout=0, so the kit's model drops its own overlap and fringe estimates. T also carries about 180 fF of drawn wiring against the 30 fF estimate. Stage 1 was damped harder (R1 18u, Mr 72u) to bring S21 back to 12.7 to 14.3 dB on the schematic. For the same output, M1 then carried a larger current swing into the lower load and compressed first, so OP1dB at ss_hot with bcs passives fell to 0.43 dBm on the schematic, and the lower tone at T cut the pick margin at tt to 5.5 mV. The damping went back to R1 12u and Mr 48u, and S21 stays above the plan's window.
+
+## comp sweep ended under the 1 dB point
+With the lower stage-1 gain, the power sweep at ff_cold (schematic) ended at -8 dBm input with 0.93 dB of compression, so OP1dB could not be found and the bench failed. The sweep now runs to -4 dBm.
 
 ## Bank fault after the bank was drawn
 The planted bank fault patched ip/capbank.sp. Once capbank had its layout key, the simulated netlist came from the layout, and signoff reported the patched schematic as no extraction of the cell, so the row had no value rather than a failing one. The circuit fault now sits in the bias block, which stays schematic.
