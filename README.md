@@ -1,70 +1,139 @@
 # Parlo
 
-Parlo is a self-tuning 2.4 GHz transmit driver for a wearable radio SoC on IHP SG13G2. It gives about 14 dB of gain from 50 ohm into 50 ohm across 2.40 to 2.48 GHz and reaches 0 dBm at less than 1 dB of compression at typical. After enable it retunes its own output tank with a 4-bit capacitor bank, so the spread of the coils and capacitors costs no gain. The calibration is its own: a peak detector, an untrimmed dynamic comparator and a four-step search in SystemVerilog, done within 2 us of enable.
+Parlo is a self-tuning 2.4 GHz transmit driver for a wearable radio SoC on IHP SG13G2. It gives 15.6 to 17.2 dB of gain from 50 ohm into 50 ohm across 2.40 to 2.48 GHz on the extracted core (14.4 to 15.9 dB on the schematic) and reaches 0 dBm with at most 0.43 dB of compression at every corner. After enable it retunes its own output tank with a 4-bit capacitor bank, so the spread of the coils and capacitors costs no gain. The calibration is its own: a peak detector, an untrimmed dynamic comparator and a four-step search in SystemVerilog, done within 2 us of enable.
 
 ```
             Lg      Ls                       Lt (to VDD)
-RFIN --||--coil--+  coil                   +--coil--+
-                 |   |                     |        |
-              instage (M1, M1c, Cx,   outstage (M2, M2c,       Cs
-              L1 damped by R1 and Mr) --> fixed tank C) --T-----||---- RFOUT
-                                                         |
-                                         capbank B[3:0] -+--> peakdet --VA,VB--> comparator --CMP--> cal_search
+RFIN --||--coil--+  coil                   +--coil--+            Cs
+                 |   |                     |        |      +----||----+---- RFOUT
+              instage (M1, M1c, Cx,   outstage (M2, M2c)  --T          |
+              L1 damped by R1 and Mr) -->                   |          = Cp
+                                                            |          |
+                                         capbank B[3:0] ----+--> peakdet --VA,VB--> comparator --CMP--> cal_search
 IREF --> bias (replicas, EN) --> VG1 VC1 VG2 VC2 VDB          ^ RST SA SB      ^ CCLK              |  CLK EN RSTN
                                                               +----------------+-------------------+  CODE, DONE
 ```
 
-The circuit is hand-written SPICE on sg13_lv MOS, cap_cmim and rppd (ip/, one block a file). The coils are lumped models with a Q of 8 (ip/coil.sp) and stay outside the drawn core. Every digital line into the analog blocks passes through a kit sg13g2_buf_2. The search logic (rtl/cal_search.sv) runs inside ngspice through d_cosim and Icarus.
+The circuit is hand-written SPICE on sg13_lv MOS, cap_cmim and rppd (ip/, one block a file). The coils are lumped models with a Q of 8 (ip/coil.sp) and stay outside the drawn core. The output match is a capacitive tap: Cs in series and Cp from RFOUT to VSS set the load at T near 110 ohm, and because both are cmims their ratio holds that load within about 5% over the cmim corners. Every digital line into the analog blocks passes through a kit sg13g2_buf_2. The search logic (rtl/cal_search.sv) runs inside ngspice through d_cosim and Icarus.
+
+The output stage and the bank are drawn (layout/core.py, KLayout with the kit's PCells). signoff/core.toml judges their DRC, LVS and extraction, and signoff/parlo.toml simulates every row on the extracted core with the other blocks as schematic. The extracted netlist that the benches simulate is Magic's with the gate fingers of each transistor joined into one device (layout/join_fingers.py), because Magic's own, with one device a finger, costs six times the CPU time (see Run time).
+
+| bank | output stage |
+|---|---|
+| ![capbank](doc/layout_capbank.png) | ![outstage](doc/layout_outstage.png) |
 
 ## Results
 
-Every figure below is from the schematic (kit devices with junction areas, estimated wire loads, the lumped coils), from the whole signoff run that `.ci/run` made on a clean clone of commit 0d66e3d on 2026-12-19. Nothing is extracted yet and the model is not built. Rows marked "own" belong to the project's configuration: the search may leave any code within 0.5 dB of the best, so gain, match and compression are also judged over those codes.
+Every figure below comes from two runs of commit d4f97a5. The extracted (ext) figures are the whole `signoff run` that `.ci/run` made on a clean clone with an empty HOME on 2026-12-20, with outstage and capbank extracted (capacitance only, joined fingers) and the rest as schematic. The schematic (sch) figures are `signoff sim signoff/parlo.toml ... --schematic` of the same commit, which simulates every block as schematic. ip/parlo.sp no longer carries the estimated wire loads of the drawn nets (T, RFOUT, B0 to B3), so the schematic column has no wiring on them at all. Rows marked "own" belong to the project's configuration.
 
-| figure | unit | tt | ss_cold | ss_hot | ff_cold | limit |
-|---|---|---|---|---|---|---|
-| S21 at 2.44 GHz, best code | dB | 14.99 | 15.32 | 13.74 | 15.92 | >= 12 |
-| S11, worst 2.40 to 2.48 GHz | dB | -13.07 | -11.61 | -11.66 | -9.13 | <= -8 |
-| S22, worst 2.40 to 2.48 GHz | dB | -19.46 | -19.75 | -21.15 | -13.04 | <= -8 |
-| S22 at best code +/- 1 (R1) | dB | -12.38 | -13.14 | -13.54 | -10.17 |  |
-| best code (R5) |  | 7 | 4 | 4 | 10 | 3 to 12 (plan) |
-| S21, worst over codes within 0.5 dB | dB | 14.53 | 14.91 | 13.31 | 15.53 | >= 12 (own) |
-| S11, worst over codes within 0.5 dB | dB | -13.07 | -11.61 | -11.66 | -9.13 | <= -8 (own) |
-| S22, worst over codes within 0.5 dB | dB | -7.90 | -9.29 | -9.53 | -8.00 | <= -8 (own) |
-| compression at 0 dBm out | dB | 0.37 | 0.74 | 0.80 | 0.28 | <= 1 |
-| compression, worst over codes within 0.5 dB | dB | 0.41 | 0.78 | 0.88 | 0.31 | <= 1 (own) |
-| OP1dB | dBm | 3.06 | 1.08 | 0.74 | 3.86 |  |
-| compression at the -12 dBm tone (R2) | dB | 0.72 | 1.31 | 0.99 | 0.73 |  |
-| peak Vds with the tone (R8) | V | 1.30 | 1.27 | 1.17 | 1.46 |  |
-| pick pairs right |  | 2 | 2 | 2 | 2 | >= 2 |
-| pick margin (R2) | mV | 11.58 | 12.93 | 11.25 | 14.05 |  |
-| mu, 0.1 to 20 GHz, every code |  | 1.00012 | 1.00015 | 1.00015 | 1.00008 | >= 1 |
-| bank span | % | 33.61 | 34.55 | 34.42 | 32.56 | >= 20 |
-| first search step right |  | 1 | 1 | 1 | 1 | >= 1 |
-| supply current, tone applied | mA | 17.78 |  |  |  | <= 26 (13 estimate) |
-| enable to DONE | us | 1.60 |  |  |  | <= 2 |
-| calibrated code |  | 6 |  |  |  |  |
-| calibration loss | dB | 0.0044 |  |  |  | <= 0.5 |
+| figure | unit | tt sch | tt ext | ss_cold sch | ss_cold ext | ss_hot sch | ss_hot ext | ff_cold sch | ff_cold ext | limit |
+|---|---|---|---|---|---|---|---|---|---|---|
+| S21 at 2.44 GHz, best code | dB | 15.01 | 16.28 | 15.77 | 17.04 | 14.42 | 15.63 | 15.85 | 17.23 | >= 12 |
+| S11, worst 2.40 to 2.48 GHz | dB | -13.09 | -13.08 | -11.64 | -11.62 | -11.69 | -11.67 | -9.14 | -9.14 | <= -8 |
+| S22, worst 2.40 to 2.48 GHz | dB | -18.69 | -17.03 | -16.26 | -14.87 | -17.22 | -12.90 | -20.02 | -20.87 | <= -8 |
+| S22 at best code +/- 1 (R1) | dB | -14.13 | -13.91 | -12.40 | -12.25 | -12.90 | -10.25 | -15.04 | -15.85 |  |
+| best code (R5) |  | 7 | 7 | 4 | 4 | 4 | 3 | 11 | 11 | 3 to 12 (plan) |
+| S21, worst over codes within 0.5 dB | dB | 14.66 | 15.80 | 15.32 | 16.67 | 14.02 | 15.32 | 15.36 | 16.79 | >= 12 (own) |
+| S11, worst over codes within 0.5 dB | dB | -13.08 | -13.07 | -11.63 | -11.62 | -11.68 | -11.67 | -9.13 | -9.13 | <= -8 (own) |
+| S22, worst over codes within 0.5 dB | dB | -8.91 | -9.00 | -7.75 | -7.74 | -7.98 | -8.05 | -8.02 | -8.10 | <= -8 (own) |
+| compression at 0 dBm out | dB | 0.25 | 0.22 | 0.46 | 0.39 | 0.51 | 0.43 | 0.21 | 0.17 | <= 1 |
+| compression, worst over codes within 0.5 dB | dB | 0.27 | 0.25 | 0.52 | 0.42 | 0.55 | 0.46 | 0.24 | 0.20 | <= 1 (own) |
+| OP1dB | dBm | 4.58 | 5.03 | 2.69 | 3.25 | 2.40 | 2.87 | 5.68 | 6.14 |  |
+| compression at 0 dBm, res and cap at bcs (N3) | dB |  |  | 0.65 | 0.51 | 0.73 | 0.58 |  |  | <= 1 (own) |
+| OP1dB, res and cap at bcs (N3) | dBm |  |  | 1.42 | 2.21 | 1.12 | 1.87 |  |  | >= 1.2 (own) |
+| compression at the -12 dBm tone (R2) | dB | 0.48 | 0.59 | 1.01 | 1.20 | 0.78 | 0.93 | 0.46 | 0.55 |  |
+| peak Vds with the tone (R8) | V | 1.15 | 1.24 | 1.18 | 1.26 | 1.10 | 1.17 | 1.25 | 1.36 |  |
+| pick pairs right |  | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | >= 2 |
+| pick margin (R2) | mV | 7.04 | 6.12 | 7.77 | 7.56 | 6.73 | 6.54 | 5.89 | 4.95 |  |
+| decision offset, no mismatch | mV | 0.008 | 0.008 | 0.010 | 0.010 | 0.011 | 0.011 | 0.005 | 0.005 | <= 3.5 (own) |
+| mu, 0.1 to 20 GHz, every code |  | 1.0005 | 1.0005 | 1.0007 | 1.0007 | 1.0007 | 1.0007 | 1.0004 | 1.0004 | >= 1 |
+| bank span | % | 35.3 | 33.6 | 36.4 | 34.8 | 36.2 | 34.7 | 34.0 | 32.3 | >= 20 |
+| smallest step between codes | % | 3.74 | 3.48 | 3.84 | 3.59 | 3.83 | 3.58 | 3.63 | 3.36 | >= 0 (own) |
+| first search step right |  | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | >= 1 |
+| supply current, tone applied | mA | 19.21 | 19.55 | 19.93 |  | 20.63 |  | 19.99 |  | <= 26 at tt (13 estimate) |
+| enable to DONE | us | 1.6004 | 1.6004 |  |  |  |  |  |  | <= 2 |
+| calibrated code |  | 7 | 6 |  |  |  |  |  |  |  |
+| calibration loss | dB | 0.0000 | 0.0145 |  |  |  |  |  |  | <= 0.5 |
 
 Notes on the figures:
-- The tone at -12 dBm sits about 0.7 dB into compression at tt and ff_cold, and 1.0 to 1.3 dB at the slow corners. The detector still gives every pick pair 11 mV or more of margin.
+- The extracted gain reads about 1.3 dB above the schematic. Magic's netlists set pre_layout=0, so the kit's model drops its own gate overlap and fringe estimates, while T carries about 180 fF of drawn wiring against the 30 fF estimate. We sign off on the extracted figures. Two rows of the project's own fare worse on the schematic: S22 over the calibrated codes also misses at ss_hot (-7.98 dB), and OP1dB with bcs passives at ss_hot is 1.12 dBm, under its 1.2 dBm.
+- S22 over the calibrated codes misses -8 dB at ss_cold after extraction (-7.74 dB) and sits 0.05 and 0.10 dB inside it at ss_hot and ff_cold. Holding it needs a loaded Q at T of 2.4 or less. It stands in signoff/pending.
+- The offset bench simulates no drawn cell, so its two columns are the same netlist. supply runs at tt alone in the whole run, because its rows are held at typical.
+- The tone at -12 dBm sits 0.55 to 1.20 dB into compression (extracted). The lower loaded Q of the tap flattens S21 against code, so the pick margin is 4.95 to 7.56 mV (extracted) against 11.3 to 14.1 mV in the first cut.
 - mu falls toward 1/|S22| at 0.1 GHz, because Cs blocks the output port there. It is above 1 at every frequency and code.
-- The supply current of 17.8 mA misses the estimate of 13 mA (a stretch row, which gates nothing). M1 runs at 4 mA and M2 at 10 mA, which compression at 1.08 V needs.
-- S22 over the calibrated codes misses -8 dB at tt by 0.1 dB (code 4, three under the best). It stands in signoff/pending after three attempts.
+- The supply current of 19.6 mA misses the estimate of 13 mA (a stretch row, which gates nothing). M2 runs at 11.4 mA at tt, which linearity at 1.08 V needs.
+
+### Decision offset
+
+The offset bench (benches/offset.py) simulates the bias, the detector and the comparator alone, with T driven at 0.75 V peak through 90 ohm. It finds the comparator's flip point F by an 11-trial bisection on levels held on CA and CB, and the residual S that the two sampling paths leave on VB - VA when both sample the same detector output. The offset at VB - VA is F - S. The 10 fixed seeds at tt, schematic, from the CI run:
+
+| seed | F (mV) | S (mV) | F - S (mV) |
+|---|---|---|---|
+| 1 | 2.041 | 0.023 | 2.018 |
+| 2 | 0.928 | 0.311 | 0.617 |
+| 3 | -1.631 | -0.011 | -1.620 |
+| 4 | 0.654 | 0.481 | 0.173 |
+| 5 | 0.381 | 0.080 | 0.301 |
+| 6 | -1.748 | 0.486 | -2.234 |
+| 7 | -0.752 | 0.192 | -0.944 |
+| 8 | -0.029 | 0.138 | -0.167 |
+| 9 | 1.494 | 0.633 | 0.861 |
+| 10 | 0.186 | -0.500 | 0.686 |
+
+Without mismatch the offset is the search's own resolution, 0.005 to 0.011 mV at the four corners. The worst sample, 2.23 mV (sigma 1.26 mV), is 2.7 mV under the smallest extracted pick margin, 4.95 mV at ff_cold. The pick bench runs without mismatch, so this is a difference of two figures and not a run of each seed. The margin itself is just under the 5 mV that the detector was budgeted for.
+
+### Crossed corners
+
+Each block's short bench was run at crossings that the specification's ranges allow and the locked corners leave out (`make crossed`, benches/crossed.toml, outside CI). The coils follow the transistors. The columns from S21 to mu are the schematic of commit ad80f3b, whose amplifier, bank and detector are those of this commit, with the estimated wire loads. The pick and offset columns are `signoff sim benches/crossed.toml pick offset` of commit d4f97a5, with the extracted core and the resized comparator.
+
+| crossing | S21 / S11 / S22 at the best code (dB) | best code | S21 / S11 / S22 over the calibrated codes (dB) | compression at 0 dBm (dB) / OP1dB (dBm) | supply (mA) | span (%) | mu | pick right, margin (mV) | decision offset, no mismatch (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, -20 C, 1.08 V, bcs | 15.83 / -15.78 / -24.38 | 6 | 15.44 / -15.77 / -8.69 | 0.65 / 1.42 | 20.94 | 32.1 | 1.0005 | 2, 5.99 | 0.010 |
+| ss, 85 C, 1.08 V, bcs | 14.30 / -15.15 / -17.53 | 5 | 13.93 / -15.13 / -8.88 | 0.74 / 1.10 | 21.76 | 32.0 | 1.0005 | 2, 5.32 | 0.087 |
+| ss, -20 C, 1.32 V, wcs | 15.39 / -12.34 / -14.70 | 4 | 14.90 / -12.34 / -7.38 | 0.25 / 5.59 | 17.74 | 36.2 | 1.0007 | 2, 10.39 | 0.012 |
+| ff, 85 C, 1.08 V, bcs | 14.12 / -8.11 / -17.13 | 10 | 13.64 / -8.11 / -7.75 | 0.47 / 2.41 | 21.24 | 32.7 | 1.0004 | 2, 4.13 | 0.001 |
+| ff, 85 C, 1.08 V, wcs | 14.41 / -9.89 / -15.60 | 7 | 13.92 / -9.88 / -7.56 | 0.35 / 3.27 | 20.47 | 36.1 | 1.0006 | 2, 6.73 | 0.003 |
+| ff, -20 C, 1.32 V, wcs | 15.85 / -11.11 / -19.61 | 8 | 15.44 / -11.10 / -8.53 | 0.17 / 6.25 | 19.46 | 36.7 | 1.0006 | 2, 7.87 | 0.003 |
+
+- Compression at 0 dBm with ss and bcs passives was 1.11 dB (-20 C) and 1.23 dB (85 C) in the first cut. The capacitive tap fixed it, and CI keeps the case through comp's bcs sweep at ss_cold and ss_hot.
+- S22 over the calibrated codes misses -8 dB at three crossings (-7.38, -7.75 and -7.56 dB), the window limit of s22_calibrated. These cases are not in CI.
+- The pick margin is 4.13 mV at ff, 85 C, 1.08 V with bcs passives, under the plan's 5 mV and 1.9 mV over the worst offset sample. Every pair picks right at every crossing.
+- S11 at ff, 85 C, 1.08 V with bcs passives is -8.11 dB, as in the first cut.
 
 ## Run time
 
-Each bench runs one ngspice process at a time on one thread. The seconds below are the time of each bench at tt in that same run, with up to eight benches sharing the 8 cores. The whole `.ci/run`, including the unit tests, the logic testbench, synthesis and every corner, took 56 minutes on 8 cores (169 CPU minutes). selftune alone takes about 53 minutes, and it sets the wall time.
+Every bench runs one ngspice process at a time on one thread. The seconds below are the ngspice CPU seconds that each bench prints (`# cpu_s`), from the CI run named above, with up to eight benches sharing the 8 cores and the schematic run of the same commit on the same machine. The whole `.ci/run` took 24.5 minutes on 8 cores and 96 CPU minutes, of which the benches' ngspice time is 94 minutes, so a 2-core machine needs about 50 minutes. The longest bench run is selftune at 829 CPU s. The planted bias fault adds 27 s (sparam at four corners), and signoff/core.toml (DRC, LVS, extraction, the tank row and the layout fault) takes under a minute.
 
-| bench | seconds at tt | what runs |
+| bench | tt | ss_cold | ss_hot | ff_cold | 10 seeds at tt | total |
+|---|---|---|---|---|---|---|
+| sparam | 11 | 8 | 8 | 14 |  | 41 |
+| stab | 11 | 8 | 8 | 13 |  | 40 |
+| span | 13 | 8 | 7 | 12 |  | 40 |
+| supply | 34 |  |  |  |  | 34 |
+| comp | 244 | 298 | 306 | 268 |  | 1115 |
+| pick | 295 | 286 | 295 | 298 |  | 1174 |
+| offset | 60 | 60 | 56 | 53 | 562 | 791 |
+| step | 391 | 378 | 379 | 383 |  | 1531 |
+| selftune | 829 |  |  |  |  | 829 |
+
+The search benches run with `set xtrtol=7`, because any XSPICE device otherwise lowers trtol to 1 for the whole circuit, and with reltol 1e-3 in their own decks against the header's 1e-4. selftune stops 50 ns after the latest possible DONE (1.81 us) and step 50 ns after its first CMP read. comp keeps its 5 ps step at the best code and uses 10 ps on the codes near it. Each bench whose settings changed was run once at tt on the first cut's design, before the output stage and the comparator changed (old: CI run of commit 0d66e3d; new: `signoff sim` at tt on the same design):
+
+| bench | figure | old settings | new settings | CPU s, old to new |
+|---|---|---|---|---|
+| pick | pair (4, 5), pair (9, 10) | 11.58, -18.37 mV | 11.25, -18.56 mV | about 420 (wall) to 241 |
+| selftune | DONE, code, loss | 1.6004 us, 6, 0.0044 dB | 1.6004 us, 6, 0.0044 dB | about 3168 (wall) to 840 |
+| step | right | 1 | 1 | about 1252 (wall) to 358 |
+| comp | compression, OP1dB, tone, Vds, near | 0.375 dB, 3.06 dBm, 0.719 dB, 1.300 V, 0.411 dB | 0.375 dB, 3.06 dBm, 0.719 dB, 1.301 V, 0.400 dB | 258 to 213 |
+
+The pick margin moved by 0.33 mV at tt, which we accept for the halved run time. No bench met "timestep too small" at the looser settings at any corner.
+
+A 100 ns transient of the whole circuit with the tone, at tt (supply deck stretched to 100 ns), measured while the drawn core was built:
+
+| netlist of the drawn core | PSP devices in the circuit | ngspice CPU |
 |---|---|---|
-| sparam | 10 | 16 two-port sweeps, 2.3 to 2.6 GHz |
-| stab | 10 | 16 two-port sweeps, 0.1 to 20 GHz |
-| span | 3 | tank impedance at codes 0, 8 and 15 |
-| supply | 30 | S21 against code, 25 ns transient with the tone |
-| comp | 220 | S21 against code, 9-point power sweep at the best code, 5 points at each other code within 0.5 dB |
-| pick | 420 | S21 against code, two compare steps (0.65 us transient) |
-| step | 1252 | 0.85 us transient with cal_search in d_cosim, S21 of codes 7 and 8 |
-| selftune | 3168 | 2.2 us transient with cal_search in d_cosim, S21 against code |
+| schematic | 116 | 95 s |
+| Magic's extraction, one device a finger | 530 | 581 s |
+| joined fingers (signed off) | 116 | 104 s |
 
 ## Ports
 
@@ -79,13 +148,15 @@ Each bench runs one ngspice process at a time on one thread. The seconds below a
 
 ## Use
 
-The project needs ngspice 45, Icarus Verilog, Yosys and `signoff`, the sign-off command of this workplace, with the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. Python needs numpy, scikit-rf and pytest (requirements.txt).
+The project needs ngspice 45, Icarus Verilog, Yosys, KLayout, Magic, Netgen and `signoff`, the sign-off command of this workplace, with the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. Python needs numpy, scikit-rf and pytest (requirements.txt).
 
 | command | what it does |
 |---|---|
 | `make selftune` | the main job: the whole driver on transistors at typical, tone applied, cal_search acting; prints DONE time, code and calibration loss |
-| `make test` | unit tests (meas/ and the logic testbench), the build of everything from source, then `signoff run` whole on each configuration in signoff/ |
+| `make test` | unit tests (meas/, layout/ and the logic testbench), the build of everything from source (logic, layout, joined extraction), then `signoff run` whole on each configuration in signoff/ |
+| `make crossed` | each block's short bench at the crossed corners of benches/crossed.toml (not part of CI) |
 | `make timing-shift` | pick at typical with RST and CCLK moved by -200 ps and +200 ps (the R4 check of doc/design_review.rst) |
+| `make plots` | the layout pictures in doc/ |
 
 What is not met yet, and every part not built yet, is listed in signoff/pending, which CI prints.
 
@@ -93,10 +164,11 @@ What is not met yet, and every part not built yet, is listed in signoff/pending,
 
 | folder | holds |
 |---|---|
-| ip/ | one block a file, parlo.sp (top wiring with the kit buffers, coils and estimated wire loads) and coil.sp |
+| ip/ | one block a file, parlo.sp (top wiring with the kit buffers, coils and estimated wire loads of the nets that are not drawn) and coil.sp |
 | rtl/ | cal_search.sv |
-| benches/ | one command bench for each transistor row; common.py holds the fixture they share |
-| meas/ | measurement scripts: wrdata, touchstone and mu, tone amplitude, compression |
+| layout/ | core.py (drawn core), join_fingers.py (joined extraction), plot.py, tank.sp (the core's own row) |
+| benches/ | one command bench for each transistor row, common.py with the fixture they share, crossed.toml |
+| meas/ | measurement scripts: wrdata, Touchstone and mu, tone amplitude, compression, tank, offset |
 | tests/ | pytest, rtl/ (logic testbench), cases/ (own inputs), faults/ (planted patches) |
-| signoff/ | parlo.toml, the locked parlo.limits.toml, pending |
-| doc/ | design_review.rst, failures.md |
+| signoff/ | parlo.toml, the locked parlo.limits.toml, core.toml, pending |
+| doc/ | design_review.rst, failures.md, layout plots |
