@@ -128,7 +128,7 @@ The search benches run with `set xtrtol=7`, because any XSPICE device otherwise 
 
 The pick margin moved by 0.33 mV at tt, which we accept for the halved run time. No bench met "timestep too small" at the looser settings at any corner.
 
-A 100 ns transient of the whole circuit with the tone, at tt (supply deck stretched to 100 ns), measured while the drawn core was built:
+A 100 ns transient of the whole circuit with the tone, at tt (supply deck stretched to 100 ns, code 5), on the drawn output stage of commit 2e8cb5e, the capacitive tap before Cc, Cs and Cp took their last sizes. All three runs took 22,201 time points and gave the same supply current. On the L-section output stage before it (commit 790385e) the same runs took 67, 438 and 96 s with 116, 435 and 116 devices.
 
 | netlist of the drawn core | PSP devices in the circuit | ngspice CPU |
 |---|---|---|

@@ -70,3 +70,15 @@ With the lower stage-1 gain, the power sweep at ff_cold (schematic) ended at -8 
 
 ## Bank fault after the bank was drawn
 The planted bank fault patched ip/capbank.sp. Once capbank had its layout key, the simulated netlist came from the layout, and signoff reported the patched schematic as no extraction of the cell, so the row had no value rather than a failing one. The circuit fault now sits in the bias block, which stays schematic.
+
+## Flat load at T alone did not fix compression at ss with bcs passives
+A capacitive tap that held the load at T near 114 ohm at every corner only took compression at ss_hot with bcs passives from 1.29 to 1.11 dB. M2 sat at 0.276 V of drain voltage against 0.246 V of saturation voltage, so its gm compressed at the 7 mA of signal current that 0 dBm needs. Raising VC2 with a longer XK2r moved the drain of M2 by only 0.02 V and lowered the replica current, and raising M2 to 19 mA put it into triode. M2 and M2c were widened to 456u and 684u for a lower current density instead.
+
+## Smaller coupling capacitor compressed stage 2
+Cc at 0.87 pF put S21 inside the plan's window, but OP1dB at ss_hot with bcs passives fell from 1.47 to 0.83 dBm, because Cc divides against the gate capacitance of M2, which moves with the swing. Cc stays at 1.2 pF.
+
+## Load at T of 95 ohm halved the pick margin
+A tap for 95 ohm at T gave OP1dB of +1.27 dBm at ss_hot with bcs passives, but S21 against code flattened and the pick margin fell to 3.8 mV at ff_cold. The tap was set for about 110 ohm.
+
+## Clock phasing did not lower the comparator offset
+Turning the tail on late and releasing the X and Y precharge late were both tried against the offset of the precharge devices. Neither moved their share of the offset, so both were dropped and the devices were made larger.
