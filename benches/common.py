@@ -210,3 +210,148 @@ def search_run(setting, name, stop, nodes):
             f"wrdata {name}.txt " + " ".join(nodes) + "\n.endc\n.end\n"]
     run(setting, name, "".join(deck))
     return wrdata.read(setting["dir"] / f"{name}.txt", nodes)
+
+
+# DETECTOR AND COMPARATOR ALONE
+# T level of the calibration tone at the best code (0.745 V at tt), from 90 ohm as the tank's impedance
+TONE_PEAK = 0.75
+TANK_OHMS = 90
+# comparator alone on held levels, before the sampling starts
+CCLK_RISE = 2e-9
+READ = 5.5e-9
+TRIAL_STOP = 6e-9
+# one compare step of the calibration with both paths on the same detector output
+OFFSET_START = 10e-9
+SAMPLED = OFFSET_START + 4 * CLOCK_PERIOD
+# A 20 ps step halves the sampling run. It moved both held levels alike by 0.13 mV.
+SAMPLING_STEP = 20e-12
+SEARCH_MV = 20.0
+TRIALS = 11
+
+
+def detector_fixture(title, setting, tone, events, reltol=None):
+    """bias, peakdet and comparator with T driven through the tank's impedance.
+
+    tone holds the source lines of node tone. events are (time, RST, SA, SB, CCLK)
+    and reach the blocks through kit buffers, as in the top level.
+    """
+    vdd = setting["vdd"]
+    lines = [
+        f"* {title}",
+        f".include {setting['header']}",
+        f".include {setting['netlist']}",
+    ]
+    if reltol is not None:
+        lines.append(f".options reltol={reltol:g}")
+    lines += [
+        supplies(vdd),
+        f"Ven en_in 0 {vdd}",
+        tone,
+        f"Rt tone t {TANK_OHMS}",
+    ]
+    for column, name in enumerate(["rst", "sa", "sb", "cclk"], start=1):
+        lines.append(pwl(name, f"{name}_in", [(event[0], event[column]) for event in events], vdd).strip())
+    lines += [
+        # KIT BUFFERS AS IN THE TOP LEVEL
+        "XBen en en_in vdd 0 sg13g2_buf_2",
+        "XBrst rst rst_in vdd 0 sg13g2_buf_2",
+        "XBsa sa sa_in vdd 0 sg13g2_buf_2",
+        "XBsb sb sb_in vdd 0 sg13g2_buf_2",
+        "XBcclk cclk cclk_in vdd 0 sg13g2_buf_2",
+        "",
+        # BLOCKS
+        "Xbias vdd 0 iref en vg1 vc1 vg2 vc2 vdb bias",
+        "Xdet vdd 0 t vdb rst sa sb va vb peakdet",
+        "Xcmp vdd 0 va vb cclk cmp comparator",
+        "Cw_t t 0 30f",
+        "Cw_va va 0 5f",
+        "Cw_vb vb 0 5f",
+        "Cw_vdb vdb 0 10f",
+        "",
+    ]
+    return lines
+
+
+def decision_offset(setting, name="offset", step=SAMPLING_STEP, trials=TRIALS, reltol=None):
+    """Input-referred offset at VB - VA of the sampling paths and the comparator.
+
+    The comparator's flip point F comes from a bisection on levels held on CA and
+    CB, the residual S from one compare step with both paths sampling the same
+    detector output at the tone's level on T. The offset is F - S.
+    """
+    from meas import offset
+
+    vdd = setting["vdd"]
+    half = CLOCK_PERIOD / 2
+    # LOGIC LINES: (time, RST, SA, SB, CCLK)
+    events = [
+        (0.0, 0, 0, 0, 0),
+        (CCLK_RISE, 0, 0, 0, 1),
+        (OFFSET_START - 4e-9, 0, 0, 0, 0),
+        (OFFSET_START, 1, 1, 0, 0),
+        (OFFSET_START + half, 0, 1, 0, 0),
+        (OFFSET_START + half + CLOCK_PERIOD, 0, 0, 0, 0),
+        (OFFSET_START + 2 * CLOCK_PERIOD, 1, 0, 1, 0),
+        (OFFSET_START + half + 2 * CLOCK_PERIOD, 0, 0, 1, 0),
+        (OFFSET_START + half + 3 * CLOCK_PERIOD, 0, 0, 0, 0),
+    ]
+    tone = f"Vt tone 0 dc {vdd} sin({vdd} {TONE_PEAK} {F0} 0)"
+    lines = detector_fixture(f"parlo {name}: detector sampling paths and comparator", setting,
+                             tone, events, reltol)
+    lines += [
+        # The held levels reach CA and CB only through the operating point of each trial.
+        ".param held_a=0.3 held_b=0.3",
+        ".ic v(va)={held_a} v(vb)={held_b}",
+        "",
+        ".control",
+        "save v(va) v(vb) v(t) v(cmp)",
+        "",
+        # SAMPLING RESIDUAL
+        f"tran {step:.6e} {SAMPLED:.6e} 0 {step:.6e}",
+        f"meas tran sampled_a find v(va) at={SAMPLED - 0.5e-9:.6e}",
+        f"meas tran sampled_b find v(vb) at={SAMPLED - 0.5e-9:.6e}",
+        f"meas tran tone_high max v(t) from={SAMPLED - 20e-9:.6e} to={SAMPLED:.6e}",
+        f"meas tran tone_low min v(t) from={SAMPLED - 20e-9:.6e} to={SAMPLED:.6e}",
+        'echo "residual $&sampled_a $&sampled_b"',
+        "let tone = (tone_high - tone_low) / 2",
+        'echo "tone $&tone"',
+        "let common_level = 0.5 * (sampled_a + sampled_b)",
+        'set common = "$&common_level"',
+        "",
+        # FLIP POINT, BISECTION ON VB - VA
+        f"set lower = {-SEARCH_MV * 1e-3}",
+        f"set upper = {SEARCH_MV * 1e-3}",
+        f"repeat {trials}",
+        "  let level = 0.5 * ($lower + $upper)",
+        "  let level_a = $common - 0.5 * level",
+        "  let level_b = $common + 0.5 * level",
+        '  set trial = "$&level"',
+        "  alterparam held_a = $&level_a",
+        "  alterparam held_b = $&level_b",
+        "  reset",
+        f"  tran 10p {TRIAL_STOP:.6e} 0 10p",
+        f"  meas tran decided find v(cmp) at={READ:.6e}",
+        '  echo "trial $trial $&decided"',
+        f"  if decided > {vdd / 2}",
+        "    set upper = $trial",
+        "  else",
+        "    set lower = $trial",
+        "  end",
+        "end",
+        ".endc",
+        ".end",
+        "",
+    ]
+    log = run(setting, name, "\n".join(lines))
+
+    held_a, held_b, decisions = offset.read_log(log, vdd)
+    if len(decisions) != trials:
+        sys.exit(f"{name}: {len(decisions)} comparator trials in the log, {trials} were run")
+    flip, bracket = offset.flip_point(decisions)
+    residual = held_b - held_a
+    peak = re.search(r"^tone (\S+)", log, re.MULTILINE)
+    if peak is None:
+        sys.exit(f"{name}: the tone amplitude at T was not printed")
+    return {"held_a": held_a, "held_b": held_b, "tone": float(peak.group(1)), "flip": flip,
+            "bracket": bracket, "trials": len(decisions), "residual": residual,
+            "signed": offset.input_offset(flip, residual)}
