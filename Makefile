@@ -2,9 +2,9 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl unit logic-test synth selftune test signoff timing-shift layout extract plots crossed clean
+.PHONY: all rtl model unit logic-test synth selftune test signoff timing-shift layout extract plots crossed clean
 
-all: rtl
+all: rtl model
 
 # LOGIC
 build/rtl/cal_search.vvp: rtl/cal_search.sv
@@ -15,10 +15,17 @@ build/rtl/cal_search_tb.vvp: rtl/cal_search.sv tests/rtl/cal_search_tb.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
-rtl: build/rtl/cal_search.vvp
+rtl: build/rtl/cal_search.vvp build/rtl/cal_search_tb.vvp
 
 logic-test: build/rtl/cal_search_tb.vvp
 	vvp -n $<
+
+# MODEL
+build/model/parlo_env.osdi: model/parlo_env.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+model: build/model/parlo_env.osdi
 
 synth:
 	mkdir -p build/rtl
@@ -51,24 +58,27 @@ build/joined/%.spice: build/extracted/%.spice ip/%.sp layout/join_fingers.py
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Every simulation of signoff loads the model through [spice] osdi, so each target
+# that runs signoff needs it built.
+
 # MAIN JOB: the whole driver self-tuning at typical
-selftune: rtl
+selftune: rtl model
 	signoff sim signoff/parlo.toml selftune --corner tt
 
-signoff: rtl
+signoff: rtl model
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-test: unit logic-test synth rtl layout extract signoff
+test: unit logic-test synth rtl model layout extract signoff
 
 # R4: pick with CCLK and RST moved against SA and SB
-timing-shift: rtl
+timing-shift: rtl model
 	for shift in -200 200; do PICK_SHIFT_PS=$$shift signoff sim signoff/parlo.toml pick --corner tt || exit 1; done
 
 # CROSSED CORNERS
 # Each block's short bench at the crossings of benches/crossed.toml, outside CI
 CROSSINGS := ss_cold_bcs,ss_hot_bcs,ss_cold_high,ff_hot_low,ff_hot_low_wcs,ff_cold_wcs
 
-crossed: rtl
+crossed: rtl model
 	signoff sim benches/crossed.toml sparam comp supply span stab pick offset --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossed
 
 clean:
