@@ -1,0 +1,212 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.append(str(ROOT / "benches"))
+
+from common import CLOCK_PERIOD, EDGE, FAILURES, pwl, source_emf  # noqa: E402
+from meas import twotone, wrdata  # noqa: E402
+
+OSDI = ROOT / "build" / "model" / "parlo_env.osdi"
+VVP = ROOT / "build" / "rtl" / "cal_search.vvp"
+
+NAMES = ["vdd", "g0", "q0", "c0", "cfix", "cb0", "cb1", "cb2", "cb3", "gsw", "asat", "prapp",
+         "ktank", "tauenv", "vdet0", "kdet", "kdet2", "taudet", "vrst", "taurst", "csamp", "ron",
+         "roff", "voff", "vwidth", "s11a", "s11b", "r22", "q22", "c22"]
+
+MODEL = "N1 ain b0 b1 b2 b3 rst sa sb cclk aout tamp va vb cmp s11 s22 0 parlo_fit\n"
+
+# Largest time step of the calibration run. Halving it moves neither code nor DONE
+# (see the logic bench's notes in the README).
+CALIBRATION_STEP = 1e-9
+# CLK rises this long after EN, as in the whole-circuit benches
+CLOCK_LAG = 6.25e-9
+RESET_LEAD = 20e-9
+
+# Small-signal input for gains(), far under compression
+SMALL_INPUT = 1e-3
+
+# TWO TONES
+SPACING = 10e6
+# per-tone input level of oip3_dbm(), 10 dB under the calibration tone
+TWO_TONE_DBM = -22.0
+BEAT_PERIODS = 3
+
+# ngspice lines that void a model run, besides those of the whole-circuit benches
+MODEL_FAILURES = re.compile(r"no such command|is not a valid .* line, ignored|undefined parameter|"
+                            r"unable to open|unknown model|could not find|can't find", re.IGNORECASE)
+
+
+def card(params):
+    """The .model line of the envelope model from a parameter dict."""
+    missing = [name for name in NAMES if name not in params]
+    if missing:
+        raise ValueError(f"model parameters missing: {', '.join(missing)}")
+    values = []
+    for name in NAMES:
+        try:
+            value = float(params[name])
+        except (TypeError, ValueError):
+            raise ValueError(f"model parameter {name} is not a number: {params[name]!r}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"model parameter {name} is not finite: {value}")
+        values.append(f"{name}={value:.12g}")
+    return ".model parlo_fit parlo_env " + " ".join(values) + "\n"
+
+
+def _code_levels(code, vdd):
+    if int(code) != code or not 0 <= code <= 15:
+        raise ValueError(f"bank code must be an integer from 0 to 15, got {code}")
+    return [((int(code) >> bit) & 1) * vdd for bit in range(4)]
+
+
+def _environment(setting):
+    # The model decks load the model alone, so a start-up file of their own is
+    # written beside them in place of the kit's, which loads every device model.
+    if not OSDI.is_file():
+        sys.exit(f"{OSDI} is missing: run 'make model' first")
+    folder = setting["dir"] / "model_init"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset numdgt=10\nosdi '{OSDI}'\n")
+    return dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+
+
+def _run(setting, name, text):
+    """Write a model deck into the run folder, run ngspice on it, fail on any error."""
+    deck = setting["dir"] / f"{name}.sp"
+    log = setting["dir"] / f"{name}.log"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=setting["dir"],
+                            env=_environment(setting), stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+    log.write_text(result.stdout)
+    bad = [line for line in result.stdout.splitlines()
+           if FAILURES.match(line) or MODEL_FAILURES.search(line)]
+    if result.returncode != 0 or bad:
+        print(result.stdout[-3000:], file=sys.stderr)
+        sys.exit(f"ngspice failed on {deck.name} (exit {result.returncode}): {bad[:3]}")
+    return result.stdout
+
+
+def _code_sources(code, vdd):
+    return "".join(f"Vb{bit} b{bit} 0 {level}\n" for bit, level in enumerate(_code_levels(code, vdd)))
+
+
+IDLE = "Vrst rst 0 0\nVsa sa 0 0\nVsb sb 0 0\nVcclk cclk 0 0\n"
+
+
+def gains(setting, params, codes=range(16)):
+    """Small-signal S21, S11 and S22 in dB of the model at each code, from one run."""
+    codes = list(codes)
+    if not codes:
+        raise ValueError("no codes given")
+    model = card(params)
+    vdd = float(params["vdd"])
+    lines = ["* parlo model: S21, S11 and S22 against code\n", model,
+             f"Vs src 0 {2 * SMALL_INPUT}\nRs src ain 50\n", _code_sources(0, vdd), IDLE, MODEL,
+             ".control\n"]
+    for code in codes:
+        for bit, level in enumerate(_code_levels(code, vdd)):
+            lines.append(f"alter vb{bit} dc = {level}\n")
+        lines.append(f"op\nlet s21_{code} = db(v(aout) / v(ain))\nlet s11_{code} = v(s11)\n"
+                     f"let s22_{code} = v(s22)\nprint s21_{code} s11_{code} s22_{code}\n")
+    lines.append(".endc\n.end\n")
+    log = _run(setting, "model_gains", "".join(lines))
+
+    result = {}
+    for match in re.finditer(r"^(s21|s11|s22)_(\d+) = (\S+)\s*$", log, re.MULTILINE):
+        value = float(match.group(3))
+        if not math.isfinite(value):
+            sys.exit(f"model {match.group(1)} at code {match.group(2)} is not finite")
+        result.setdefault(int(match.group(2)), {})[match.group(1)] = value
+    complete = sorted(code for code, row in result.items() if len(row) == 3)
+    if complete != sorted(codes) or sorted(result) != sorted(codes):
+        sys.exit(f"model gains gave codes {complete}, expected {sorted(codes)}")
+    return result
+
+
+def _first_rise(time, wave, level, after):
+    above = wave >= level
+    rising = np.nonzero(~above[:-1] & above[1:] & (time[1:] > after))[0]
+    if rising.size == 0:
+        return None
+    k = rising[0]
+    return float(time[k] + (level - wave[k]) * (time[k + 1] - time[k]) / (wave[k + 1] - wave[k]))
+
+
+def calibrate(setting, params, tone_dbm=-12.0, enable=100e-9, hold=2e-6):
+    """cal_search against the model from EN to enable + hold, tone as a DC envelope."""
+    if not VVP.is_file():
+        sys.exit(f"{VVP} is missing: run 'make rtl' first")
+    if enable < 2 * RESET_LEAD:
+        raise ValueError(f"EN at {enable * 1e9:.1f} ns leaves no time for the reset")
+    if not hold > 0:
+        raise ValueError(f"hold time must be positive, got {hold}")
+    vdd = float(params["vdd"])
+    stop = enable + hold
+    # CLK rises CLOCK_LAG after EN, so the search takes 25.5 cycles from EN
+    delay = (enable + CLOCK_LAG) % CLOCK_PERIOD
+    high = CLOCK_PERIOD / 2 - EDGE
+    nodes = ["v(b0)", "v(b1)", "v(b2)", "v(b3)", "v(done)"]
+    deck = [
+        "* parlo model: calibration with cal_search acting\n", card(params),
+        f"Vs src 0 {source_emf(tone_dbm):.9g}\nRs src ain 50\n", MODEL,
+        f"Vclk clk 0 pulse(0 {vdd} {delay:.6e} {EDGE} {EDGE} {high:.6e} {CLOCK_PERIOD})\n",
+        pwl("rstn", "rstn", [(0, 0), (enable - RESET_LEAD, 1)], vdd),
+        pwl("en", "en", [(0, 0), (enable, 1)], vdd),
+        "Ain [clk rstn en cmp] [d_clk d_rstn d_en d_cmp] to_digital\n",
+        f".model to_digital adc_bridge in_low={vdd / 2} in_high={vdd / 2} "
+        "rise_delay=100p fall_delay=100p\n",
+        "Alogic [d_clk d_rstn d_en d_cmp] "
+        "[d_code3 d_code2 d_code1 d_code0 d_rst d_sa d_sb d_cclk d_done] cal_logic\n",
+        f".model cal_logic d_cosim simulation=\"ivlng\" sim_args=[\"{VVP}\"] delay=100p\n",
+        "Aout [d_code3 d_code2 d_code1 d_code0 d_rst d_sa d_sb d_cclk d_done] "
+        "[b3 b2 b1 b0 rst sa sb cclk done] to_analog\n",
+        f".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p\n",
+        # XSPICE devices would lower trtol to 1 for the whole circuit; xtrtol keeps 7
+        ".control\nsave " + " ".join(nodes) + "\nset xtrtol=7\n",
+        f"tran 10p {stop:.6e} 0 {CALIBRATION_STEP:.3e}\n",
+        "set wr_singlescale\nset wr_vecnames\n",
+        "wrdata model_calibrate.txt " + " ".join(nodes) + "\n.endc\n.end\n",
+    ]
+    _run(setting, "model_calibrate", "".join(deck))
+    data = wrdata.read(setting["dir"] / "model_calibrate.txt", nodes)
+    time = data["time"]
+    if not time[-1] >= stop * (1 - 1e-9):
+        sys.exit(f"calibration run ended at {time[-1] * 1e6:.4f} us, before {stop * 1e6:.4f} us")
+
+    code = sum(1 << bit for bit in range(4) if data[f"v(b{bit})"][-1] > vdd / 2)
+    rise = _first_rise(time, data["v(done)"], vdd / 2, enable)
+    return {"code": code, "done_us": None if rise is None else (rise - enable) * 1e6}
+
+
+def oip3_dbm(setting, params, code, tone_dbm=TWO_TONE_DBM):
+    """OIP3 of the model at a code from a two-tone beat, tone_dbm incident in each tone."""
+    vdd = float(params["vdd"])
+    period = 2 / SPACING
+    stop = BEAT_PERIODS * period
+    # The beat of two tones of EMF E each is 2 E cos(pi spacing t).
+    emf = 2 * source_emf(tone_dbm)
+    deck = [
+        "* parlo model: two-tone beat\n", card(params),
+        f"Vs src 0 dc 0 sin(0 {emf:.9g} {SPACING / 2:.9g})\nRs src ain 50\n",
+        _code_sources(code, vdd), IDLE, MODEL,
+        ".options reltol=1e-6 abstol=1e-15 vntol=1e-12\n",
+        ".control\nsave v(aout)\n",
+        f"tran 10p {stop:.6e} 0 {period / 1000:.6e}\n",
+        "set wr_singlescale\nset wr_vecnames\nwrdata model_twotone.txt v(aout)\n.endc\n.end\n",
+    ]
+    _run(setting, "model_twotone", "".join(deck))
+    data = wrdata.read(setting["dir"] / "model_twotone.txt", ["v(aout)"])
+    try:
+        # the first period holds the lag's start
+        result = twotone.oip3(data["time"], data["v(aout)"], SPACING, period, stop)
+    except ValueError as error:
+        sys.exit(f"two-tone run at code {code}: {error}")
+    return result["oip3_dbm"]
