@@ -55,7 +55,7 @@ build/joined/%.spice: build/extracted/%.spice ip/%.sp layout/join_fingers.py
 	$(PYTHON) layout/join_fingers.py $< ip/$*.sp $@
 
 # TESTS
-unit:
+unit: rtl model
 	$(PYTHON) -m pytest -q tests
 
 # Every simulation of signoff loads the model through [spice] osdi, so each target

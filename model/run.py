@@ -30,7 +30,7 @@ CLOCK_LAG = 6.25e-9
 RESET_LEAD = 20e-9
 
 # Small-signal input for gains(), far under compression
-SMALL_INPUT = 1e-3
+SMALL_INPUT = 1e-5
 
 # TWO TONES
 SPACING = 10e6
@@ -110,7 +110,7 @@ def gains(setting, params, codes=range(16)):
     vdd = float(params["vdd"])
     lines = ["* parlo model: S21, S11 and S22 against code\n", model,
              f"Vs src 0 {2 * SMALL_INPUT}\nRs src ain 50\n", _code_sources(0, vdd), IDLE, MODEL,
-             ".control\n"]
+             ".options reltol=1e-6 abstol=1e-15 vntol=1e-12\n.control\n"]
     for code in codes:
         for bit, level in enumerate(_code_levels(code, vdd)):
             lines.append(f"alter vb{bit} dc = {level}\n")
