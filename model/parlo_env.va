@@ -15,19 +15,19 @@ module parlo_env(ain, b0, b1, b2, b3, rst, sa, sb, cclk, aout, tamp, va, vb, cmp
 
     // GAIN AGAINST CODE
     parameter real g0 = 6.3 from (0:inf);             // V/V, |S21| tuned, no switch loss
-    parameter real q0 = 3.0 from (0:inf);             // 1, loaded Q of the tank
+    parameter real q0 = 3.0;                          // 1, loaded Q of the tank
     parameter real c0 = 2.3e-12 from (0:inf);         // F, tank capacitance tuned to the carrier
-    parameter real cfix = 1.6e-12 from (0:inf);       // F, tank capacitance at code 0
-    parameter real cb0 = 0.108e-12 from [0:inf);      // F, bit 0
-    parameter real cb1 = 0.216e-12 from [0:inf);      // F, bit 1
-    parameter real cb2 = 0.432e-12 from [0:inf);      // F, bit 2
-    parameter real cb3 = 0.864e-12 from [0:inf);      // F, bit 3
-    parameter real gsw = 0.006 from [0:inf);          // 1, switch loss per code, of the tank's total
+    parameter real cfix = 1.6e-12;                    // F, tank capacitance at code 0
+    parameter real cb0 = 0.108e-12;                   // F, bit 0
+    parameter real cb1 = 0.216e-12;                   // F, bit 1
+    parameter real cb2 = 0.432e-12;                   // F, bit 2
+    parameter real cb3 = 0.864e-12;                   // F, bit 3
+    parameter real gsw = 0.006;                       // 1, switch loss per code, of the tank's total
 
     // COMPRESSION AND TANK
     parameter real asat = 0.85 from (0:inf);          // V, Rapp saturation amplitude at RFOUT
     parameter real prapp = 1.5 from (0:inf);          // 1, Rapp smoothness
-    parameter real ktank = 1.5 from [0:inf);          // V/V, T amplitude per RFOUT amplitude
+    parameter real ktank = 1.5;                       // V/V, T amplitude per RFOUT amplitude
     parameter real tauenv = 0.4e-9 from (0:inf);      // s, envelope time constant
 
     // DETECTOR
@@ -48,12 +48,12 @@ module parlo_env(ain, b0, b1, b2, b3, rst, sa, sb, cclk, aout, tamp, va, vb, cmp
     // MATCH
     parameter real s11a = -13.0;                      // dB, S11 at code 0
     parameter real s11b = 0.0;                        // dB, S11 per code
-    parameter real r22 = 0.75 from (0:inf);           // 1, tank loss over transformed load
-    parameter real q22 = 3.0 from [0:inf);            // 1, Q of the S22 detuning
+    parameter real r22 = 0.75;                        // 1, tank loss over transformed load
+    parameter real q22 = 3.0;                         // 1, Q of the S22 detuning
     parameter real c22 = 2.3e-12 from (0:inf);        // F, capacitance of best S22
 
     real width, bit0, bit1, bit2, bit3, code, cap, detune, loss, gain;
-    real alin, target, a, level, reset, on_a, on_b, x, r;
+    real alin, target, a, level, reset, on_a, on_b, x;
 
     analog begin
         // BANK CODE
@@ -74,7 +74,8 @@ module parlo_env(ain, b0, b1, b2, b3, rst, sa, sb, cclk, aout, tamp, va, vb, cmp
         I(ain, vss) <+ V(ain, vss) / 50;
 
         // RAPP COMPRESSION AND ENVELOPE LAG
-        // The tiny floor keeps the derivative of pow finite at zero input.
+        // The tiny floor keeps the derivative of pow finite at zero input. The lag and
+        // the detector are written on internal nodes with a 1 S scale.
         alin = gain * V(ain, vss);
         target = alin / pow(1 + pow(alin * alin / (asat * asat) + 1e-30, prapp), 0.5 / prapp);
         I(env, vss) <+ V(env, vss) - target;
@@ -82,6 +83,7 @@ module parlo_env(ain, b0, b1, b2, b3, rst, sa, sb, cclk, aout, tamp, va, vb, cmp
         V(aout, vss) <+ V(env, vss);
 
         // TANK AMPLITUDE
+        // A 1 uV floor smooths |aout| where a two-tone beat crosses zero.
         a = ktank * sqrt(V(env, vss) * V(env, vss) + 1e-12);
         V(tamp, vss) <+ a;
 
@@ -106,9 +108,8 @@ module parlo_env(ain, b0, b1, b2, b3, rst, sa, sb, cclk, aout, tamp, va, vb, cmp
         // MATCH
         V(s11, vss) <+ s11a + s11b * code;
         x = q22 * (cap / c22 - 1);
-        r = r22;
         // log is base 10 in Verilog-A. The floor keeps a perfect match finite (-200 dB).
-        V(s22, vss) <+ 10 * log((pow(1 - r, 2) + x * x * pow(1 + r, 2)) / (pow(1 + r, 2) * (1 + x * x))
-                                + 1e-20);
+        V(s22, vss) <+ 10 * log((pow(1 - r22, 2) + x * x * pow(1 + r22, 2))
+                                / (pow(1 + r22, 2) * (1 + x * x)) + 1e-20);
     end
 endmodule

@@ -20,10 +20,10 @@ NAMES = ["vdd", "g0", "q0", "c0", "cfix", "cb0", "cb1", "cb2", "cb3", "gsw", "as
          "ktank", "tauenv", "vdet0", "kdet", "kdet2", "taudet", "vrst", "taurst", "csamp", "ron",
          "roff", "voff", "vwidth", "s11a", "s11b", "r22", "q22", "c22"]
 
-MODEL = "N1 ain b0 b1 b2 b3 rst sa sb cclk aout tamp va vb cmp s11 s22 0 parlo_fit\n"
+INSTANCE = "N1 ain b0 b1 b2 b3 rst sa sb cclk aout tamp va vb cmp s11 s22 0 parlo_fit\n"
 
-# Largest time step of the calibration run. Halving it moves neither code nor DONE
-# (see the logic bench's notes in the README).
+# Largest time step of the calibration run. Every code and DONE time of the logic
+# bench comes out the same at half of it.
 CALIBRATION_STEP = 1e-9
 # CLK rises this long after EN, as in the whole-circuit benches
 CLOCK_LAG = 6.25e-9
@@ -40,7 +40,8 @@ BEAT_PERIODS = 3
 
 # ngspice lines that void a model run, besides those of the whole-circuit benches
 MODEL_FAILURES = re.compile(r"no such command|is not a valid .* line, ignored|undefined parameter|"
-                            r"unable to open|unknown model|could not find|can't find", re.IGNORECASE)
+                            r"unable to open|unknown model|could not find|can't find|out of bounds|aborted",
+                            re.IGNORECASE)
 
 
 def card(params):
@@ -109,7 +110,7 @@ def gains(setting, params, codes=range(16)):
     model = card(params)
     vdd = float(params["vdd"])
     lines = ["* parlo model: S21, S11 and S22 against code\n", model,
-             f"Vs src 0 {2 * SMALL_INPUT}\nRs src ain 50\n", _code_sources(0, vdd), IDLE, MODEL,
+             f"Vs src 0 {2 * SMALL_INPUT}\nRs src ain 50\n", _code_sources(0, vdd), IDLE, INSTANCE,
              ".options reltol=1e-6 abstol=1e-15 vntol=1e-12\n.control\n"]
     for code in codes:
         for bit, level in enumerate(_code_levels(code, vdd)):
@@ -148,6 +149,7 @@ def calibrate(setting, params, tone_dbm=-12.0, enable=100e-9, hold=2e-6):
         raise ValueError(f"EN at {enable * 1e9:.1f} ns leaves no time for the reset")
     if not hold > 0:
         raise ValueError(f"hold time must be positive, got {hold}")
+    model = card(params)
     vdd = float(params["vdd"])
     stop = enable + hold
     # CLK rises CLOCK_LAG after EN, so the search takes 25.5 cycles from EN
@@ -155,8 +157,8 @@ def calibrate(setting, params, tone_dbm=-12.0, enable=100e-9, hold=2e-6):
     high = CLOCK_PERIOD / 2 - EDGE
     nodes = ["v(b0)", "v(b1)", "v(b2)", "v(b3)", "v(done)"]
     deck = [
-        "* parlo model: calibration with cal_search acting\n", card(params),
-        f"Vs src 0 {source_emf(tone_dbm):.9g}\nRs src ain 50\n", MODEL,
+        "* parlo model: calibration with cal_search acting\n", model,
+        f"Vs src 0 {source_emf(tone_dbm):.9g}\nRs src ain 50\n", INSTANCE,
         f"Vclk clk 0 pulse(0 {vdd} {delay:.6e} {EDGE} {EDGE} {high:.6e} {CLOCK_PERIOD})\n",
         pwl("rstn", "rstn", [(0, 0), (enable - RESET_LEAD, 1)], vdd),
         pwl("en", "en", [(0, 0), (enable, 1)], vdd),
@@ -188,15 +190,16 @@ def calibrate(setting, params, tone_dbm=-12.0, enable=100e-9, hold=2e-6):
 
 def oip3_dbm(setting, params, code, tone_dbm=TWO_TONE_DBM):
     """OIP3 of the model at a code from a two-tone beat, tone_dbm incident in each tone."""
+    model = card(params)
     vdd = float(params["vdd"])
     period = 2 / SPACING
     stop = BEAT_PERIODS * period
     # The beat of two tones of EMF E each is 2 E cos(pi spacing t).
     emf = 2 * source_emf(tone_dbm)
     deck = [
-        "* parlo model: two-tone beat\n", card(params),
+        "* parlo model: two-tone beat\n", model,
         f"Vs src 0 dc 0 sin(0 {emf:.9g} {SPACING / 2:.9g})\nRs src ain 50\n",
-        _code_sources(code, vdd), IDLE, MODEL,
+        _code_sources(code, vdd), IDLE, INSTANCE,
         ".options reltol=1e-6 abstol=1e-15 vntol=1e-12\n",
         ".control\nsave v(aout)\n",
         f"tran 10p {stop:.6e} 0 {period / 1000:.6e}\n",
