@@ -83,6 +83,22 @@ The offset bench (benches/offset.py) simulates the bias, the detector and the co
 
 Without mismatch the offset is the search's own resolution, 0.005 to 0.011 mV at the four corners. The worst sample, 2.23 mV (sigma 1.26 mV), is 2.7 mV under the smallest extracted pick margin, 4.95 mV at ff_cold. The pick bench runs without mismatch, so this is a difference of two figures and not a run of each seed. The margin itself is just under the 5 mV that the detector was budgeted for.
 
+### Logic bench
+
+The logic bench (benches/logic.py) runs cal_search in d_cosim against the envelope model (model/parlo_env.va) with fixed typical parameters, so that it judges the search and not a fit. The parameters sit near the extracted figures at tt: S21 of 16.0 dB at the peak, a loaded Q of 3, a bank step of 4.7% of the 2.30 pF tank, OP1dB near 5 dBm and a detector scale of 280 mV per volt at T. The peak is moved onto each code from 0 to 15 through c0, and each peak is searched with comparator offsets of -3, 0 and +3 mV at the -12 dBm tone. For R2, peak 8 is searched again with the tone at -9.95 dBm, where the output sits at its 1 dB compression point. A run fails when the code it holds lies more than 2 codes from the peak or DONE comes later than 2 us after EN. The Icarus testbench of cal_search runs last and adds its failed cases, and a missing or unreadable result line counts as a failure.
+
+`signoff sim signoff/parlo.toml logic --corner tt` gives failures = 0 in 9.1 CPU s. The testbench passes its 130 cases, and DONE comes 1.6003 us after EN in every run. The codes held:
+
+| offset | peak 0 to 15 | compressed, peak 8 |
+|---|---|---|
+| -3 mV | 0 1 2 3 5 6 7 8 9 10 11 12 13 14 15 15 | 9 |
+| 0 | 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 |  |
+| +3 mV | 0 1 2 3 3 4 5 6 7 8 9 10 11 12 12 13 | 7 |
+
+From peak 4 up, -3 mV moves the code one up and +3 mV one down. At peaks 14 and 15, +3 mV moves it two down. The bank's step is the smallest share of the tank at high codes, so the pair two codes under the peak differs by less than 3 mV there (2.90 mV for codes 12 and 13 at peak 14). The planted fault (tests/faults/search_lo_mid.patch) makes the bench report 123 failures: 121 testbench cases and peaks 14 and 15 at +3 mV, which land 3 codes low.
+
+A calibration run of the model (2.1 us) takes 0.19 CPU s at its 1 ns largest step, and every code and DONE time of the bench is the same at 0.5 ns. The S21 sweep over 16 codes takes 0.02 CPU s. With these parameters the model's OIP3 at the best code is 17.0 dBm at -22 dBm a tone (oip3_dbm's level). The Rapp curve with prapp = 1.5 gives IM3 of fourth order, so OIP3 depends on the level: 20.0 dBm at -28 dBm a tone and 14.1 dBm at -16 dBm.
+
 ### Crossed corners
 
 Each block's short bench was run at crossings that the specification's ranges allow and the locked corners leave out (`make crossed`, benches/crossed.toml, outside CI). The coils follow the transistors. The columns from S21 to mu are the schematic of commit ad80f3b, whose amplifier, bank and detector are those of this commit, with the estimated wire loads. The pick and offset columns are `signoff sim benches/crossed.toml pick offset` of commit d4f97a5, with the extracted core and the resized comparator.
@@ -149,7 +165,7 @@ A 100 ns transient of the whole circuit with the tone, at tt (supply deck stretc
 
 ## Use
 
-The project needs ngspice 45, Icarus Verilog, Yosys, KLayout, Magic, Netgen and `signoff`, the sign-off command of this workplace, with the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. Python needs numpy, scikit-rf and pytest (requirements.txt).
+The project needs ngspice 45, OpenVAF, Icarus Verilog, Yosys, KLayout, Magic, Netgen and `signoff`, the sign-off command of this workplace, with the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. Python needs numpy, scikit-rf and pytest (requirements.txt).
 
 | command | what it does |
 |---|---|
@@ -158,6 +174,7 @@ The project needs ngspice 45, Icarus Verilog, Yosys, KLayout, Magic, Netgen and 
 | `make crossed` | each block's short bench at the crossed corners of benches/crossed.toml (not part of CI) |
 | `make timing-shift` | pick at typical with RST and CCLK moved by -200 ps and +200 ps (the R4 check of doc/design_review.rst) |
 | `make plots` | the layout pictures in doc/ |
+| `make model` | the envelope model, compiled by OpenVAF for every simulation ([spice] osdi) |
 
 What is not met yet, and every part not built yet, is listed in signoff/pending, which CI prints.
 
@@ -167,9 +184,10 @@ What is not met yet, and every part not built yet, is listed in signoff/pending,
 |---|---|
 | ip/ | one block a file, parlo.sp (top wiring with the kit buffers, coils and estimated wire loads of the nets that are not drawn) and coil.sp |
 | rtl/ | cal_search.sv |
+| model/ | parlo_env.va (envelope model) and run.py (its decks: S21 against code, calibration with cal_search, two tones) |
 | layout/ | core.py (drawn core), join_fingers.py (joined extraction), plot.py, tank.sp (the core's own row) |
 | benches/ | one command bench for each transistor row, common.py with the fixture they share, crossed.toml |
-| meas/ | measurement scripts: wrdata, Touchstone and mu, tone amplitude, compression, tank, offset |
+| meas/ | measurement scripts: wrdata, Touchstone and mu, tone amplitude, compression, tank, offset, two-tone intercept |
 | tests/ | pytest, rtl/ (logic testbench), cases/ (own inputs), faults/ (planted patches) |
 | signoff/ | parlo.toml, the locked parlo.limits.toml, core.toml, pending |
 | doc/ | design_review.rst, failures.md, layout plots |
