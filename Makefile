@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl unit logic-test synth selftune test signoff timing-shift layout extract plots crossed clean
+.PHONY: all rtl unit logic-test synth flow selftune test signoff timing-shift layout extract plots crossed clean
 
 all: rtl
 
@@ -23,6 +23,10 @@ logic-test: build/rtl/cal_search_tb.vvp
 synth:
 	mkdir -p build/rtl
 	yosys -q -l build/rtl/synth.log -p "read_slang rtl/cal_search.sv; synth -top cal_search; select -assert-none t:\$$*latch*; stat"
+
+# The stock OpenROAD flow to a routed layout, then DRC and timing at the slow and fast corners
+flow:
+	flow/run.sh build/flow
 
 # LAYOUT
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
