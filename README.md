@@ -101,6 +101,27 @@ Each block's short bench was run at crossings that the specification's ranges al
 - The pick margin is 4.13 mV at ff, 85 C, 1.08 V with bcs passives, under the plan's 5 mV and 1.9 mV over the worst offset sample. Every pair picks right at every crossing.
 - S11 at ff, 85 C, 1.08 V with bcs passives is -8.11 dB, as in the first cut.
 
+### Logic layout
+
+cal_search is laid out by the stock OpenROAD flow of the kit (flow/config.mk), from the SystemVerilog through Yosys's slang reader to a routed and filled block. The flow repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners at once, with a hold margin of 0.1 ns. The SDC (flow/cal_search.sdc) sets the 62.5 ns clock, a 5% derate early and late, and a fifth of the period for the logic on either side of each port, counted from the mean clock arrival at the registers once the tree is built. CMP counts from the falling edge, because the comparator decides on CCLK, which rises on that edge.
+
+Each corner is then timed alone on the routed layout, on the flow's SPEF with the capacitance scaled by 1.12 (slow) and 0.88 (fast). The violations add the detailed router's DRC count, the nets that break the antenna rule, the findings of the kit's minimal KLayout deck on the GDS (density rules aside, because they belong to the filled chip), the slew, capacitance and fanout limits at both corners, and any warning of check_setup. From `signoff sim signoff/parlo.toml flow --corner tt`:
+
+| figure | slow | fast |
+|---|---|---|
+| setup slack | 17.246 ns | 18.026 ns |
+| hold slack | 0.405 ns | 0.126 ns |
+| slew, capacitance and fanout violations | 0 | 0 |
+
+| figure | value |
+|---|---|
+| violations (routing DRC, antenna, GDS DRC, electrical) | 0 |
+| cells (fillers aside) | 261, of which 34 registers |
+| cell area | 3,749 um2 |
+| core | 9,765 um2 (die 135 x 135 um), 38.4% used |
+
+The worst setup path runs from CMP into the search bounds, and the worst hold path is at the fast corner. The flow runs on two threads and took 100 to 120 s of wall time and 121 to 141 s of CPU time here (four runs), of which the detailed router takes about 37 s.
+
 ## Run time
 
 Every bench runs one ngspice process at a time on one thread. The seconds below are the ngspice CPU seconds that each bench prints (`# cpu_s`), from the CI run named above, with up to eight benches sharing the 8 cores and the schematic run of the same commit on the same machine. The whole `.ci/run` took 24.5 minutes on 8 cores and 96 CPU minutes, of which the benches' ngspice time is 94 minutes, so a 2-core machine needs about 50 minutes. The longest bench run is selftune at 829 CPU s. The planted bias fault adds 27 s (sparam at four corners), and signoff/core.toml (DRC, LVS, extraction, the tank row and the layout fault) takes under a minute.
@@ -156,6 +177,7 @@ The project needs ngspice 45, Icarus Verilog, Yosys, KLayout, Magic, Netgen and 
 | `make selftune` | the main job: the whole driver on transistors at typical, tone applied, cal_search acting; prints DONE time, code and calibration loss |
 | `make test` | unit tests (meas/, layout/ and the logic testbench), the build of everything from source (logic, layout, joined extraction), then `signoff run` whole on each configuration in signoff/ |
 | `make crossed` | each block's short bench at the crossed corners of benches/crossed.toml (not part of CI) |
+| `make flow` | the logic's routed layout by the stock OpenROAD flow, its DRC and its timing at the slow and fast corners, in build/flow (the flow bench runs the same script) |
 | `make timing-shift` | pick at typical with RST and CCLK moved by -200 ps and +200 ps (the R4 check of doc/design_review.rst) |
 | `make plots` | the layout pictures in doc/ |
 
@@ -167,6 +189,7 @@ What is not met yet, and every part not built yet, is listed in signoff/pending,
 |---|---|
 | ip/ | one block a file, parlo.sp (top wiring with the kit buffers, coils and estimated wire loads of the nets that are not drawn) and coil.sp |
 | rtl/ | cal_search.sv |
+| flow/ | the OpenROAD flow's configuration for cal_search, its SDC and hooks, run.sh and the timing session of one corner |
 | layout/ | core.py (drawn core), join_fingers.py (joined extraction), plot.py, tank.sp (the core's own row) |
 | benches/ | one command bench for each transistor row, common.py with the fixture they share, crossed.toml |
 | meas/ | measurement scripts: wrdata, Touchstone and mu, tone amplitude, compression, tank, offset |
