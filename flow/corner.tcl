@@ -1,4 +1,3 @@
-# One corner of the routed layout, read as sign-off reads it.
 read_liberty $::env(LIBERTY)
 read_db $::env(ODB)
 read_spef $::env(SPEF)

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# Usage: flow/run.sh OUT
 set -euo pipefail
+: "${1:?usage: flow/run.sh OUT}"
 : "${FLOW_HOME:?FLOW_HOME must name the OpenROAD flow scripts}"
 
 here=$(cd "$(dirname "$0")" && pwd)

@@ -120,7 +120,7 @@ Each corner is then timed alone on the routed layout, on the flow's SPEF with th
 | cell area | 3,749 um2 |
 | core | 9,765 um2 (die 135 x 135 um), 38.4% used |
 
-The worst setup path runs from CMP into the search bounds, and the worst hold path is at the fast corner. The flow runs on two threads and took 100 to 120 s of wall time and 121 to 141 s of CPU time here (four runs), of which the detailed router takes about 37 s.
+The worst setup path runs from CMP into the search bounds, and the worst hold path is at the fast corner. The flow runs on two threads and took 82 to 120 s of wall time and 97 to 141 s of CPU time here (five runs, with other work on the machine). The stages themselves take 37 to 56 s, the detailed router 23 to 37 s of it, and the rest goes to the Makefile setting up each step.
 
 ## Run time
 
