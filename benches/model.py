@@ -51,7 +51,7 @@ SWITCH_FREQUENCY = 1e6
 
 # OFFSET
 # The offset bench's sampling run at 40 ps and reltol 1e-3, and 9 trials in place of
-# 11, moved F - S by 0.035 mV at most on seeds 1 and 2 (the bracket is 0.078 mV).
+# 11, moved F - S by 0.05 mV at most over the 10 seeds (the bracket is 0.078 mV).
 OFFSET_STEP = 40e-12
 OFFSET_TRIALS = 9
 

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from model import fit
+from model import fit, run
 
 # SYNTHETIC TANK AT THE SLOW CORNERS
 # Lt at ss (1.85 nH with the coils' +10%), a bank of about 4.9% a code that tunes the
@@ -391,6 +391,13 @@ def test_params_holds_every_parameter():
     assert found["tauenv"] == pytest.approx(LOADED_Q / (math.pi * fit.CARRIER), rel=1e-7)
     assert found["q0"] == pytest.approx(LOADED_Q, rel=1e-7)
     assert found["cb2"] == pytest.approx(WEIGHTS[2], rel=1e-8)
+
+
+def test_params_make_a_card_of_the_model():
+    assert list(fit.NAMES) == list(run.NAMES)
+    card = run.card(fit.params(*parts()))
+    assert card.startswith(".model parlo_fit parlo_env ")
+    assert "voff=-0.0006 " in card
 
 
 @pytest.mark.parametrize("index, key, value", [
