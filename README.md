@@ -99,6 +99,55 @@ From peak 4 up, -3 mV moves the code one up and +3 mV one down. At peaks 14 and 
 
 A calibration run of the model (2.1 us) takes 0.19 CPU s at its 1 ns largest step, and every code and DONE time of the bench is the same at 0.5 ns. The S21 sweep over 16 codes takes 0.02 CPU s. With these parameters the model's OIP3 at the best code is 17.0 dBm at -22 dBm a tone (oip3_dbm's level). The Rapp curve with prapp = 1.5 gives IM3 of fourth order, so OIP3 depends on the level: 20.0 dBm at -28 dBm a tone and 14.1 dBm at -16 dBm.
 
+### Model bench
+
+The model bench (benches/model.py) fits the envelope model to the transistors at its own corner and seed and then runs the model. Its transistor runs are the two-port at every code (2.40 to 2.48 GHz in 10 MHz steps), the tank's resonance with Lt at every code, a five-level power sweep at the best code, the detector's held level on VA after one reset and one sample window at four T amplitudes (0.6 to 1.05 times T at the tone), the sampling switch's small-signal admittances, and the offset bench's F - S through the same function (common.decision_offset). model/fit.py turns them into the 30 parameters of parlo_env, which the bench writes to params.json in its run folder before it calls model/run.py.
+
+The gain equation is fitted on codes 0, 5, 10 and 15 with complex S21, each at the capacitance of its own resonance, so err_db over the 16 codes tests the form of the equation. Fitted on four codes around the best code instead, the constant-Q form Q (f/f0 - f0/f) misses by 1.2 dB at ss_cold and 1.5 dB at ss_hot (both at code 15), where the linear form misses by 0.07 and 0.09 dB. From magnitudes alone the four codes hardly fix q0, c0 and gsw apart, so the phase is used.
+
+`signoff sim signoff/parlo.toml model --corner CORNER --samples 0`:
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| err_db (dB) | 0.034 | 0.026 | 0.025 | 0.034 |
+| loss_db (dB) | 0 | 0 | 0 | 0 |
+| held code (transistors' best) | 7 (7) | 4 (4) | 3 (3) | 11 (11) |
+| done_us (us) | 1.6003 | 1.6003 | 1.6003 | 1.6003 |
+| oip3_dbm (dBm) | 17.50 | 14.11 | 14.07 | 18.24 |
+| q0, c0, gsw | 1.63, 2.07 pF, -0.009 | 1.35, 1.73 pF, -0.019 | 1.18, 1.59 pF, -0.028 | 1.84, 2.36 pF, -0.006 |
+| LSB fitted, swept mean step (fF) | 117.1, 116.7 | 130.1, 129.7 | 130.0, 129.7 | 104.2, 103.8 |
+| asat, prapp | 0.778 V, 1.69 | 0.694 V, 1.53 | 0.676 V, 1.48 | 0.891 V, 1.63 |
+| taudet, taurst (ns) | 6.4, 1.7 | 11.7, 4.3 | 9.9, 3.4 | 4.3, 1.0 |
+
+On the 10 seeds at tt, loss_db is 0 to 0.016 dB (code 6 on four seeds), err_db 0.033 to 0.035 dB and the offset -2.22 to +2.05 mV, within 0.05 mV of the offset bench's table above.
+
+- gsw comes out negative at every corner, although the tank's conductance at 2.44 GHz rises by 6% from code 0 to 15 at tt. The capacitance from the resonance with Lt is not exactly the bank's at the carrier (at tt the tank's susceptance at 2.44 GHz spans 1.56 pF over the codes against 1.75 pF from the resonances), and gsw takes up the difference.
+- At ss_cold the held level approaches its final value with 14 ns (taudet plus 2.7 ns of the sampling switch), so one window leaves 1.3% of the step from the reset level, alike on both paths. The reset level rises with the tone at T, from 0.08 V at 0.5 V to 0.26 V at 0.95 V at ss_cold, because the tone drives the follower during the reset. The model holds one vrst, taken at the tone's amplitude.
+
+The transistor runs are reduced against the benches they come from, each checked at tt:
+
+| run | reduction | effect |
+|---|---|---|
+| power sweep | 5 levels, 4 ns from the operating point, 5 ps step (comp: 11 levels, 8 ns) | asat 0.7784 against 0.7835 V, prapp 1.687 against 1.744, ktank 1.4778 against 1.4779; a 10 ps step read the gain 0.12 dB low |
+| detector transfer | 40 ps step, reltol 1e-3 (against 20 ps, 1e-4) | held levels within 1.7 mV, slope at 0.7 V within 1%, half the CPU time |
+| offset | sampling run at 40 ps and reltol 1e-3, 9 trials in place of 11 | F - S within 0.05 mV on all 10 seeds |
+| tank | 301 points in place of 1001 | resonances within 0.1 MHz of span's |
+
+ngspice CPU seconds of each part, one run alone on the machine:
+
+| part | tt | ss_cold |
+|---|---|---|
+| two-port | 4.4 | 4.2 |
+| tank | 5.0 | 4.8 |
+| power sweep | 13.6 | 13.7 |
+| detector transfer | 16.8 | 17.0 |
+| switch | 0.8 | 0.7 |
+| offset | 20.6 | 23.5 |
+| model decks (gains, calibration, two tones) | 0.3 | 0.3 |
+| whole run | 61.5 | 64.2 |
+
+Repeated runs of the same bench took 46 to 71 CPU s, the most with two runs side by side, so the four corners and 10 seeds add about 14 CPU minutes to a whole run.
+
 ### Crossed corners
 
 Each block's short bench was run at crossings that the specification's ranges allow and the locked corners leave out (`make crossed`, benches/crossed.toml, outside CI). The coils follow the transistors. The columns from S21 to mu are the schematic of commit ad80f3b, whose amplifier, bank and detector are those of this commit, with the estimated wire loads. The pick and offset columns are `signoff sim benches/crossed.toml pick offset` of commit d4f97a5, with the extracted core and the resized comparator.
@@ -206,7 +255,7 @@ What is not met yet, and every part not built yet, is listed in signoff/pending,
 |---|---|
 | ip/ | one block a file, parlo.sp (top wiring with the kit buffers, coils and estimated wire loads of the nets that are not drawn) and coil.sp |
 | rtl/ | cal_search.sv |
-| model/ | parlo_env.va (envelope model) and run.py (its decks: S21 against code, calibration with cal_search, two tones) |
+| model/ | parlo_env.va (envelope model), run.py (its decks: S21 against code, calibration with cal_search, two tones) and fit.py (its parameters from the transistor runs of the model bench) |
 | flow/ | the OpenROAD flow's configuration for cal_search, its SDC and hooks, run.sh and the timing session of one corner |
 | layout/ | core.py (drawn core), join_fingers.py (joined extraction), plot.py, tank.sp (the core's own row) |
 | benches/ | one command bench for each transistor row, common.py with the fixture they share, crossed.toml |
