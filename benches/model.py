@@ -322,6 +322,10 @@ def main():
               f" S21 {model_s21[code]:6.2f} / {transistor[code]:6.2f}"
               f"  S11 {float(model[code]['s11']):6.2f} / {reflections['s11'][code]:6.2f}"
               f"  S22 {float(model[code]['s22']):6.2f} / {reflections['s22'][code]:6.2f} dB")
+    with (setting["dir"] / "codes.csv").open("w") as table:
+        table.write("code,s21_transistor_db,s21_model_db\n")
+        for code in CODES:
+            table.write(f"{code},{transistor[code]:.4f},{model_s21[code]:.4f}\n")
     error_code, error = fit.disagreement(model_s21, transistor)
     print(f"# model S21 less transistors, largest {error:+.4f} dB at code {error_code}")
     model_best = sparam.best([model_s21[code] for code in CODES])

@@ -313,8 +313,8 @@ def detector(amplitudes, levels, settle=None, reset=None, sampling_tau=0.0):
     amplitudes, levels = amplitudes[order], levels[order]
     if np.any(np.diff(amplitudes) <= 0):
         raise ValueError("an amplitude repeats")
-    if np.any(np.diff(levels) <= 0):
-        raise ValueError("the held level does not rise with the amplitude")
+    # A flat or falling transfer is a broken detector, not a garbled measurement.
+    # It is fitted as it is, so that the calibration on the model shows its cost.
     kdet2, kdet, vdet0 = np.polyfit(amplitudes, levels, 2)
     fitted = np.polyval([kdet2, kdet, vdet0], amplitudes)
     result = {"vdet0": float(vdet0), "kdet": float(kdet), "kdet2": float(kdet2),

@@ -251,9 +251,16 @@ def test_detector_takes_amplitudes_in_any_order():
     assert found["kdet"] == pytest.approx(0.58, rel=1e-8)
 
 
+def test_detector_fits_a_flat_or_falling_transfer():
+    flat = fit.detector(AMPLITUDES, [0.3] * len(AMPLITUDES))
+    assert flat["kdet"] == pytest.approx(0, abs=1e-9)
+    assert flat["kdet2"] == pytest.approx(0, abs=1e-9)
+    falling = fit.detector(AMPLITUDES, [0.6 - 0.2 * amplitude for amplitude in AMPLITUDES])
+    assert falling["kdet"] == pytest.approx(-0.2, rel=1e-6)
+
+
 @pytest.mark.parametrize("amplitudes, levels", [
     (AMPLITUDES[:2], detector_levels(AMPLITUDES[:2])),
-    (AMPLITUDES, detector_levels(AMPLITUDES)[::-1]),
     (AMPLITUDES, detector_levels(AMPLITUDES)[:3]),
     (AMPLITUDES, detector_levels(AMPLITUDES)[:3] + [float("nan")]),
     ([0.5, 0.65, 0.65, 0.95], detector_levels(AMPLITUDES)),

@@ -1,0 +1,177 @@
+import argparse
+import csv
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from meas import sparam, wrdata  # noqa: E402
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+STYLE = {"tt": "k", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
+SIZE = (5.0, 3.4)
+SOURCE = "extracted core"
+
+
+def log_of(folder):
+    path = folder / "command.log"
+    if not path.is_file():
+        raise SystemExit(f"{path} is missing: run signoff on the whole configuration first")
+    return path.read_text()
+
+
+def figure_in(log, name):
+    match = re.search(rf"^{name} = (\S+)", log, re.MULTILINE)
+    if match is None:
+        raise SystemExit(f"figure {name} is missing")
+    return float(match.group(1))
+
+
+def save(fig, name, run):
+    fig.text(0.99, 0.01, f"run {run}", ha="right", va="bottom", fontsize=7, color="0.4")
+    fig.tight_layout()
+    fig.savefig(ROOT / "doc" / f"curve_{name}.png", dpi=110)
+    plt.close(fig)
+
+
+# S21 AGAINST CODE
+def s21_codes(spec, run):
+    fig, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        path = spec / "model" / corner / "codes.csv"
+        if not path.is_file():
+            raise SystemExit(f"{path} is missing")
+        with path.open() as handle:
+            rows = list(csv.DictReader(handle))
+        codes = [int(row["code"]) for row in rows]
+        axis.plot(codes, [float(row["s21_transistor_db"]) for row in rows], "o-",
+                  color=STYLE[corner], ms=3, label=corner)
+        axis.plot(codes, [float(row["s21_model_db"]) for row in rows], "--",
+                  color=STYLE[corner], lw=1)
+    axis.set_xlabel("bank code")
+    axis.set_ylabel("S21 at 2.44 GHz (dB)")
+    axis.set_title("S21 against code: transistors (dots), model (dashed)", fontsize=9)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7)
+    save(fig, "s21_codes", run)
+
+
+# MATCH AT THE BEST CODE
+def match(spec, run):
+    fig, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        folder = spec / "sparam" / corner
+        best = int(figure_in(log_of(folder), "best_code"))
+        network = sparam.read(folder / f"code{best}.s2p")
+        frequency = network.f / 1e9
+        axis.plot(frequency, 20 * np.log10(np.abs(network.s[:, 0, 0])), "-",
+                  color=STYLE[corner], label=f"S11 {corner} (code {best})")
+        axis.plot(frequency, 20 * np.log10(np.abs(network.s[:, 1, 1])), ":",
+                  color=STYLE[corner], label=f"S22 {corner}")
+    axis.axvspan(2.40, 2.48, color="0.9")
+    axis.axhline(-8, color="0.5", lw=0.8)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("dB")
+    axis.set_title(f"S11 and S22 at the best code ({SOURCE})", fontsize=9)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=6, ncol=2)
+    save(fig, "match", run)
+
+
+# OUTPUT POWER AND GAIN
+def power(spec, run):
+    fig, axis = plt.subplots(figsize=SIZE)
+    gain_axis = axis.twinx()
+    for corner in CORNERS:
+        log = log_of(spec / "comp" / corner)
+        points = re.findall(r"^# input\s+(\S+) dBm\s+output\s+(\S+) dBm", log, re.MULTILINE)
+        if not points:
+            raise SystemExit(f"comp at {corner} printed no power sweep")
+        pin = np.array([float(point[0]) for point in points])
+        pout = np.array([float(point[1]) for point in points])
+        axis.plot(pin, pout, "o-", color=STYLE[corner], ms=3, label=corner)
+        gain_axis.plot(pin, pout - pin, ":", color=STYLE[corner])
+    axis.axhline(0, color="0.5", lw=0.8)
+    axis.set_xlabel("available input power (dBm)")
+    axis.set_ylabel("output power (dBm), solid")
+    gain_axis.set_ylabel("gain (dB), dotted")
+    axis.set_title(f"Single tone at 2.44 GHz, best code ({SOURCE})", fontsize=9)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, loc="upper left")
+    save(fig, "power", run)
+
+
+# CALIBRATION TRACE
+def calibration(spec, run):
+    folder = spec / "selftune" / "tt"
+    nodes = ["v(b0)", "v(b1)", "v(b2)", "v(b3)", "v(done)"]
+    data = wrdata.read(folder / "selftune.txt", nodes)
+    time = data["time"] * 1e6
+    vdd = max(data["v(done)"].max(), 1e-3)
+    code = sum((data[f"v(b{bit})"] > vdd / 2).astype(int) << bit for bit in range(4))
+    fig, axis = plt.subplots(figsize=SIZE)
+    axis.step(time, code, where="post", color="k", label="bank code")
+    done_axis = axis.twinx()
+    done_axis.plot(time, data["v(done)"], color="tab:red", lw=1, label="DONE")
+    axis.axvline(0.1, color="0.5", lw=0.8)
+    axis.set_xlabel("time (us), EN at 0.1 us")
+    axis.set_ylabel("bank code")
+    axis.set_ylim(-0.5, 15.5)
+    done_axis.set_ylabel("DONE (V)", color="tab:red")
+    axis.set_title(f"Self-tuning at tt, -12 dBm tone ({SOURCE})", fontsize=9)
+    axis.grid(alpha=0.3)
+    save(fig, "calibration", run)
+
+
+# TABLE OF ROWS
+def table(spec, run):
+    """Markdown table of every row at every corner, from the run's values.csv."""
+    path = spec / "values.csv"
+    if not path.is_file():
+        raise SystemExit(f"{path} is missing")
+    values = {}
+    units = {}
+    with path.open() as handle:
+        for line in csv.DictReader(handle):
+            if line["value"] == "":
+                continue
+            values.setdefault(line["row"], {}).setdefault(line["where"], []).append(float(line["value"]))
+            units[line["row"]] = line["unit"]
+    places = CORNERS + sorted({where for row in values.values() for where in row} - set(CORNERS))
+    lines = [f"Rows and figures of run {run} (from {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}).",
+             "",
+             "| row | unit | " + " | ".join(places) + " |",
+             "|---|---|" + "---|" * len(places)]
+    for row, found in values.items():
+        cells = []
+        for place in places:
+            figures = found.get(place, [])
+            cells.append(" / ".join(f"{value:.4g}" for value in figures))
+        lines.append(f"| {row} | {units[row]} | " + " | ".join(cells) + " |")
+    print("\n".join(lines))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="datasheet curves from the bench outputs of one signoff run")
+    parser.add_argument("--run", required=True, help="commit of the signoff run")
+    parser.add_argument("--spec", default=str(ROOT / "build" / "signoff" / "parlo" / "spec"))
+    parser.add_argument("--table", action="store_true", help="print the table of rows, draw nothing")
+    options = parser.parse_args()
+    spec = Path(options.spec)
+    if options.table:
+        table(spec, options.run)
+        return
+    for plot in (s21_codes, match, power, calibration):
+        plot(spec, options.run)
+
+
+if __name__ == "__main__":
+    main()
