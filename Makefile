@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl model unit logic-test synth flow selftune test signoff timing-shift layout extract plots crossed clean
+.PHONY: all rtl model unit logic-test synth flow selftune test signoff timing-shift layout extract plots curves crossed clean
 
 all: rtl model
 
@@ -46,6 +46,12 @@ build/gds/capbank.gds build/gds/outstage.gds &: layout/core.py
 
 plots: layout
 	klayout -zz -r layout/plot.py
+
+# DATASHEET CURVES
+# from the bench outputs of the last whole signoff run; RUN names its commit
+curves:
+	@test -n "$(RUN)" || { echo "usage: make curves RUN=commit"; exit 1; }
+	$(PYTHON) doc/plots.py --run $(RUN)
 
 # EXTRACTION
 # The whole-circuit benches simulate the core with the gate fingers of each transistor joined.

@@ -162,11 +162,25 @@ def tone_source(dbm=TONE_DBM, start=0.5e-9):
             "Rs src rfin 50\nRl rfout 0 50\n")
 
 
-def logic(vdd):
-    """cal_search in d_cosim, fed and read through kit buffers and bridges."""
+def logic_image(folder):
+    """Name of the compiled cal_search for d_cosim, linked into the run folder.
+
+    ngspice lowers the case of a .model line, sim_args too, so an absolute path
+    with capitals would not open. The deck names a link in its own folder.
+    """
     vvp = ROOT / "build" / "rtl" / "cal_search.vvp"
     if not vvp.is_file():
         sys.exit(f"{vvp} is missing: run 'make rtl' first")
+    link = Path(folder) / "cal_search.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(vvp)
+    return link.name
+
+
+def logic(vdd, folder):
+    """cal_search in d_cosim, fed and read through kit buffers and bridges."""
+    vvp = logic_image(folder)
     return "\n".join([
         # CLK rises 6.25 ns after EN, so the search takes 25.5 cycles from EN
         f"Vclk clk_src 0 pulse(0 {vdd} 43.75n {EDGE} {EDGE} 31.15n {CLOCK_PERIOD})",
@@ -204,7 +218,7 @@ def search_run(setting, name, stop, nodes):
     # The XSPICE devices would lower trtol to 1 for the whole circuit and halve
     # the analog step. xtrtol keeps the default of 7, .options trtol does not.
     deck = [preamble(f"parlo {name}: self-tuning with the logic acting", setting, LOOSE_RELTOL),
-            supplies(vdd), tone_source(), logic(vdd), DUT,
+            supplies(vdd), tone_source(), logic(vdd, setting["dir"]), DUT,
             ".control\nsave " + " ".join(nodes) + "\nset xtrtol=7\n",
             f"tran 10p {stop:.6e} 0 10p\nset wr_singlescale\nset wr_vecnames\n",
             f"wrdata {name}.txt " + " ".join(nodes) + "\n.endc\n.end\n"]

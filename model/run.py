@@ -10,11 +10,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.append(str(ROOT / "benches"))
 
-from common import CLOCK_PERIOD, EDGE, FAILURES, pwl, source_emf  # noqa: E402
+from common import CLOCK_PERIOD, EDGE, FAILURES, logic_image, pwl, source_emf  # noqa: E402
 from meas import twotone, wrdata  # noqa: E402
 
 OSDI = ROOT / "build" / "model" / "parlo_env.osdi"
-VVP = ROOT / "build" / "rtl" / "cal_search.vvp"
 
 NAMES = ["vdd", "g0", "q0", "c0", "cfix", "cb0", "cb1", "cb2", "cb3", "gsw", "asat", "prapp",
          "ktank", "tauenv", "vdet0", "kdet", "kdet2", "taudet", "vrst", "taurst", "csamp", "ron",
@@ -143,8 +142,6 @@ def _first_rise(time, wave, level, after):
 
 def calibrate(setting, params, tone_dbm=-12.0, enable=100e-9, hold=2e-6):
     """cal_search against the model from EN to enable + hold, tone as a DC envelope."""
-    if not VVP.is_file():
-        sys.exit(f"{VVP} is missing: run 'make rtl' first")
     if enable < 2 * RESET_LEAD:
         raise ValueError(f"EN at {enable * 1e9:.1f} ns leaves no time for the reset")
     if not hold > 0:
@@ -167,7 +164,7 @@ def calibrate(setting, params, tone_dbm=-12.0, enable=100e-9, hold=2e-6):
         "rise_delay=100p fall_delay=100p\n",
         "Alogic [d_clk d_rstn d_en d_cmp] "
         "[d_code3 d_code2 d_code1 d_code0 d_rst d_sa d_sb d_cclk d_done] cal_logic\n",
-        f".model cal_logic d_cosim simulation=\"ivlng\" sim_args=[\"{VVP}\"] delay=100p\n",
+        f".model cal_logic d_cosim simulation=\"ivlng\" sim_args=[\"{logic_image(setting['dir'])}\"] delay=100p\n",
         "Aout [d_code3 d_code2 d_code1 d_code0 d_rst d_sa d_sb d_cclk d_done] "
         "[b3 b2 b1 b0 rst sa sb cclk done] to_analog\n",
         f".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p\n",

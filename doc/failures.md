@@ -82,3 +82,9 @@ A tap for 95 ohm at T gave OP1dB of +1.27 dBm at ss_hot with bcs passives, but S
 
 ## Clock phasing did not lower the comparator offset
 Turning the tail on late and releasing the X and Y precharge late were both tried against the offset of the precharge devices. Neither moved their share of the offset, so both were dropped and the devices were made larger.
+
+## Logic image not found in a folder with capitals
+On a clone in a folder whose path held a capital letter, every deck with cal_search failed with "Unable to open input file", and the next test's ngspice hung in d_cosim. ngspice lowers the case of a .model line, so the absolute path in sim_args named a folder that does not exist. Each deck now names a link to the compiled logic in its own run folder (common.logic_image).
+
+## Detector fault crashed the fit instead of failing the row
+With the detector's coupling capacitor on VDB, the fit refused the detector's flat transfer and the model bench stopped, which gives no value and so catches nothing. A flat or falling transfer is a measured fact of a broken circuit, so the fit now takes it as it is. The model then holds code 0 (offset +0.12 mV), and cal_loss reads 1.54 dB at tt and 0.59 dB at ss_hot.
