@@ -2,6 +2,7 @@ import argparse
 import csv
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -54,11 +55,11 @@ def s21_codes(spec, run):
         codes = [int(row["code"]) for row in rows]
         axis.plot(codes, [float(row["s21_transistor_db"]) for row in rows], "o-",
                   color=STYLE[corner], ms=3, label=corner)
-        axis.plot(codes, [float(row["s21_model_db"]) for row in rows], "--",
-                  color=STYLE[corner], lw=1)
+        axis.plot(codes, [float(row["s21_model_db"]) for row in rows], "x",
+                  color=STYLE[corner], ms=7)
     axis.set_xlabel("bank code")
     axis.set_ylabel("S21 at 2.44 GHz (dB)")
-    axis.set_title("S21 against code: transistors (dots), model (dashed)", fontsize=9)
+    axis.set_title("S21 against code: transistors (dots, extracted core), model (crosses)", fontsize=9)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
     save(fig, "s21_codes", run)
@@ -105,7 +106,7 @@ def power(spec, run):
     gain_axis.set_ylabel("gain (dB), dotted")
     axis.set_title(f"Single tone at 2.44 GHz, best code ({SOURCE})", fontsize=9)
     axis.grid(alpha=0.3)
-    axis.legend(fontsize=7, loc="upper left")
+    axis.legend(fontsize=7, loc="lower right")
     save(fig, "power", run)
 
 
@@ -117,10 +118,14 @@ def calibration(spec, run):
     time = data["time"] * 1e6
     vdd = max(data["v(done)"].max(), 1e-3)
     code = sum((data[f"v(b{bit})"] > vdd / 2).astype(int) << bit for bit in range(4))
+    # samples taken while a bit is on its edge are dropped
+    settled = np.all([np.abs(data[f"v(b{bit})"] - vdd / 2) > 0.4 * vdd for bit in range(4)], axis=0)
+    time, code = time[settled], code[settled]
+    done = data["v(done)"][settled]
     fig, axis = plt.subplots(figsize=SIZE)
     axis.step(time, code, where="post", color="k", label="bank code")
     done_axis = axis.twinx()
-    done_axis.plot(time, data["v(done)"], color="tab:red", lw=1, label="DONE")
+    done_axis.plot(time, done, color="tab:red", lw=1, label="DONE")
     axis.axvline(0.1, color="0.5", lw=0.8)
     axis.set_xlabel("time (us), EN at 0.1 us")
     axis.set_ylabel("bank code")
@@ -132,30 +137,44 @@ def calibration(spec, run):
 
 
 # TABLE OF ROWS
+VIEWS = {"model": "model", "logic": "RTL on the model", "flow": "routed logic",
+         "offset": "schematic (no drawn cell)"}
+
+
+def rows_of(config):
+    """Every [[spec]] row of a configuration and the files it includes, in order."""
+    found = tomllib.loads(config.read_text())
+    rows = []
+    if "include" in found:
+        rows += rows_of(ROOT / found["include"])
+    return rows + found.get("spec", [])
+
+
 def table(spec, run):
     """Markdown table of every row at every corner, from the run's values.csv."""
     path = spec / "values.csv"
     if not path.is_file():
         raise SystemExit(f"{path} is missing")
     values = {}
-    units = {}
     with path.open() as handle:
         for line in csv.DictReader(handle):
-            if line["value"] == "":
-                continue
-            values.setdefault(line["row"], {}).setdefault(line["where"], []).append(float(line["value"]))
-            units[line["row"]] = line["unit"]
-    places = CORNERS + sorted({where for row in values.values() for where in row} - set(CORNERS))
-    lines = [f"Rows and figures of run {run} (from {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}).",
-             "",
-             "| row | unit | " + " | ".join(places) + " |",
-             "|---|---|" + "---|" * len(places)]
-    for row, found in values.items():
-        cells = []
-        for place in places:
-            figures = found.get(place, [])
-            cells.append(" / ".join(f"{value:.4g}" for value in figures))
-        lines.append(f"| {row} | {units[row]} | " + " | ".join(cells) + " |")
+            if line["value"] != "":
+                values.setdefault(line["row"], {}).setdefault(line["where"], []).append(float(line["value"]))
+    lines = ["| row | unit | " + " | ".join(CORNERS) + " | 10 seeds at tt | limit | view |",
+             "|---|---|" + "---|" * (len(CORNERS) + 3)]
+    for row in rows_of(ROOT / "signoff" / "parlo.toml"):
+        found = values.get(row["name"], {})
+        cells = [" / ".join(f"{value:.5g}" for value in found.get(corner, [])) for corner in CORNERS]
+        seeds = [value for where, figures in found.items() if where not in CORNERS for value in figures]
+        cells.append(f"{min(seeds):.4g} to {max(seeds):.4g}" if seeds else "")
+        if not any(cells):
+            raise SystemExit(f"row {row['name']} has no figure in {path}")
+        limit = (f">= {row['min']:g}" if "min" in row else f"<= {row['max']:g}")
+        if row.get("stretch"):
+            limit += " (stretch)"
+        view = VIEWS.get(row["figure"].split(".")[0], "extracted core")
+        lines.append(f"| {row['name']} | {row.get('unit', '')} | " + " | ".join(cells)
+                     + f" | {limit} | {view} |")
     print("\n".join(lines))
 
 

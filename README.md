@@ -1,6 +1,6 @@
 # Parlo
 
-Parlo is a self-tuning 2.4 GHz transmit driver for a wearable radio SoC on IHP SG13G2. It gives 15.6 to 17.2 dB of gain from 50 ohm into 50 ohm across 2.40 to 2.48 GHz on the extracted core (14.4 to 15.9 dB on the schematic) and reaches 0 dBm with at most 0.43 dB of compression at every corner. After enable it retunes its own output tank with a 4-bit capacitor bank, so the spread of the coils and capacitors costs no gain. The calibration is its own: a peak detector, an untrimmed dynamic comparator and a four-step search in SystemVerilog, done within 2 us of enable.
+Parlo is a self-tuning 2.4 GHz transmit driver for a wearable radio SoC on IHP SG13G2. It gives 15.6 to 17.2 dB of gain from 50 ohm into 50 ohm across 2.40 to 2.48 GHz on the extracted core (14.4 to 15.9 dB on the schematic) and reaches 0 dBm with at most 0.43 dB of compression at every corner. After enable it retunes its own output tank with a 4-bit capacitor bank, so the spread of the coils and capacitors costs no gain. The calibration is its own: a peak detector, an untrimmed dynamic comparator and a four-step search in SystemVerilog, done within 2 us of enable. The datasheet is doc/datasheet.md.
 
 ```
             Lg      Ls                       Lt (to VDD)
@@ -24,7 +24,7 @@ The output stage and the bank are drawn (layout/core.py, KLayout with the kit's 
 
 ## Results
 
-Every figure below comes from two runs of commit d4f97a5. The extracted (ext) figures are the whole `signoff run` that `.ci/run` made on a clean clone with an empty HOME on 2026-12-20, with outstage and capbank extracted (capacitance only, joined fingers) and the rest as schematic. The schematic (sch) figures are `signoff sim signoff/parlo.toml ... --schematic` of the same commit, which simulates every block as schematic. ip/parlo.sp no longer carries the estimated wire loads of the drawn nets (T, RFOUT, B0 to B3), so the schematic column has no wiring on them at all. Rows marked "own" belong to the project's configuration.
+Every figure below comes from two runs of commit d4f97a5. The whole run of commit 84b5651 (see Run time), whose circuits are the same, gave the same extracted figures to the last printed digit, and its model, logic and flow rows are in the datasheet. The extracted (ext) figures are the whole `signoff run` that `.ci/run` made on a clean clone with an empty HOME on 2026-12-20, with outstage and capbank extracted (capacitance only, joined fingers) and the rest as schematic. The schematic (sch) figures are `signoff sim signoff/parlo.toml ... --schematic` of the same commit, which simulates every block as schematic. ip/parlo.sp no longer carries the estimated wire loads of the drawn nets (T, RFOUT, B0 to B3), so the schematic column has no wiring on them at all. Rows marked "own" belong to the project's configuration.
 
 | figure | unit | tt sch | tt ext | ss_cold sch | ss_cold ext | ss_hot sch | ss_hot ext | ff_cold sch | ff_cold ext | limit |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -189,19 +189,22 @@ The worst setup path runs from CMP into the search bounds, and the worst hold pa
 
 ## Run time
 
-Every bench runs one ngspice process at a time on one thread. The seconds below are the ngspice CPU seconds that each bench prints (`# cpu_s`), from the CI run named above, with up to eight benches sharing the 8 cores and the schematic run of the same commit on the same machine. The whole `.ci/run` took 24.5 minutes on 8 cores and 96 CPU minutes, of which the benches' ngspice time is 94 minutes, so a 2-core machine needs about 50 minutes. The longest bench run is selftune at 829 CPU s. The planted bias fault adds 27 s (sparam at four corners), and signoff/core.toml (DRC, LVS, extraction, the tank row and the layout fault) takes under a minute.
+Every bench runs one ngspice process at a time on one thread. The seconds below are the CPU seconds that each bench prints (`# cpu_s`, ngspice's for the simulation benches, OpenROAD's and KLayout's for flow), from the whole `.ci/run` on a clean clone of commit 84b5651 with an empty HOME (run 84b5651), with up to eight benches sharing the 8 cores of this machine. That run took 16.5 minutes and 76 CPU minutes in all, of which the benches take 71.6 minutes and the three planted faults 4.0 minutes (the detector fault reruns the model bench at four corners). A 2-core machine therefore needs about 40 minutes. The longest bench run is selftune at 552 CPU s. signoff/core.toml (DRC, LVS, extraction, the tank row and the layout fault) takes under a minute. The same benches ran about 1.5 times slower on the machine of the earlier run of commit d4f97a5 (96 CPU minutes without the model, logic and flow benches), so the figures below are of this machine.
 
 | bench | tt | ss_cold | ss_hot | ff_cold | 10 seeds at tt | total |
 |---|---|---|---|---|---|---|
-| sparam | 11 | 8 | 8 | 14 |  | 41 |
-| stab | 11 | 8 | 8 | 13 |  | 40 |
-| span | 13 | 8 | 7 | 12 |  | 40 |
-| supply | 34 |  |  |  |  | 34 |
-| comp | 244 | 298 | 306 | 268 |  | 1115 |
-| pick | 295 | 286 | 295 | 298 |  | 1174 |
-| offset | 60 | 60 | 56 | 53 | 562 | 791 |
-| step | 391 | 378 | 379 | 383 |  | 1531 |
-| selftune | 829 |  |  |  |  | 829 |
+| sparam | 5 | 4 | 4 | 7 |  | 20 |
+| stab | 6 | 5 | 4 | 6 |  | 20 |
+| span | 7 | 6 | 5 | 8 |  | 26 |
+| supply | 22 |  |  |  |  | 22 |
+| comp | 135 | 184 | 177 | 164 |  | 659 |
+| pick | 169 | 166 | 177 | 173 |  | 685 |
+| offset | 30 | 30 | 29 | 30 | 364 | 481 |
+| step | 203 | 204 | 205 | 220 |  | 832 |
+| selftune | 552 |  |  |  |  | 552 |
+| model | 68 | 67 | 64 | 69 | 613 | 882 |
+| logic | 8 |  |  |  |  | 8 |
+| flow | 108 |  |  |  |  | 108 |
 
 The search benches run with `set xtrtol=7`, because any XSPICE device otherwise lowers trtol to 1 for the whole circuit, and with reltol 1e-3 in their own decks against the header's 1e-4. selftune stops 50 ns after the latest possible DONE (1.81 us) and step 50 ns after its first CMP read. comp keeps its 5 ps step at the best code and uses 10 ps on the codes near it. Each bench whose settings changed was run once at tt on the first cut's design, before the output stage and the comparator changed (old: CI run of commit 0d66e3d; new: `signoff sim` at tt on the same design):
 
@@ -235,17 +238,18 @@ A 100 ns transient of the whole circuit with the tone, at tt (supply deck stretc
 
 ## Use
 
-The project needs ngspice 45, OpenVAF, Icarus Verilog, Yosys, KLayout, Magic, Netgen and `signoff`, the sign-off command of this workplace, with the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. Python needs numpy, scikit-rf and pytest (requirements.txt).
+The project needs ngspice 45, OpenVAF, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout, Magic, Netgen and `signoff`, the sign-off command of this workplace, with the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. Python needs the packages of requirements.txt (numpy, scikit-rf, scipy, pytest, PyYAML for the flow's scripts, and matplotlib for the datasheet's curves).
 
 | command | what it does |
 |---|---|
 | `make selftune` | the main job: the whole driver on transistors at typical, tone applied, cal_search acting; prints DONE time, code and calibration loss |
-| `make test` | unit tests (meas/, layout/ and the logic testbench), the build of everything from source (logic, layout, joined extraction), then `signoff run` whole on each configuration in signoff/ |
+| `make test` | unit tests (meas/, model/, layout/, the flow reports and the logic testbench), the build of everything from source (logic, model, layout, joined extraction), then `signoff run` whole on each configuration in signoff/ |
 | `make crossed` | each block's short bench at the crossed corners of benches/crossed.toml (not part of CI) |
 | `make flow` | the logic's routed layout by the stock OpenROAD flow, its DRC and its timing at the slow and fast corners, in build/flow (the flow bench runs the same script) |
 | `make timing-shift` | pick at typical with RST and CCLK moved by -200 ps and +200 ps (the R4 check of doc/design_review.rst) |
 | `make plots` | the layout pictures in doc/ |
 | `make model` | the envelope model, compiled by OpenVAF for every simulation ([spice] osdi) |
+| `make curves RUN=commit` | the datasheet's curves (doc/curve_*.png) from the bench outputs of the last whole run in build/signoff/parlo |
 
 What is not met yet, and every part not built yet, is listed in signoff/pending, which CI prints.
 
@@ -262,4 +266,4 @@ What is not met yet, and every part not built yet, is listed in signoff/pending,
 | meas/ | measurement scripts: wrdata, Touchstone and mu, tone amplitude, compression, tank, offset, two-tone intercept |
 | tests/ | pytest, rtl/ (logic testbench), cases/ (own inputs), faults/ (planted patches) |
 | signoff/ | parlo.toml, the locked parlo.limits.toml, core.toml, pending |
-| doc/ | design_review.rst, failures.md, layout plots |
+| doc/ | datasheet.md, plots.py (its curves), design_review.rst, failures.md, layout and curve plots |

@@ -88,3 +88,12 @@ On a clone in a folder whose path held a capital letter, every deck with cal_sea
 
 ## Detector fault crashed the fit instead of failing the row
 With the detector's coupling capacitor on VDB, the fit refused the detector's flat transfer and the model bench stopped, which gives no value and so catches nothing. A flat or falling transfer is a measured fact of a broken circuit, so the fit now takes it as it is. The model then holds code 0 (offset +0.12 mV), and cal_loss reads 1.54 dB at tt and 0.59 dB at ss_hot.
+
+## Gain fit ran to its bound at ss
+Fitted with the bank's least-squares capacitances at the four fit codes, the switch-loss term ran to its bound at ss and the far codes missed. Each fit code now takes the capacitance of its own resonance, and no bound is reached at any corner.
+
+## Flow's synthesis read no clock period
+ORFS takes the period for ABC from the SDC's text, from `set clk_period` or a literal `-period` only. Under another variable name ABC ran with a period of 0. The SDC names it clk_period.
+
+## S22 over the calibrated codes stays over -8 dB at ss_cold
+Four designs were tried against s22_calibrated. The 800 ohm shunt at T and a wider cascode M2c left it at -7.8 and -7.90 dB at tt. The capacitive tap at 110 ohm met it on the schematic with estimated wire loads but reads -7.74 dB at ss_cold on the extracted core, and a tap to 95 ohm cost the pick margin (entries above). The window of 0.5 dB is fixed in capacitance by the loaded Q at T, and -8 dB needs that Q at 2.4 or less, so the row carries these records as out_of_reach in signoff/parlo.toml and stays in signoff/pending.
