@@ -157,6 +157,29 @@ def ac_gain_sweep(setting, name, vdd, codes=CODES, frequency=F0):
     return gains
 
 
+def tank_resonances(setting, name, points):
+    """Resonance of the tank at T at every code, ports terminated, from one ngspice run."""
+    from meas import tank, wrdata
+    ports = "Rs rfin 0 50\nRl rfout 0 50\nIprobe 0 x1.t dc 0 ac 1\n"
+    lines = [fixture(f"parlo {name}: tank resonance at every code", setting, ports),
+             ".control\nset wr_singlescale\nset wr_vecnames\n"]
+    for code in CODES:
+        lines.append(code_alters(code, setting["vdd"]) + "\n")
+        lines.append(f"ac lin {points} 1.2e9 4.2e9\nlet z = mag(v(x1.t))\n")
+        lines.append(f"wrdata {name}{code}.txt z\n")
+    lines.append(".endc\n.end\n")
+    run(setting, name, "".join(lines))
+
+    resonance = {}
+    for code in CODES:
+        data = wrdata.read(setting["dir"] / f"{name}{code}.txt", ["z"])
+        try:
+            resonance[code] = tank.resonance(data["frequency"], data["z"])
+        except ValueError as error:
+            sys.exit(f"code {code}: {error}")
+    return resonance
+
+
 def tone_source(dbm=TONE_DBM, start=0.5e-9):
     return (f"Vs src 0 dc 0 sin(0 {source_emf(dbm):.6g} {F0} {start})\n"
             "Rs src rfin 50\nRl rfout 0 50\n")

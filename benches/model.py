@@ -9,8 +9,8 @@ import numpy as np
 
 from common import (BAND, CLOCK_PERIOD, CODES, F0, LOOSE_RELTOL, PORTS, ROOT, TONE_DBM, code_alters,
                     corner, decision_offset, detector_fixture, figure, fixture, run, source_emf,
-                    tone_source)
-from meas import sparam, tank, tone, wrdata
+                    tank_resonances, tone_source)
+from meas import sparam, tone, wrdata
 from model import fit
 from model import run as envelope
 
@@ -107,27 +107,6 @@ def s_parameters(setting):
             "s22_band": sparam.worst_db(network, "S22", *BAND),
         }
     return result
-
-
-def tank_sweep(setting):
-    ports = "Rs rfin 0 50\nRl rfout 0 50\nIprobe 0 x1.t dc 0 ac 1\n"
-    lines = [fixture("parlo model: tank resonance at every code", setting, ports),
-             ".control\nset wr_singlescale\nset wr_vecnames\n"]
-    for code in CODES:
-        lines.append(code_alters(code, setting["vdd"]) + "\n")
-        lines.append(f"ac lin {TANK_POINTS} 1.2e9 4.2e9\nlet z = mag(v(x1.t))\n")
-        lines.append(f"wrdata model_tank{code}.txt z\n")
-    lines.append(".endc\n.end\n")
-    run(setting, "model_tank", "".join(lines))
-
-    resonance = {}
-    for code in CODES:
-        data = wrdata.read(setting["dir"] / f"model_tank{code}.txt", ["z"])
-        try:
-            resonance[code] = tank.resonance(data["frequency"], data["z"])
-        except ValueError as error:
-            sys.exit(f"code {code}: {error}")
-    return resonance
 
 
 def power_sweep(setting, code, levels=POWER_DBM, stop=POWER_STOP, periods=POWER_PERIODS, step=POWER_STEP,
@@ -240,7 +219,7 @@ def main():
     network = timed("sparam", s_parameters, setting)
     transistor = {code: 20 * math.log10(abs(network[code]["s21"])) for code in CODES}
     best = sparam.best([transistor[code] for code in CODES])
-    resonance = timed("tank", tank_sweep, setting)
+    resonance = timed("tank", tank_resonances, setting, "model_tank", TANK_POINTS)
     power = timed("power", power_sweep, setting, best)
     at_tone = next(point for point in power if point["level"] == TONE_DBM)
     peaks = [at_tone["tank"] * factor for factor in TRANSFER_SPREAD]

@@ -1,27 +1,9 @@
-from common import CODES, code_alters, corner, figure, fixture, run
-from meas import tank, wrdata
+from common import CODES, corner, figure, tank_resonances
+from meas import tank
 
 setting = corner()
-vdd = setting["vdd"]
 
-# IMPEDANCE AT THE TANK, PORTS TERMINATED
-ports = "Rs rfin 0 50\nRl rfout 0 50\nIprobe 0 x1.t dc 0 ac 1\n"
-lines = [fixture("parlo span: tank resonance at every code", setting, ports),
-         ".control\nset wr_singlescale\nset wr_vecnames\n"]
-for code in CODES:
-    lines.append(code_alters(code, vdd) + "\n")
-    lines.append("ac lin 1001 1.2e9 4.2e9\nlet z = mag(v(x1.t))\n")
-    lines.append(f"wrdata span{code}.txt z\n")
-lines.append(".endc\n.end\n")
-run(setting, "span", "".join(lines))
-
-resonance = {}
-for code in CODES:
-    data = wrdata.read(setting["dir"] / f"span{code}.txt", ["z"])
-    try:
-        resonance[code] = tank.resonance(data["frequency"], data["z"])
-    except ValueError as error:
-        raise SystemExit(f"code {code}: {error}")
+resonance = tank_resonances(setting, "span", 1001)
 
 # STEP BETWEEN ADJACENT CODES
 steps = tank.capacitance_steps(resonance)
