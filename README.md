@@ -119,7 +119,20 @@ The gain equation is fitted on codes 0, 5, 10 and 15 with complex S21, each at t
 | asat, prapp | 0.778 V, 1.69 | 0.694 V, 1.53 | 0.676 V, 1.48 | 0.891 V, 1.63 |
 | taudet, taurst (ns) | 6.4, 1.7 | 11.7, 4.3 | 9.9, 3.4 | 4.3, 1.0 |
 
-On the 10 seeds at tt, loss_db is 0 to 0.016 dB (code 6 on four seeds), err_db 0.033 to 0.035 dB and the offset -2.22 to +2.05 mV, within 0.05 mV of the offset bench's table above.
+On the 10 seeds at tt, loss_db is 0 to 0.016 dB (code 6 on four seeds), err_db 0.033 to 0.035 dB and the offset -2.22 to +2.05 mV, within 0.05 mV of the offset bench's table above. From the whole run of commit 84b5651 (the model bench at each seed, beside the offset bench's F - S of the same seed):
+
+| seed | offset bench F - S (mV) | offset in the model (mV) | code held on the model | loss_db (dB) |
+|---|---|---|---|---|
+| 1 | 2.018 | 2.053 | 6 | 0.0145 |
+| 2 | 0.617 | 0.588 | 6 | 0.0142 |
+| 3 | -1.620 | -1.586 | 7 | 0 |
+| 4 | 0.173 | 0.203 | 7 | 0 |
+| 5 | 0.301 | 0.275 | 7 | 0 |
+| 6 | -2.234 | -2.220 | 7 | 0 |
+| 7 | -0.944 | -0.925 | 7 | 0 |
+| 8 | -0.167 | -0.181 | 7 | 0 |
+| 9 | 0.861 | 0.909 | 6 | 0.0124 |
+| 10 | 0.686 | 0.681 | 6 | 0.0158 |
 
 - gsw comes out negative at every corner, although the tank's conductance at 2.44 GHz rises by 6% from code 0 to 15 at tt. The capacitance from the resonance with Lt is not exactly the bank's at the carrier (at tt the tank's susceptance at 2.44 GHz spans 1.56 pF over the codes against 1.75 pF from the resonances), and gsw takes up the difference.
 - At ss_cold the held level approaches its final value with 14 ns (taudet plus 2.7 ns of the sampling switch), so one window leaves 1.3% of the step from the reset level, alike on both paths. The reset level rises with the tone at T, from 0.08 V at 0.5 V to 0.26 V at 0.95 V at ss_cold, because the tone drives the follower during the reset. The model holds one vrst, taken at the tone's amplitude.
