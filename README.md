@@ -57,7 +57,7 @@ Every figure below comes from two runs of commit d4f97a5. The whole run of commi
 
 Notes on the figures:
 - The extracted gain reads about 1.3 dB above the schematic. Magic's netlists set pre_layout=0, so the kit's model drops its own gate overlap and fringe estimates, while T carries about 180 fF of drawn wiring against the 30 fF estimate. We sign off on the extracted figures. Two rows of the project's own fare worse on the schematic: S22 over the calibrated codes also misses at ss_hot (-7.98 dB), and OP1dB with bcs passives at ss_hot is 1.12 dBm, under its 1.2 dBm.
-- S22 over the calibrated codes misses -8 dB at ss_cold after extraction (-7.74 dB) and sits 0.05 and 0.10 dB inside it at ss_hot and ff_cold. Holding it needs a loaded Q at T of 2.4 or less. It stands in signoff/pending.
+- S22 over the calibrated codes misses -8 dB at ss_cold after extraction (-7.74 dB) and sits 0.05 and 0.10 dB inside it at ss_hot and ff_cold. Holding it needs a loaded Q at T of 2.4 or less. It stands in signoff/pending, with its three attempts recorded in doc/attempts/ as out of reach.
 - signoff's spec/values.csv and its row messages call every figure of parlo.toml "schematic", while the cells file of each bench run holds the project's extracted outstage and capbank (build/signoff/parlo/spec/BENCH/CORNER/cells.spice). The ext column is taken from those runs.
 - The offset bench simulates no drawn cell, so its two columns are the same netlist. supply runs at tt alone in the whole run, because its rows are held at typical.
 - The tone at -12 dBm sits 0.55 to 1.20 dB into compression (extracted). The lower loaded Q of the tap flattens S21 against code, so the pick margin is 4.95 to 7.56 mV (extracted) against 11.3 to 14.1 mV in the first cut.
@@ -279,4 +279,4 @@ What is not met yet, and every part not built yet, is listed in signoff/pending,
 | meas/ | measurement scripts: wrdata, Touchstone and mu, tone amplitude, compression, tank, offset, two-tone intercept |
 | tests/ | pytest, rtl/ (logic testbench), cases/ (own inputs), faults/ (planted patches) |
 | signoff/ | parlo.toml, the locked parlo.limits.toml, core.toml, pending |
-| doc/ | datasheet.md, plots.py (its curves), design_review.rst, failures.md, layout and curve plots |
+| doc/ | datasheet.md, plots.py (its curves), design_review.rst, failures.md, attempts/ (the records of a row out of reach), layout and curve plots |

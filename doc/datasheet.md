@@ -203,7 +203,7 @@ The output stage and the bank are drawn from the kit's PCells by layout/core.py.
 
 ## Not met
 
-- S22 over every code within 0.5 dB of the best (s22_calibrated, a row of the project's own) reaches -7.74 dB at ss_cold against -8 dB. It is met at the other corners, at -8.05 dB (ss_hot) and -8.10 dB (ff_cold) by a small margin. Holding -8 dB over that window needs a loaded Q at T of 2.4 or less. The attempts are recorded in doc/failures.md, and the row stands in signoff/pending with them as out of reach.
+- S22 over every code within 0.5 dB of the best (s22_calibrated, a row of the project's own) reaches -7.74 dB at ss_cold against -8 dB. It is met at the other corners, at -8.05 dB (ss_hot) and -8.10 dB (ff_cold) by a small margin. Holding -8 dB over that window needs a loaded Q at T of 2.4 or less. The three attempts are recorded in doc/attempts/ and doc/failures.md. The row stands in signoff/pending, and signoff prints it as unmet and out of reach.
 - The supply current of 19.55 mA misses the specification's estimate of 13 mA (a stretch row).
 - S21 sits above the 12.5 to 14.5 dB that the plan set to keep the calibration tone out of compression. The tone is 0.55 to 1.20 dB into compression, and the smallest pick margin is 4.95 mV at ff_cold, just under the 5 mV the detector was budgeted for. Every pick pair is still picked right at every corner.
 - Noise is not simulated. ngspice has no periodic noise analysis, and no row of the specification asks for it.

@@ -96,4 +96,4 @@ Fitted with the bank's least-squares capacitances at the four fit codes, the swi
 ORFS takes the period for ABC from the SDC's text, from `set clk_period` or a literal `-period` only. Under another variable name ABC ran with a period of 0. The SDC names it clk_period.
 
 ## S22 over the calibrated codes stays over -8 dB at ss_cold
-Four designs were tried against s22_calibrated. The 800 ohm shunt at T and a wider cascode M2c left it at -7.8 and -7.90 dB at tt. The capacitive tap at 110 ohm met it on the schematic with estimated wire loads but reads -7.74 dB at ss_cold on the extracted core, and a tap to 95 ohm cost the pick margin (entries above). The window of 0.5 dB is fixed in capacitance by the loaded Q at T, and -8 dB needs that Q at 2.4 or less, so the row carries these records as out_of_reach in signoff/parlo.toml and stays in signoff/pending.
+Four designs were tried against s22_calibrated. The 800 ohm shunt at T and a wider cascode M2c left it at -7.8 and -7.90 dB at tt. The capacitive tap at 110 ohm met it on the schematic with estimated wire loads but reads -7.74 dB at ss_cold on the extracted core, and a tap to 95 ohm cost the pick margin (entries above). The window of 0.5 dB is fixed in capacitance by the loaded Q at T, and -8 dB needs that Q at 2.4 or less, so the row stays in signoff/pending, and signoff/parlo.toml names the three records in doc/attempts/ as out_of_reach.
