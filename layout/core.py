@@ -1,6 +1,9 @@
+import sys
 from pathlib import Path
 
-import pya
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from draw import Canvas, Mos, drop, gate_bar, place_cmim, track  # noqa: E402
 
 # DEVICE SIZES
 # Transistors: total width and fingers in um, as in ip/capbank.sp and ip/outstage.sp.
@@ -23,160 +26,6 @@ OUTSTAGE = {
     "gain": (456, 114),                # M2
     "cascode": (684, 171),             # M2c
 }
-
-ROOT = Path(__file__).resolve().parent.parent
-OUT = ROOT / "build" / "gds"
-
-# LAYERS
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
-    "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
-    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "TopVia2": (133, 0), "TopMetal2": (134, 0), "NWell": (31, 0),
-}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
-VIA_SIZE = {"Via1": 0.19, "Via2": 0.19, "Via3": 0.19, "Via4": 0.19, "TopVia1": 0.42, "TopVia2": 0.9}
-# the spacing of a via array larger than 3 x 3
-VIA_SPACE = {"Via1": 0.29, "Via2": 0.29, "Via3": 0.29, "Via4": 0.29, "TopVia1": 0.42, "TopVia2": 1.06}
-# enclosure by the metal below and the metal above
-VIA_ENCLOSURE = {"Via1": (0.05, 0.05), "Via2": (0.05, 0.05), "Via3": (0.05, 0.05),
-                 "Via4": (0.05, 0.05), "TopVia1": (0.1, 0.42), "TopVia2": (0.5, 0.5)}
-
-
-class Canvas:
-    def __init__(self, name):
-        self.layout = pya.Layout()
-        self.layout.dbu = 0.001
-        self.layout.technology_name = "sg13g2"
-        self.top = self.layout.create_cell(name)
-        self.layers = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.top.shapes(self.layers[layer]).insert(
-            pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def place(self, pcell, params, x, y):
-        cell = self.layout.create_cell(pcell, "SG13_dev", params)
-        if cell is None:
-            raise SystemExit(f"PCell {pcell} did not build with {params}")
-        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-        return cell
-
-    def shapes_of(self, cell, layer):
-        boxes = set()
-        for index in self.layout.layer_indexes():
-            info = self.layout.get_info(index)
-            if (info.layer, info.datatype) == LAYERS[layer]:
-                iterator = cell.begin_shapes_rec(index)
-                while not iterator.at_end():
-                    box = iterator.shape().dbbox().transformed(iterator.dtrans())
-                    boxes.add((round(box.left, 3), round(box.bottom, 3),
-                               round(box.right, 3), round(box.top, 3)))
-                    iterator.next()
-        return sorted(boxes)
-
-    def via_array(self, via, x1, y1, x2, y2):
-        """Vias filling a rectangle of the metal below, with the enclosures of both metals."""
-        size, space = VIA_SIZE[via], VIA_SPACE[via]
-        enclosure = max(VIA_ENCLOSURE[via])
-        left, right = min(x1, x2) + enclosure, max(x1, x2) - enclosure
-        bottom, top = min(y1, y2) + enclosure, max(y1, y2) - enclosure
-        columns = max(1, int((right - left + space) // (size + space)))
-        rows = max(1, int((top - bottom + space) // (size + space)))
-        width = columns * size + (columns - 1) * space
-        height = rows * size + (rows - 1) * space
-        x0 = round((left + right - width) / 2, 3)
-        y0 = round((bottom + top - height) / 2, 3)
-        for column in range(columns):
-            for row in range(rows):
-                x = x0 + column * (size + space)
-                y = y0 + row * (size + space)
-                self.box(via, x, y, x + size, y + size)
-
-    def stack(self, low, high, x1, y1, x2, y2):
-        """Metals from low to high over one rectangle, with via arrays between them."""
-        first, last = METALS.index(low), METALS.index(high)
-        for level in range(first, last + 1):
-            self.box(METALS[level], x1, y1, x2, y2)
-        for level in range(first, last):
-            self.via_array(VIAS[level], x1, y1, x2, y2)
-
-    def label(self, layer, text, x, y, x1, y1, x2, y2):
-        """Port label and pin shape on a metal of the top cell."""
-        number, _ = LAYERS[layer]
-        self.top.shapes(self.layout.layer(number, 2)).insert(pya.DBox(x1, y1, x2, y2))
-        self.top.shapes(self.layout.layer(number, 25)).insert(pya.DText(text, x, y))
-
-    def write(self):
-        OUT.mkdir(parents=True, exist_ok=True)
-        self.layout.write(str(OUT / f"{self.top.name}.gds"))
-
-
-class Mos:
-    """A multi-finger PCell transistor and the positions of its stripes and gates."""
-
-    def __init__(self, canvas, kind, width, fingers, x, y, length=0.13):
-        finger = width / fingers
-        if round(finger * 100) != finger * 100 or finger < 0.3:
-            raise SystemExit(f"{kind} finger of {finger} um: not a multiple of 10 nm or under 0.3 um")
-        cell = canvas.place(kind, {"w": f"{width}u", "l": f"{length}u", "ng": fingers}, x, y)
-        self.canvas = canvas
-        self.stripes = canvas.shapes_of(cell, "Metal1")
-        self.gates = canvas.shapes_of(cell, "GatPoly")
-        self.bottom, self.top = y, y + finger
-        self.left = x
-        self.right = x + fingers * (length + 0.38) + 0.3
-        self.x = x
-        if len(self.stripes) != fingers + 1 or len(self.gates) != fingers:
-            raise SystemExit(f"{kind} {width}/{fingers}: unexpected PCell geometry")
-
-    def centre(self, index):
-        left, _, right, _ = self.stripes[index]
-        return self.x + (left + right) / 2
-
-    def gate_centre(self, index):
-        left, _, right, _ = self.gates[index]
-        return self.x + (left + right) / 2
-
-    def sources(self):
-        return [self.centre(index) for index in range(0, len(self.stripes), 2)]
-
-    def drains(self):
-        return [self.centre(index) for index in range(1, len(self.stripes), 2)]
-
-    def gate_strap(self, above):
-        """Poly bar joining the gates beyond one end of the diffusion, contacted to a Metal1 bar."""
-        canvas = self.canvas
-        first, last = self.gate_centre(0), self.gate_centre(len(self.gates) - 1)
-        if above:
-            low, high = self.top + 0.18, self.top + 0.60
-        else:
-            low, high = self.bottom - 0.60, self.bottom - 0.18
-        canvas.box("GatPoly", first - 0.15, low, last + 0.15, high)
-        middle = (low + high) / 2
-        for index in range(len(self.gates)):
-            centre = self.gate_centre(index)
-            canvas.box("Cont", centre - 0.08, middle - 0.08, centre + 0.08, middle + 0.08)
-        canvas.box("Metal1", first - 0.13, middle - 0.13, last + 0.13, middle + 0.13)
-        return first - 0.13, middle - 0.13, last + 0.13, middle + 0.13
-
-    def widen(self):
-        """Stripes 0.21 um wide, so that a Via1 has its Metal1 enclosure."""
-        for index in range(len(self.stripes)):
-            centre = self.centre(index)
-            self.canvas.box("Metal1", centre - 0.105, self.bottom, centre + 0.105, self.top)
-
-
-def drop(canvas, x, y_from, track):
-    """Metal1 line from a stripe end to a Metal2 track, with one via on the track."""
-    canvas.box("Metal1", x - 0.105, min(y_from, track - 0.15), x + 0.105, max(y_from, track + 0.15))
-    canvas.box("Via1", x - 0.095, track - 0.095, x + 0.095, track + 0.095)
-
-
-def track(canvas, y, x1, x2):
-    canvas.box("Metal2", x1, y - 0.2, x2, y + 0.2)
-
 
 # CAPACITOR BANK
 PITCH = BANK["unit"] + 2.0   # the 2 um gap keeps TopMetal1 plates 2.18 um apart
@@ -441,29 +290,6 @@ def cascode_pattern(gain_fingers, cascode_fingers):
     if gates.count("G") != gain_fingers or gates.count("VC2") != cascode_fingers:
         raise SystemExit(f"no shared diffusion for {gain_fingers} and {cascode_fingers} fingers")
     return stripes, gates
-
-
-def gate_bar(canvas, mos, gates, net, above):
-    """Poly bar beyond one end of the diffusion, reaching only the gates of one net."""
-    chosen = [mos.gate_centre(index) for index, name in enumerate(gates) if name == net]
-    if above:
-        extension, bar = (mos.top + 0.17, mos.top + 0.38), (mos.top + 0.37, mos.top + 0.79)
-    else:
-        extension, bar = (mos.bottom - 0.38, mos.bottom - 0.17), (mos.bottom - 0.79, mos.bottom - 0.37)
-    middle = (bar[0] + bar[1]) / 2
-    for centre in chosen:
-        canvas.box("GatPoly", centre - 0.065, extension[0], centre + 0.065, extension[1])
-        canvas.box("Cont", centre - 0.08, middle - 0.08, centre + 0.08, middle + 0.08)
-    canvas.box("GatPoly", chosen[0] - 0.15, bar[0], chosen[-1] + 0.15, bar[1])
-    canvas.box("Metal1", chosen[0] - 0.13, middle - 0.13, chosen[-1] + 0.13, middle + 0.13)
-    return middle, chosen[0]
-
-
-def place_cmim(canvas, side, x, y):
-    """A cmim and its top plate on TopMetal1, whose inset from the MIM depends on the size."""
-    cell = canvas.place("cmim", {"w": f"{side}u", "l": f"{side}u"}, x, y)
-    left, bottom, right, top = canvas.shapes_of(cell, "TopMetal1")[0]
-    return x + left, y + bottom, x + right, y + top
 
 
 def draw_outstage():

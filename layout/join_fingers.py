@@ -154,7 +154,10 @@ def device_line(fingers, name):
         ad, pd = area[drain]["area"], area[drain]["perimeter"]
         as_, ps = area[source]["area"], area[source]["perimeter"]
     width = sum(finger["w"] for finger in fingers)
-    rest = " ".join(f"{key}={text}" for key, text in first["rest"].items())
+    # Magic writes pre_layout=0, which drops the kit's estimate of the gate-to-contact
+    # capacitance, but its extraction holds about a twentieth of it. The kit's estimate stays.
+    rest = dict(first["rest"], pre_layout="1")
+    rest = " ".join(f"{key}={text}" for key, text in rest.items())
     return (f"{name} {drain} {first['gate']} {source} {first['bulk']} {first['model']} "
             f"w={width:.6g} l={first['l']:.6g} ng={len(fingers)} ad={ad:.6g} as={as_:.6g} "
             f"pd={pd:.6g} ps={ps:.6g} {rest}").rstrip()

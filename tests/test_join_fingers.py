@@ -39,6 +39,13 @@ def test_fingers_join_with_areas_on_their_own_nets():
     assert params["w"] == pytest.approx(1e-6)
 
 
+def test_every_joined_device_keeps_the_kits_overlap_estimate():
+    text = join_fingers.join((CASES / "fingers.spice").read_text())
+    joined = devices(text)
+    assert [params["pre_layout"] for _, params in joined.values()] == [1, 1]
+    assert "pre_layout=0" not in text
+
+
 def test_everything_else_is_kept():
     text = join_fingers.join((CASES / "fingers.spice").read_text())
     for line in ("X4 IN mid cap_cmim l=9u w=9u", "X5 mid VSS VSS rppd l=20u w=0.5u b=0",
