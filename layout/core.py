@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from draw import Canvas, Mos, drop, gate_bar, place_cmim, track  # noqa: E402
+from draw import Canvas, Mos, cascode_pattern, drop, gate_bar, place_cmim, track  # noqa: E402
 
 # DEVICE SIZES
 # Transistors: total width and fingers in um, as in ip/capbank.sp and ip/outstage.sp.
@@ -268,30 +268,6 @@ def draw_bank_bias(canvas, strap_x, rows):
 
 
 # OUTPUT STAGE
-def cascode_pattern(gain_fingers, cascode_fingers):
-    """Stripe nets and gate nets along one diffusion shared by M2 and M2c.
-
-    Every other stripe is D, between one finger of each transistor, so no current runs
-    along D. The stripes between are VSS (M2 on both sides) or T (M2c on both sides),
-    spread evenly, and an end stripe of VSS or T makes an odd finger count.
-    """
-    ends = {(0, 0): ("VSS", "VSS"), (0, 1): (None, "T"), (1, 0): (None, "VSS"), (1, 1): ("VSS", "T")}
-    left, right = ends[gain_fingers % 2, cascode_fingers % 2]
-    inner_gain = (gain_fingers - [left, right].count("VSS")) // 2
-    inner_cascode = (cascode_fingers - [left, right].count("T")) // 2
-    total = inner_gain + inner_cascode
-    stripes = ([left] if left else []) + ["D"]
-    for index in range(total):
-        gain = (index + 1) * inner_gain // total > index * inner_gain // total
-        stripes += ["VSS" if gain else "T", "D"]
-    if right:
-        stripes.append(right)
-    gates = ["G" if "VSS" in pair else "VC2" for pair in zip(stripes, stripes[1:])]
-    if gates.count("G") != gain_fingers or gates.count("VC2") != cascode_fingers:
-        raise SystemExit(f"no shared diffusion for {gain_fingers} and {cascode_fingers} fingers")
-    return stripes, gates
-
-
 def draw_outstage():
     canvas = Canvas("outstage")
     (gain_width, gain_fingers), (cascode_width, cascode_fingers) = OUTSTAGE["gain"], OUTSTAGE["cascode"]

@@ -177,3 +177,27 @@ def place_cmim(canvas, side, x, y):
     cell = canvas.place("cmim", {"w": f"{side}u", "l": f"{side}u"}, x, y)
     left, bottom, right, top = canvas.shapes_of(cell, "TopMetal1")[0]
     return x + left, y + bottom, x + right, y + top
+
+
+def cascode_pattern(gain_fingers, cascode_fingers):
+    """Stripe nets and gate nets along one diffusion shared by M2 and M2c.
+
+    Every other stripe is D, between one finger of each transistor, so no current runs
+    along D. The stripes between are VSS (M2 on both sides) or T (M2c on both sides),
+    spread evenly, and an end stripe of VSS or T makes an odd finger count.
+    """
+    ends = {(0, 0): ("VSS", "VSS"), (0, 1): (None, "T"), (1, 0): (None, "VSS"), (1, 1): ("VSS", "T")}
+    left, right = ends[gain_fingers % 2, cascode_fingers % 2]
+    inner_gain = (gain_fingers - [left, right].count("VSS")) // 2
+    inner_cascode = (cascode_fingers - [left, right].count("T")) // 2
+    total = inner_gain + inner_cascode
+    stripes = ([left] if left else []) + ["D"]
+    for index in range(total):
+        gain = (index + 1) * inner_gain // total > index * inner_gain // total
+        stripes += ["VSS" if gain else "T", "D"]
+    if right:
+        stripes.append(right)
+    gates = ["G" if "VSS" in pair else "VC2" for pair in zip(stripes, stripes[1:])]
+    if gates.count("G") != gain_fingers or gates.count("VC2") != cascode_fingers:
+        raise SystemExit(f"no shared diffusion for {gain_fingers} and {cascode_fingers} fingers")
+    return stripes, gates
