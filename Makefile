@@ -39,10 +39,15 @@ flow:
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-layout: build/gds/capbank.gds build/gds/outstage.gds
+CELLS := bias instage outstage capbank peakdet comparator
 
-build/gds/capbank.gds build/gds/outstage.gds &: layout/core.py
+layout: $(CELLS:%=build/gds/%.gds)
+
+build/gds/capbank.gds build/gds/outstage.gds &: layout/core.py layout/draw.py
 	klayout -zz -r layout/core.py
+
+build/gds/%.gds: layout/%.py layout/draw.py
+	klayout -zz -r $<
 
 plots: layout
 	klayout -zz -r layout/plot.py
@@ -55,11 +60,11 @@ curves:
 
 # EXTRACTION
 # The whole-circuit benches simulate the core with the gate fingers of each transistor joined.
-extract: build/joined/outstage.spice build/joined/capbank.spice
+extract: $(CELLS:%=build/joined/%.spice)
 
 .PRECIOUS: build/extracted/%.spice
 build/extracted/%.spice: build/gds/%.gds
-	signoff extract signoff/core.toml $*
+	signoff extract layout/extract.toml $*
 
 build/joined/%.spice: build/extracted/%.spice ip/%.sp layout/join_fingers.py
 	$(PYTHON) layout/join_fingers.py $< ip/$*.sp $@

@@ -1,7 +1,7 @@
 .subckt instage VDD VSS RFIN LGA G S D1 VG1 VC1 VC2
 * INPUT
 XCin RFIN LGA cap_cmim w=40u l=40u   ; DC block, 2.5 pF, absorbed into Lg
-XRg VG1 G VSS rppd w=0.5u l=20u      ; 10 kohm gate feed
+XRg VG1 G VSS rppd w=0.5u l=4.46u b=3 ; 10 kohm gate feed, 20 um folded in four
 XCx G S cap_cmim w=13u l=13u         ; 0.26 pF, under half of the input capacitance
 
 * AMPLIFIER

@@ -1,7 +1,7 @@
 .subckt outstage VDD VSS IN VG2 VC2 T RFOUT
 * INPUT COUPLING
-XCc IN G cap_cmim w=28u l=28u   ; 1.2 pF, a smaller one trims gain but compresses against the gate's varying capacitance
-XRg VG2 G VSS rppd w=0.5u l=20u ; about 10 kohm, well above the stage-1 load
+XCc IN G cap_cmim w=32u l=32u   ; 1.55 pF, takes the gate overlaps with stage 1 swinging less, so OP1dB holds at ss_hot
+XRg VG2 G VSS rppd w=0.5u l=6.18u b=2 ; about 10 kohm, well above the stage-1 load, folded in three
 
 * GAIN PAIR
 XM2 D G VSS VSS sg13_lv_nmos w=456u l=0.13u ng=114   ; 11 mA at low current density, keeps gm linear at 0 dBm

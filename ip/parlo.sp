@@ -22,13 +22,14 @@ Xcmp VDD VSS VA VB CCLK CMP comparator
 XLg LGA G VSS coil l=7.5n
 XLs S VSS VSS coil l=0.3n
 XL1 VDD D1 VSS coil l=3.3n
-XLt VDD T VSS coil l=1.85n   ; tunes the tank at code 6.5 with the wider M2c
+XLt VDD T VSS coil l=1.60n   ; best code 4 at ss and 11 at ff, half a code inside each end
 
 * WIRE LOADS
-* T, RFOUT and B0 to B3 have none here, because the extracted outstage and capbank carry them.
-Cw_rfin RFIN VSS 30f
-Cw_d1 D1 VSS 15f
-Cw_g G VSS 10f
+* Every block is drawn and carries its own wiring. These stand for the straps between the
+* blocks, which the top cell will draw: T shared by outstage, capbank and peakdet, D1
+* from instage to outstage, VA and VB into the comparator, and the bias lines.
+Cw_t T VSS 10f
+Cw_d1 D1 VSS 10f
 Cw_va VA VSS 5f
 Cw_vb VB VSS 5f
 Cw_vg1 VG1 VSS 10f

@@ -9,20 +9,20 @@ from draw import Canvas, Mos, cascode_pattern, drop, gate_bar, place_cmim, track
 # Transistors: total width and fingers in um, as in ip/capbank.sp and ip/outstage.sp.
 # The drivers may have more fingers than the schematic, because LVS ignores ng.
 BANK = {
-    "unit": 9.0,                       # unit cmim side
+    "unit": 9.9,                       # unit cmim side
     "switch": [(32, 8), (64, 16), (128, 32), (256, 64)],
     "inverter": ((0.5, 1), (1.0, 1)),  # n, p
     "driver_n": [(2, 1), (4, 1), (8, 2), (16, 4)],
     "driver_p": [(4, 1), (8, 2), (16, 4), (32, 8)],
-    "bias_length": 40.0,               # Rm1, Rm2
-    "hold_length": 100.0,              # R0 to R3
+    "bias": (12.84, 2),                # Rm1, Rm2: strip and bends, 40 um unfolded
+    "hold": (13.66, 6),                # R0 to R3, 100 um unfolded
 }
 OUTSTAGE = {
-    "coupling": 28.0,                  # Cc side
+    "coupling": 32.0,                  # Cc side
     "decoupling": 35.0,                # Cd side
     "series": 36.0,                    # Cs side
     "shunt": 20.0,                     # Cp side
-    "gate_length": 20.0,               # Rg
+    "gate_resistor": (6.18, 2),        # Rg: strip and bends, 20 um unfolded
     "gain": (456, 114),                # M2
     "cascode": (684, 171),             # M2c
 }
@@ -215,39 +215,54 @@ def draw_capbank():
     return canvas, strap_x, rows
 
 
+def place_folded(canvas, strip, bends, right, bottom):
+    """Folded rppd with its right edge at right and its lower terminal centred at bottom.
+
+    Returns the centres of the lower and the upper terminal, and the left edge.
+    """
+    params = {"w": "0.5u", "l": f"{strip}u", "b": bends}
+    cell = canvas.layout.create_cell("rppd", "SG13_dev", params)
+    pads = sorted(canvas.shapes_of(cell, "Metal1"), key=lambda pad: pad[1])
+    if len(pads) != 2 or pads[0][1] == pads[1][1]:
+        raise SystemExit(f"rppd with {bends} bends has no terminal at each end")
+    box = cell.dbbox()
+    low = ((pads[0][0] + pads[0][2]) / 2, (pads[0][1] + pads[0][3]) / 2)
+    high = ((pads[1][0] + pads[1][2]) / 2, (pads[1][1] + pads[1][3]) / 2)
+    x, y = round(right - box.right, 3), round(bottom - low[1], 3)
+    canvas.place("rppd", params, x, y)
+    return (x + low[0], y + low[1]), (x + high[0], y + high[1]), x + box.left
+
+
 def draw_bank_bias(canvas, strap_x, rows):
     # HOLD AND BIAS RESISTORS, LEFT OF THE SWITCHES
-    top_terminal = SWITCH_TOP - 0.1
-    columns = {"Rm1": -12.0, "Rm2": -10.0, 0: -8.0, 1: -6.0, 2: -4.0, 3: -2.0}
-    for name, x in columns.items():
-        length = BANK["bias_length"] if name in ("Rm1", "Rm2") else BANK["hold_length"]
-        y = top_terminal - 0.28 - length
-        canvas.place("rppd", {"w": "0.5u", "l": f"{length}u"}, x, y)
-        columns[name] = (x + 0.25, y - 0.28)
+    # Folded with an even bend count, so that the upper terminals meet the switch nodes and
+    # the supplies, and the lower ones meet MID under the driver tracks.
+    bottom = min(rows.values()) - 1.2
+    right = -1.0
+    lower, upper = {}, {}
+    for name in (3, 2, 1, 0, "Rm2", "Rm1"):
+        strip, bends = BANK["bias"] if name in ("Rm1", "Rm2") else BANK["hold"]
+        lower[name], upper[name], left = place_folded(canvas, strip, bends, right, bottom)
+        right = left - 1.0
     for bit in range(4):
-        x, _ = columns[bit]
+        x, y = upper[bit]
         level = HOLD_ROWS[bit]
-        canvas.stack("Metal1", "Metal3", x - 0.2, top_terminal - 0.2, x + 0.2, top_terminal + 0.2)
-        canvas.box("Metal3", x - 0.2, top_terminal, x + 0.2, level)
+        canvas.stack("Metal1", "Metal3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        canvas.box("Metal3", x - 0.2, y, x + 0.2, level)
         canvas.box("Metal3", x - 0.2, level - 0.2, strap_x[bit] + 0.2, level + 0.2)
         canvas.via_array("Via3", strap_x[bit] - 0.2, level - 0.2, strap_x[bit] + 0.2, level + 0.2)
 
     # MID: bias divider to the four hold resistors
-    spine = -13.0
-    _, bias_bottom = columns["Rm1"]
-    _, hold_bottom = columns[0]
-    for name, (x, bottom) in columns.items():
-        canvas.stack("Metal1", "Metal2", x - 0.2, bottom - 0.15, x + 0.2, bottom + 0.15)
-    canvas.box("Metal2", spine - 0.2, bias_bottom - 0.2, columns["Rm2"][0] + 0.2, bias_bottom + 0.2)
-    canvas.box("Metal2", spine - 0.2, hold_bottom - 0.2, columns[3][0] + 0.2, hold_bottom + 0.2)
-    canvas.box("Metal2", spine - 0.2, hold_bottom, spine + 0.2, bias_bottom)
+    for x, y in lower.values():
+        canvas.stack("Metal1", "Metal2", x - 0.2, y - 0.15, x + 0.2, y + 0.15)
+    canvas.box("Metal2", lower["Rm1"][0] - 0.2, bottom - 0.2, lower[3][0] + 0.2, bottom + 0.2)
 
     # SUPPLIES
     right = canvas.top.dbbox().right
     for name, supply in (("Rm1", "VDD"), ("Rm2", "VSS")):
-        x, _ = columns[name]
-        canvas.stack("Metal1", "Metal2", x - 0.2, top_terminal - 0.15, x + 0.2, top_terminal + 0.15)
-        canvas.box("Metal2", x - 0.2, top_terminal, x + 0.2, rows[supply])
+        x, y = upper[name]
+        canvas.stack("Metal1", "Metal2", x - 0.2, y - 0.15, x + 0.2, y + 0.15)
+        canvas.box("Metal2", x - 0.2, y, x + 0.2, rows[supply])
         track(canvas, rows[supply], x - 0.2, right)
         canvas.label("Metal2", supply, x, rows[supply], x - 0.2, rows[supply] - 0.2, x + 0.2, rows[supply] + 0.2)
 
@@ -362,12 +377,11 @@ def draw_outstage():
     canvas.label("TopMetal1", "IN", coupling_x + coupling / 2, coupling_y + coupling / 2,
                  coupling_x + 1.0, coupling_y + 1.0, coupling_x + coupling - 1.0,
                  coupling_y + coupling - 1.0)
-    length = OUTSTAGE["gate_length"]
-    resistor_x, resistor_y = -2.25, gate_y - 1.0 - length
-    canvas.place("rppd", {"w": "0.5u", "l": f"{length}u"}, resistor_x, resistor_y)
-    canvas.box("Metal1", resistor_x + 0.02, resistor_y + length + 0.13, resistor_x + 0.48, gate_y + 0.13)
-    canvas.label("Metal1", "VG2", resistor_x + 0.25, resistor_y - 0.28, resistor_x + 0.02,
-                 resistor_y - 0.43, resistor_x + 0.48, resistor_y - 0.13)
+    strip, bends = OUTSTAGE["gate_resistor"]
+    lower, upper, _ = place_folded(canvas, strip, bends, -1.55, gate_y - 8.5)
+    canvas.box("Metal1", upper[0] - 0.23, upper[1] - 0.15, upper[0] + 0.23, gate_y + 0.13)
+    canvas.label("Metal1", "VG2", lower[0], lower[1], lower[0] - 0.23, lower[1] - 0.15,
+                 lower[0] + 0.23, lower[1] + 0.15)
 
     # VDD passes the stage unused
     canvas.box("Metal2", pair.left, ground - 3.0, pair.right, ground - 1.0)

@@ -95,10 +95,12 @@ class Mos:
     """A multi-finger PCell transistor and the positions of its stripes and gates."""
 
     def __init__(self, canvas, kind, width, fingers, x, y, length=0.13):
-        finger = width / fingers
-        if round(finger * 100) != finger * 100 or finger < 0.3:
-            raise SystemExit(f"{kind} finger of {finger} um: not a multiple of 10 nm or under 0.3 um")
-        cell = canvas.place(kind, {"w": f"{width}u", "l": f"{length}u", "ng": fingers}, x, y)
+        # checked in whole nanometres, because 2.2 * 100 is not whole in floating point
+        finger_nm = round(width * 1000 / fingers, 6)
+        if finger_nm != round(finger_nm) or round(finger_nm) % 10 or finger_nm < 300:
+            raise SystemExit(f"{kind} finger of {finger_nm} nm: not a multiple of 10 nm or under 0.3 um")
+        finger = round(finger_nm) / 1000
+        cell = canvas.place(kind, {"w": f"{width:g}u", "l": f"{length:g}u", "ng": fingers}, x, y)
         self.canvas = canvas
         self.stripes = canvas.shapes_of(cell, "Metal1")
         self.gates = canvas.shapes_of(cell, "GatPoly")

@@ -3,17 +3,15 @@
 Vdd vdd 0 {vdd}
 
 * BIAS
-* VG2 and VC2 are held at the levels that the bias block gives at tt, because the bias is
-* not drawn and the tank capacitance barely moves with them.
-Vg2 vg2 0 0.612
-Vc2 vc2 0 1.039
+Iref vdd iref 50u
+Xbias vdd 0 iref vdd vg1 vc1 vg2 vc2 vdb bias
 Rin in 0 50
 Rl rfout 0 50
 
 * CORE AND TANK COIL
 Xout vdd 0 in vg2 vc2 t rfout outstage
 Xbank vdd 0 t b0 b1 b2 b3 capbank
-XLt vdd t 0 coil l=1.85n
+XLt vdd t 0 coil l=1.60n
 Iprobe 0 t dc 0 ac 1
 Vb0 b0 0 {bit0*vdd}
 Vb1 b1 0 {bit1*vdd}
