@@ -25,7 +25,7 @@ BIAS = {
     # rppd: width, length of each stripe and bends, as written in ip/bias.sp
     "K1a": (0.5, 2.0, 0),
     "K1r": (0.5, 7.64, 1),
-    "K2r": (0.5, 10.14, 1),
+    "K2r": (0.5, 13.14, 1),
     "Dr": (0.5, 5.64, 1),
 }
 DRAINS = {"P0": "P", "P1": "VG1", "P2": "VG2", "P4": "VC2", "P5": "VDB"}
