@@ -87,14 +87,15 @@ test: unit logic-test synth rtl model layout extract signoff
 
 # R4: pick with CCLK and RST moved against SA and SB
 timing-shift: rtl model
-	for shift in -200 200; do PICK_SHIFT_PS=$$shift signoff sim signoff/parlo.toml pick --corner tt || exit 1; done
+	for shift in -200 200; do PICK_SHIFT_PS=$$shift signoff sim signoff/parlo.toml pick --corner tt --out build/timing_shift/$$shift || exit 1; done
 
 # CROSSED CORNERS
 # Each block's short bench at the crossings of benches/crossed.toml, outside CI
+JOBS ?= 2
 CROSSINGS := ss_cold_bcs,ss_hot_bcs,ss_cold_high,ff_hot_low,ff_hot_low_wcs,ff_cold_wcs
 
 crossed: rtl model
-	signoff sim benches/crossed.toml sparam comp supply span stab pick offset --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossed
+	signoff sim benches/crossed.toml sparam comp supply span stab pick offset --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossed
 
 clean:
 	rm -rf build

@@ -6,13 +6,14 @@ from common import F0, ROOT, TONE_DBM, corner, figure
 from model import run as model
 
 # TYPICAL MODEL
-# Fixed values near the transistor figures at tt, so that the bench judges the
-# logic and not a fit.
-TANK_C = 1 / ((2 * math.pi * F0) ** 2 * 1.85e-9)  # Lt of ip/parlo.sp, 2.30 pF
+# Fixed values, so that the bench judges the logic and not a fit. They are those of the
+# extracted core at tt before every block was drawn (1.85 nH tank coil, detector scale
+# 0.28), not refitted to the drawn IP.
+TANK_C = 1 / ((2 * math.pi * F0) ** 2 * 1.85e-9)  # 2.30 pF
 LSB = 0.047 * TANK_C  # smallest bank step 3.5 to 3.7 %, span about 35 % over 8 codes
 TYPICAL = {
     "vdd": 1.2,
-    "g0": 6.6,  # S21 of 16.0 dB at the best code, 16.28 dB extracted
+    "g0": 6.6,  # S21 of 16.0 dB at the best code
     "q0": 3.0,  # S22 over the calibrated codes needs a loaded Q near 2.4
     "c0": TANK_C,
     "cfix": TANK_C - 8 * LSB,  # moved per case by tuned()

@@ -1,4 +1,7 @@
+from pathlib import Path
+
 from common import corner, decision_offset, figure
+from meas import wiring
 
 setting = corner()
 found = decision_offset(setting)
@@ -8,3 +11,15 @@ figure("flip_mv", 1e3 * found["flip"])
 figure("residual_mv", 1e3 * found["residual"])
 figure("signed_mv", 1e3 * found["signed"])
 figure("offset_mv", 1e3 * abs(found["signed"]))
+
+# WIRING OF THE COMPARATOR'S INNER PAIRS
+# A schematic comparator has none, so the figures are left out there and a row on them fails.
+try:
+    farads = wiring.net_capacitance(Path(setting["netlist"]).read_text(), "comparator", ["x", "y", "oa", "ob"])
+except ValueError as error:
+    print(f"# comparator wiring not read: {error}")
+else:
+    femto = {net: 1e15 * value for net, value in farads.items()}
+    print("# comparator wiring " + ", ".join(f"{net} {value:.3f} fF" for net, value in femto.items()))
+    figure("xy_unbalance_ff", abs(femto["x"] - femto["y"]))
+    figure("oab_unbalance_ff", abs(femto["oa"] - femto["ob"]))

@@ -19,7 +19,7 @@ from meas import sparam, wrdata  # noqa: E402
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 STYLE = {"tt": "k", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
 SIZE = (5.0, 3.4)
-SOURCE = "extracted core"
+SOURCE = "extracted IP"
 
 
 def log_of(folder):
@@ -137,8 +137,7 @@ def calibration(spec, run):
 
 
 # TABLE OF ROWS
-VIEWS = {"model": "model", "logic": "RTL on the model", "flow": "routed logic",
-         "offset": "schematic (no drawn cell)"}
+VIEWS = {"model": "model", "logic": "RTL on the model", "flow": "routed logic"}
 
 
 def rows_of(config):
@@ -169,10 +168,10 @@ def table(spec, run):
         cells.append(f"{min(seeds):.4g} to {max(seeds):.4g}" if seeds else "")
         if not any(cells):
             raise SystemExit(f"row {row['name']} has no figure in {path}")
-        limit = (f">= {row['min']:g}" if "min" in row else f"<= {row['max']:g}")
+        limit = " and ".join([f">= {row['min']:g}"] * ("min" in row) + [f"<= {row['max']:g}"] * ("max" in row))
         if row.get("stretch"):
             limit += " (stretch)"
-        view = VIEWS.get(row["figure"].split(".")[0], "extracted core")
+        view = VIEWS.get(row["figure"].split(".")[0], "extracted IP")
         lines.append(f"| {row['name']} | {row.get('unit', '')} | " + " | ".join(cells)
                      + f" | {limit} | {view} |")
     print("\n".join(lines))

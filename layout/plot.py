@@ -5,9 +5,9 @@ import pya
 
 ROOT = Path(__file__).resolve().parent.parent
 PROPERTIES = Path(os.environ["KLAYOUT_PATH"]) / "tech" / "sg13g2.lyp"
-WIDTH = 480
+WIDTH = 360
 
-for cell in ("capbank", "outstage"):
+for cell in ("bias", "instage", "outstage", "capbank", "peakdet", "comparator"):
     view = pya.LayoutView()
     view.load_layout(str(ROOT / "build" / "gds" / f"{cell}.gds"), True)
     view.load_layer_props(str(PROPERTIES))

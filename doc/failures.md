@@ -97,3 +97,23 @@ ORFS takes the period for ABC from the SDC's text, from `set clk_period` or a li
 
 ## S22 over the calibrated codes stays over -8 dB at ss_cold
 Four designs were tried against s22_calibrated. The 800 ohm shunt at T and a wider cascode M2c left it at -7.8 and -7.90 dB at tt. The capacitive tap at 110 ohm met it on the schematic with estimated wire loads but reads -7.74 dB at ss_cold on the extracted core, and a tap to 95 ohm cost the pick margin (entries above). The window of 0.5 dB is fixed in capacitance by the loaded Q at T, and -8 dB needs that Q at 2.4 or less, so the row stays in signoff/pending, and signoff/parlo.toml names the three records in doc/attempts/ as out_of_reach.
+
+## Pick margin at ff_cold once the device parasitics were counted
+With pre_layout=1 on every joined device, pick at ff_cold on the extracted core of commit 640aa28 gave 4.13 mV on the pair (7, 8), under the 5.5 mV budget. Two causes added up. S21 against code was flat, so the pair differed by only 0.12 dB, and the detector passed only about 0.53 of a change of T's amplitude to VA. The follower loses to its body effect and to its bleed current, the gate saw 0.86 of T, and at ss_cold the held level sat where the sampling switch barely conducts. The coupling capacitor went from 50 to 100 fF, the bleed from 21 to 42 kohm and VDB from 0.50 to 0.32 V. On a detector alone at ff_cold this took the held difference from 4.46 to 5.03 mV a percent of tone, and at ss_cold from 3.27 to 4.19 mV. The wider bank step of the next entry did the rest.
+
+## Shorter hold resistors in the bank lowered the pick margin
+The pair (7, 8) at ff_cold read 2.9 mV less than the pair (12, 13), so the recovery of the switch nodes after a code change was suspected, and the four hold resistors were cut from 52 to 13 kohm. The margin fell from 4.13 to 3.77 mV, because the off branches then load the tank. A trace of T showed that the pairs differ in their large-signal amplitude step, not in a slow recovery. The resistors stayed at 52 kohm.
+
+## Best code 3 at both slow corners
+With pre_layout=1 the slow corners' best code fell to 3 and ff_cold's was 10, an optimum spread of 7.1 codes against the 7 codes from 4 to 11. Trimming Lt alone widens the spread, because a smaller Lt needs more capacitance at ff than at ss. The bank's unit cmim went from 9 to 9.9 um a side (0.12 to 0.147 pF), which cut the spread to 5.8 codes, and Lt went from 1.85 to 1.60 nH, which puts the optimum at code 4.0 at ss_hot and 11.0 at ff_cold. The larger step also made the pick pairs differ more (0.18 dB against 0.12 dB at ff_cold).
+
+## OP1dB at ss_hot with bcs passives after the device parasitics
+With pre_layout=1, OP1dB at ss_hot with bcs passives fell from 1.87 to 1.07 dBm. A larger Cc (1.55 pF) brought it to 1.30 dBm with the old Lt, but only to 0.95 dBm once Lt went to 1.60 nH. A wider degeneration device in the M2 replica, for more current in M2, made it worse (0.91 dBm). With res at bcs the cascode gate VC2 falls with XK2r, and M2 runs out of drain voltage at the trough of T. XK2r went from 11 to 14 kohm, which gave 1.33 dBm at ss_hot and 1.66 dBm at ss_cold.
+
+## Drawn cells that LVS refused
+- A folded rppd drawn with the straight length in the schematic failed LVS (16 against 16.46 um), because the PCell's l is the length of one strip. Each folded resistor is written with the PCell's l and b, and the kit's model gives the same resistance within 0.1%.
+- Magic extracts a cmim as a square of its larger side, so the 7 x 4.8 um coupling capacitor of the detector failed LVS on area. It is drawn square.
+- Magic's own extraction of a cell that carries an `extracted` key is the key's file, so extracting through signoff/core.toml fed the joined netlist back into itself. layout/extract.toml names no such key and serves the Makefile's extraction.
+
+## Layout asymmetry in the comparator and the detector
+The comparator's first layout coupled CKB about 1 fF more to OA than to OB, which gave 7.4 mV of systematic offset at tt. The latch and precharge devices and their routing are now mirrored about one axis, with OA and OB between grounded tracks. In the detector the facing plates of CA and CB coupled VA to VB by 2.1 fF, with a 1.9 fF imbalance, until grounded TopMetal1 shields went between the cmims.
