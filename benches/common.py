@@ -267,7 +267,7 @@ TRIALS = 11
 
 
 def detector_fixture(title, setting, tone, events, reltol=None):
-    """bias, peakdet and comparator with T driven through the tank's impedance.
+    """bias, and peakdet and comparator as wired in the top level, with T driven through the tank's impedance.
 
     tone holds the source lines of node tone. events are (time, RST, SA, SB, CCLK)
     and reach the blocks through kit buffers, as in the top level.
@@ -277,6 +277,7 @@ def detector_fixture(title, setting, tone, events, reltol=None):
         f"* {title}",
         f".include {setting['header']}",
         f".include {setting['netlist']}",
+        f".include {ROOT / 'ip' / 'parlo.sp'}",
     ]
     if reltol is not None:
         lines.append(f".options reltol={reltol:g}")
@@ -298,11 +299,9 @@ def detector_fixture(title, setting, tone, events, reltol=None):
         "",
         # BLOCKS
         "Xbias vdd 0 iref en vg1 vc1 vg2 vc2 vdb bias",
-        "Xdet vdd 0 t vdb rst sa sb va vb peakdet",
-        "Xcmp vdd 0 va vb cclk cmp comparator",
-        "Cw_t t 0 30f",
-        "Cw_va va 0 5f",
-        "Cw_vb vb 0 5f",
+        "Xsense vdd 0 t vdb rst sa sb cclk va vb cmp sense",
+        # T and VDB wiring between the blocks, as estimated in ip/parlo.sp
+        "Cw_t t 0 10f",
         "Cw_vdb vdb 0 10f",
         "",
     ]

@@ -187,13 +187,13 @@ def switch(setting):
     """Admittance at VA with SA open and closed, and the detector node's impedance."""
     lines = detector_fixture("parlo model: sampling switch small-signal", setting,
                              f"Vt tone 0 {setting['vdd']}", [(0.0, 0, 0, 0, 0)])
-    lines += ["Iva 0 va dc 0 ac 1", "Idet 0 xdet.d dc 0 ac 0", ".control",
+    lines += ["Iva 0 va dc 0 ac 1", "Idet 0 xsense.xdet.d dc 0 ac 0", ".control",
               f"ac lin 1 {SWITCH_FREQUENCY} {SWITCH_FREQUENCY}",
               'let open_re = real(v(va))', 'let open_im = imag(v(va))',
               'echo "open $&open_re $&open_im"',
               "alter @iva[acmag] = 0", "alter @idet[acmag] = 1",
               f"ac lin 1 {SWITCH_FREQUENCY} {SWITCH_FREQUENCY}",
-              'let node_re = real(v(xdet.d))', 'let node_im = imag(v(xdet.d))',
+              'let node_re = real(v(xsense.xdet.d))', 'let node_im = imag(v(xsense.xdet.d))',
               'echo "node $&node_re $&node_im"',
               "alter @iva[acmag] = 1", "alter @idet[acmag] = 0",
               f"alter @vsa[pwl] = [ 0 {setting['vdd']} ]",

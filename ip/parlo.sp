@@ -15,8 +15,7 @@ Xbias VDD VSS IREF EN VG1 VC1 VG2 VC2 VDB bias
 Xin VDD VSS RFIN LGA G S D1 VG1 VC1 VC2 instage
 Xout VDD VSS D1 VG2 VC2 T RFOUT outstage
 Xbank VDD VSS T B0 B1 B2 B3 capbank
-Xdet VDD VSS T VDB RST SA SB VA VB peakdet
-Xcmp VDD VSS VA VB CCLK CMP comparator
+Xsense VDD VSS T VDB RST SA SB CCLK VA VB CMP sense
 
 * COILS
 XLg LGA G VSS coil l=7.5n
@@ -27,14 +26,21 @@ XLt VDD T VSS coil l=1.60n   ; best code 4 at ss and 11 at ff, half a code insid
 * WIRE LOADS
 * Every block is drawn and carries its own wiring. These stand for the straps between the
 * blocks, which the top cell will draw: T shared by outstage, capbank and peakdet, D1
-* from instage to outstage, VA and VB into the comparator, and the bias lines.
+* from instage to outstage, the bias lines, and VA and VB into the comparator (in sense).
 Cw_t T VSS 10f
 Cw_d1 D1 VSS 10f
-Cw_va VA VSS 5f
-Cw_vb VB VSS 5f
 Cw_vg1 VG1 VSS 10f
 Cw_vg2 VG2 VSS 10f
 Cw_vc1 VC1 VSS 10f
 Cw_vc2 VC2 VSS 10f
 Cw_vdb VDB VSS 10f
 .ends parlo
+
+* DETECTOR AND COMPARATOR
+* Wired once here for the whole circuit and for the benches that drive T alone.
+.subckt sense VDD VSS T VDB RST SA SB CCLK VA VB CMP
+Xdet VDD VSS T VDB RST SA SB VA VB peakdet
+Xcmp VDD VSS VA VB CCLK CMP comparator
+Cw_va VA VSS 5f
+Cw_vb VB VSS 5f
+.ends sense
