@@ -77,7 +77,7 @@ unit: rtl model
 # that runs signoff needs it built.
 
 # MAIN JOB: the whole driver self-tuning at typical
-selftune: rtl model
+selftune: rtl model layout extract
 	signoff sim signoff/parlo.toml selftune --corner tt
 
 signoff: rtl model
@@ -86,7 +86,7 @@ signoff: rtl model
 test: unit logic-test synth rtl model layout extract signoff
 
 # R4: pick with CCLK and RST moved against SA and SB
-timing-shift: rtl model
+timing-shift: rtl model layout extract
 	for shift in -200 200; do PICK_SHIFT_PS=$$shift signoff sim signoff/parlo.toml pick --corner tt --out build/timing_shift/$$shift || exit 1; done
 
 # CROSSED CORNERS
@@ -94,7 +94,7 @@ timing-shift: rtl model
 JOBS ?= 2
 CROSSINGS := ss_cold_bcs,ss_hot_bcs,ss_cold_high,ff_hot_low,ff_hot_low_wcs,ff_cold_wcs
 
-crossed: rtl model
+crossed: rtl model layout extract
 	signoff sim benches/crossed.toml sparam comp supply span stab pick offset --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossed
 
 clean:

@@ -293,10 +293,8 @@ def settling(time, values):
                                       x_scale=[abs(last - first), abs(last - first), tau_start],
                                       xtol=1e-12, ftol=1e-12)
     start, final, tau = solution.x
-    # the trace must cover two time constants for the final level to be known
-    if tau > span / 2:
-        raise ValueError(f"time constant {tau:.3g} s: the level does not settle within the "
-                         f"{span:.3g} s trace")
+    # A level that settles slower than its trace is a slow or broken detector, not a garbled
+    # measurement, so its time constant is kept and the model shows the cost.
     return {"tau": float(tau), "start": float(start), "final": float(final)}
 
 

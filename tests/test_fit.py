@@ -285,13 +285,18 @@ def test_settling_reads_a_falling_trace():
 @pytest.mark.parametrize("time, levels", [
     (np.linspace(0, 1e-8, 4), np.linspace(0, 1, 4)),
     (np.linspace(0, 1e-8, 50), np.full(50, 0.3)),
-    approach(0.2, 0.4, 30e-9, 30e-9),
     (np.linspace(1e-8, 0, 50), approach(0.2, 0.4, 3e-9, 10e-9, 50)[1]),
     (np.linspace(0, 1e-8, 50), np.append(approach(0.2, 0.4, 3e-9, 10e-9, 49)[1], np.nan)),
 ])
-def test_settling_rejects_a_trace_that_does_not_settle(time, levels):
+def test_settling_rejects_a_garbled_trace(time, levels):
     with pytest.raises(ValueError):
         fit.settling(time, levels)
+
+
+def test_settling_slower_than_the_trace_keeps_its_time_constant():
+    found = fit.settling(*approach(0.2, 0.4, 30e-9, 30e-9))
+    assert found["tau"] == pytest.approx(30e-9, rel=1e-3)
+    assert found["final"] == pytest.approx(0.4, abs=1e-4)
 
 
 # SAMPLING SWITCH

@@ -16,11 +16,20 @@ IREF --> bias (replicas, EN) --> VG1 VC1 VG2 VC2 VDB          ^ RST SA SB      ^
 
 The circuit is hand-written SPICE on sg13_lv MOS, cap_cmim and rppd (ip/, one block a file). The coils are lumped models with a Q of 8 (ip/coil.sp) and stay outside the drawn core. The output match is a capacitive tap: Cs in series and Cp from RFOUT to VSS set the load at T near 110 ohm, and because both are cmims their ratio holds that load within about 5% over the cmim corners. Every digital line into the analog blocks passes through a kit sg13g2_buf_2. The search logic (rtl/cal_search.sv) runs inside ngspice through d_cosim and Icarus.
 
-The output stage and the bank are drawn (layout/core.py, KLayout with the kit's PCells). signoff/core.toml judges their DRC, LVS and extraction, and signoff/parlo.toml simulates every row on the extracted core with the other blocks as schematic. The extracted netlist that the benches simulate is Magic's with the gate fingers of each transistor joined into one device (layout/join_fingers.py), because Magic's own, with one device a finger, costs six times the CPU time (see Run time).
+Every analog block is drawn, from the kit's PCells by one short KLayout script a block (layout/bias.py, instage.py, core.py for the output stage and the bank, peakdet.py, comparator.py), with the matching each needs: the comparator's input pair in common centroid with dummies and its latch mirrored about one axis, the sampling capacitors interleaved between dummies and shields, the mirrors interdigitated, and every long resistor folded. signoff/core.toml judges their DRC, LVS and extraction and holds one row of the project's own on each block alone. signoff/parlo.toml simulates every row on the extracted blocks, wired by ip/parlo.sp with the kit buffers, the coils and estimates of the straps between the blocks, which the top cell will draw.
 
-| bank | output stage |
-|---|---|
-| ![capbank](doc/layout_capbank.png) | ![outstage](doc/layout_outstage.png) |
+The extracted netlist that the benches simulate is Magic's, with the gate fingers of each transistor joined into one device (layout/join_fingers.py), because Magic's own, with one device a finger, costs about nine times the CPU time (see Run time). Magic writes pre_layout=0 on every MOS, which drops the kit's own estimate of the capacitance between the gate and the source and drain contacts (lov and dlq in the model card), while its extraction supplies about a twentieth of it (0.006 fF per um of width against the model's 0.13 fF per um on each side). The joined netlist therefore carries pre_layout=1 on every device, so that the kit's estimate stands and Magic's wiring comes on top. The schematic keeps the kit's default, and the two views differ only by wiring.
+
+| block | size (um) | layout |
+|---|---|---|
+| bias | 52.7 x 61.7 | ![bias](doc/layout_bias.png) |
+| instage | 164.0 x 67.2 | ![instage](doc/layout_instage.png) |
+| outstage | 182.3 x 80.2 | ![outstage](doc/layout_outstage.png) |
+| capbank | 118.5 x 95.9 | ![capbank](doc/layout_capbank.png) |
+| peakdet | 137.8 x 54.1 | ![peakdet](doc/layout_peakdet.png) |
+| comparator | 58.9 x 50.3 | ![comparator](doc/layout_comparator.png) |
+
+The comparator's inner nets carry the same wiring on both sides (Magic's extraction, sum of every capacitor on the net): X and Y 17.062 and 17.032 fF, OA and OB 13.734 and 13.735 fF. The offset bench prints both differences, and core's rows hold them under 0.5 fF and 1 fF.
 
 ## Results
 
@@ -257,7 +266,7 @@ The project needs ngspice 45, OpenVAF, Icarus Verilog, Yosys, OpenROAD with the 
 |---|---|
 | `make selftune` | the main job: the whole driver on transistors at typical, tone applied, cal_search acting; prints DONE time, code and calibration loss |
 | `make test` | unit tests (meas/, model/, layout/, the flow reports and the logic testbench), the build of everything from source (logic, model, layout, joined extraction), then `signoff run` whole on each configuration in signoff/ |
-| `make crossed` | each block's short bench at the crossed corners of benches/crossed.toml (not part of CI) |
+| `make crossed JOBS=n` | each block's short bench at the crossed corners of benches/crossed.toml, n at a time (not part of CI) |
 | `make flow` | the logic's routed layout by the stock OpenROAD flow, its DRC and its timing at the slow and fast corners, in build/flow (the flow bench runs the same script) |
 | `make timing-shift` | pick at typical with RST and CCLK moved by -200 ps and +200 ps (the R4 check of doc/design_review.rst) |
 | `make plots` | the layout pictures in doc/ |
@@ -270,13 +279,13 @@ What is not met yet, and every part not built yet, is listed in signoff/pending,
 
 | folder | holds |
 |---|---|
-| ip/ | one block a file, parlo.sp (top wiring with the kit buffers, coils and estimated wire loads of the nets that are not drawn) and coil.sp |
+| ip/ | one block a file, parlo.sp (top wiring with the kit buffers, the coils, the detector and comparator wired as sense, and estimated loads of the straps between the blocks) and coil.sp |
 | rtl/ | cal_search.sv |
 | model/ | parlo_env.va (envelope model), run.py (its decks: S21 against code, calibration with cal_search, two tones) and fit.py (its parameters from the transistor runs of the model bench) |
 | flow/ | the OpenROAD flow's configuration for cal_search, its SDC and hooks, run.sh and the timing session of one corner |
-| layout/ | core.py (drawn core), join_fingers.py (joined extraction), plot.py, tank.sp (the core's own row) |
+| layout/ | one drawing script a block (bias.py, instage.py, core.py for the output stage and the bank, peakdet.py, comparator.py) on the primitives of draw.py, join_fingers.py (joined extraction, pre_layout=1), extract.toml (Magic's own extraction for it), plot.py, and the decks of core's rows (tank.sp, bias_enable.sp, instage_s11.sp, peakdet_gain.sp) |
 | benches/ | one command bench for each transistor row, common.py with the fixture they share, crossed.toml |
-| meas/ | measurement scripts: wrdata, Touchstone and mu, tone amplitude, compression, tank, offset, two-tone intercept |
+| meas/ | measurement scripts: wrdata, Touchstone and mu, tone amplitude, compression, tank, offset, two-tone intercept, wiring capacitance of an extracted net |
 | tests/ | pytest, rtl/ (logic testbench), cases/ (own inputs), faults/ (planted patches) |
 | signoff/ | parlo.toml, the locked parlo.limits.toml, core.toml, pending |
-| doc/ | datasheet.md, plots.py (its curves), design_review.rst, failures.md, attempts/ (the records of a row out of reach), layout and curve plots |
+| doc/ | datasheet.md, plots.py (its curves), design_review.rst, failures.md, attempts/ (the records of the rows out of reach), layout and curve plots |

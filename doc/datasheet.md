@@ -195,11 +195,26 @@ The kit's stock OpenROAD flow takes it to a routed block, timed at each corner a
 
 ## Layout
 
-The output stage and the bank are drawn from the kit's PCells by layout/core.py. The bank is a 6 x 6 array of unit cmims with a ring of dummies, and its switches scale with their caps. M2 and M2c share one diffusion. signoff/core.toml finds both DRC clean and LVS matched.
+Every analog block is drawn from the kit's PCells by a short script a block, and signoff/core.toml finds each DRC clean and LVS matched. The extracted netlists that every row simulates keep the kit's estimate of the gate-to-contact capacitance (pre_layout=1), which Magic's extraction barely holds.
 
-| bank | output stage |
-|---|---|
-| ![capbank](layout_capbank.png) | ![outstage](layout_outstage.png) |
+| block | size (um) | what the layout holds |
+|---|---|---|
+| bias | 52.7 x 61.7 | pMOS and nMOS mirrors interdigitated with dummies and a common gate line, replicas beside their mirrors, folded resistors |
+| instage | 164.0 x 67.2 | M1 and M1c on one diffusion, short gate, source and coil pins |
+| outstage | 182.3 x 80.2 | M2 and M2c on one diffusion, Cc, Cd, Cs and Cp, folded Rg |
+| capbank | 118.5 x 95.9 | 6 x 6 array of unit cmims with a ring of dummies, switches scaled with their caps, folded hold and mid-rail resistors |
+| peakdet | 137.8 x 54.1 | CA and CB as A B B A halves between dummies and grounded shields, SA and SB mirrored, CC at the T pin |
+| comparator | 58.9 x 50.3 | input pair A B B A with dummies, latch and precharge mirrored about one axis |
+
+The comparator's X and Y carry 17.062 and 17.032 fF of wiring, and OA and OB 13.734 and 13.735 fF (Magic's extraction). The blocks are not yet assembled into one top cell, so the straps between them (T, D1, VA and VB, the bias lines) are estimated in ip/parlo.sp.
+
+| bias | instage | outstage |
+|---|---|---|
+| ![bias](layout_bias.png) | ![instage](layout_instage.png) | ![outstage](layout_outstage.png) |
+
+| capbank | peakdet | comparator |
+|---|---|---|
+| ![capbank](layout_capbank.png) | ![peakdet](layout_peakdet.png) | ![comparator](layout_comparator.png) |
 
 ## Not met
 
