@@ -59,7 +59,7 @@ def s21_codes(spec, run):
                   color=STYLE[corner], ms=7)
     axis.set_xlabel("bank code")
     axis.set_ylabel("S21 at 2.44 GHz (dB)")
-    axis.set_title("S21 against code: transistors (dots, extracted core), model (crosses)", fontsize=9)
+    axis.set_title("S21 against code: transistors (dots, extracted IP), model (crosses)", fontsize=9)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
     save(fig, "s21_codes", run)
@@ -168,7 +168,9 @@ def table(spec, run):
         cells.append(f"{min(seeds):.4g} to {max(seeds):.4g}" if seeds else "")
         if not any(cells):
             raise SystemExit(f"row {row['name']} has no figure in {path}")
-        limit = " and ".join([f">= {row['min']:g}"] * ("min" in row) + [f"<= {row['max']:g}"] * ("max" in row))
+        bounds = [f">= {row['min']:g}"] if "min" in row else []
+        bounds += [f"<= {row['max']:g}"] if "max" in row else []
+        limit = " and ".join(bounds)
         if row.get("stretch"):
             limit += " (stretch)"
         view = VIEWS.get(row["figure"].split(".")[0], "extracted IP")

@@ -1,6 +1,6 @@
 # Parlo
 
-Parlo is a self-tuning 2.4 GHz transmit driver for a wearable radio SoC on IHP SG13G2. It gives 15.6 to 17.2 dB of gain from 50 ohm into 50 ohm across 2.40 to 2.48 GHz on the extracted core (14.4 to 15.9 dB on the schematic) and reaches 0 dBm with at most 0.43 dB of compression at every corner. After enable it retunes its own output tank with a 4-bit capacitor bank, so the spread of the coils and capacitors costs no gain. The calibration is its own: a peak detector, an untrimmed dynamic comparator and a four-step search in SystemVerilog, done within 2 us of enable. The datasheet is doc/datasheet.md.
+Parlo is a self-tuning 2.4 GHz transmit driver for a wearable radio SoC on IHP SG13G2. It gives 13.9 to 15.6 dB of gain from 50 ohm into 50 ohm across 2.40 to 2.48 GHz on the extracted IP (14.6 to 16.2 dB on the schematic) and reaches 0 dBm with at most 0.50 dB of compression at every corner. After enable it retunes its own output tank with a 4-bit capacitor bank, so the spread of the coils and capacitors costs no gain. The calibration is its own: a peak detector, an untrimmed dynamic comparator and a four-step search in SystemVerilog, done within 2 us of enable. The datasheet is doc/datasheet.md.
 
 ```
             Lg      Ls                       Lt (to VDD)
@@ -14,7 +14,7 @@ IREF --> bias (replicas, EN) --> VG1 VC1 VG2 VC2 VDB          ^ RST SA SB      ^
                                                               +----------------+-------------------+  CODE, DONE
 ```
 
-The circuit is hand-written SPICE on sg13_lv MOS, cap_cmim and rppd (ip/, one block a file). The coils are lumped models with a Q of 8 (ip/coil.sp) and stay outside the drawn core. The output match is a capacitive tap: Cs in series and Cp from RFOUT to VSS set the load at T near 110 ohm, and because both are cmims their ratio holds that load within about 5% over the cmim corners. Every digital line into the analog blocks passes through a kit sg13g2_buf_2. The search logic (rtl/cal_search.sv) runs inside ngspice through d_cosim and Icarus.
+The circuit is hand-written SPICE on sg13_lv MOS, cap_cmim and rppd (ip/, one block a file). The coils are lumped models with a Q of 8 (ip/coil.sp) and stay outside the drawn blocks. The output match is a capacitive tap: Cs in series and Cp from RFOUT to VSS set the load at T near 110 ohm, and because both are cmims their ratio holds that load within about 5% over the cmim corners. Every digital line into the analog blocks passes through a kit sg13g2_buf_2. The search logic (rtl/cal_search.sv) runs inside ngspice through d_cosim and Icarus.
 
 Every analog block is drawn, from the kit's PCells by one short KLayout script a block (layout/bias.py, instage.py, core.py for the output stage and the bank, peakdet.py, comparator.py), with the matching each needs: the comparator's input pair in common centroid with dummies and its latch mirrored about one axis, the sampling capacitors interleaved between dummies and shields, the mirrors interdigitated, and every long resistor folded. signoff/core.toml judges their DRC, LVS and extraction and holds one row of the project's own on each block alone. signoff/parlo.toml simulates every row on the extracted blocks, wired by ip/parlo.sp with the kit buffers, the coils and estimates of the straps between the blocks, which the top cell will draw.
 
@@ -33,70 +33,89 @@ The comparator's inner nets carry the same wiring on both sides (Magic's extract
 
 ## Results
 
-Every figure below comes from two runs of commit d4f97a5. The whole run of commit 84b5651 (see Run time), whose circuits are the same, gave the same extracted figures to the last printed digit, and its model, logic and flow rows are in the datasheet. The extracted (ext) figures are the whole `signoff run` that `.ci/run` made on a clean clone with an empty HOME on 2026-12-20, with outstage and capbank extracted (capacitance only, joined fingers) and the rest as schematic. The schematic (sch) figures are `signoff sim signoff/parlo.toml ... --schematic` of the same commit, which simulates every block as schematic. ip/parlo.sp no longer carries the estimated wire loads of the drawn nets (T, RFOUT, B0 to B3), so the schematic column has no wiring on them at all. Rows marked "own" belong to the project's configuration.
+Every figure below comes from two runs of commit 9a5c079, whose circuits are those of this commit. The extracted (ext) figures are the whole `signoff run` that `.ci/run` made on a clean clone with an empty HOME on 2026-12-20 (run 9a5c079), with every block extracted (capacitance only, joined fingers, pre_layout=1) and the straps between the blocks estimated in ip/parlo.sp. The schematic (sch) figures are `signoff sim signoff/parlo.toml ... --schematic --samples 0` in the same clone, which simulates every block as schematic with the same estimated straps. Rows marked "own" belong to the project's configuration.
 
 | figure | unit | tt sch | tt ext | ss_cold sch | ss_cold ext | ss_hot sch | ss_hot ext | ff_cold sch | ff_cold ext | limit |
 |---|---|---|---|---|---|---|---|---|---|---|
-| S21 at 2.44 GHz, best code | dB | 15.01 | 16.28 | 15.77 | 17.04 | 14.42 | 15.63 | 15.85 | 17.23 | >= 12 |
-| S11, worst 2.40 to 2.48 GHz | dB | -13.09 | -13.08 | -11.64 | -11.62 | -11.69 | -11.67 | -9.14 | -9.14 | <= -8 |
-| S22, worst 2.40 to 2.48 GHz | dB | -18.69 | -17.03 | -16.26 | -14.87 | -17.22 | -12.90 | -20.02 | -20.87 | <= -8 |
-| S22 at best code +/- 1 (R1) | dB | -14.13 | -13.91 | -12.40 | -12.25 | -12.90 | -10.25 | -15.04 | -15.85 |  |
-| best code (R5) |  | 7 | 7 | 4 | 4 | 4 | 3 | 11 | 11 | 3 to 12 (plan) |
-| S21, worst over codes within 0.5 dB | dB | 14.66 | 15.80 | 15.32 | 16.67 | 14.02 | 15.32 | 15.36 | 16.79 | >= 12 (own) |
-| S11, worst over codes within 0.5 dB | dB | -13.08 | -13.07 | -11.63 | -11.62 | -11.68 | -11.67 | -9.13 | -9.13 | <= -8 (own) |
-| S22, worst over codes within 0.5 dB | dB | -8.91 | -9.00 | -7.75 | -7.74 | -7.98 | -8.05 | -8.02 | -8.10 | <= -8 (own) |
-| compression at 0 dBm out | dB | 0.25 | 0.22 | 0.46 | 0.39 | 0.51 | 0.43 | 0.21 | 0.17 | <= 1 |
-| compression, worst over codes within 0.5 dB | dB | 0.27 | 0.25 | 0.52 | 0.42 | 0.55 | 0.46 | 0.24 | 0.20 | <= 1 (own) |
-| OP1dB | dBm | 4.58 | 5.03 | 2.69 | 3.25 | 2.40 | 2.87 | 5.68 | 6.14 |  |
-| compression at 0 dBm, res and cap at bcs (N3) | dB |  |  | 0.65 | 0.51 | 0.73 | 0.58 |  |  | <= 1 (own) |
-| OP1dB, res and cap at bcs (N3) | dBm |  |  | 1.42 | 2.21 | 1.12 | 1.87 |  |  | >= 1.2 (own) |
-| compression at the -12 dBm tone (R2) | dB | 0.48 | 0.59 | 1.01 | 1.20 | 0.78 | 0.93 | 0.46 | 0.55 |  |
-| peak Vds with the tone (R8) | V | 1.15 | 1.24 | 1.18 | 1.26 | 1.10 | 1.17 | 1.25 | 1.36 |  |
+| S21 at 2.44 GHz, best code | dB | 15.18 | 14.52 | 15.95 | 15.28 | 14.57 | 13.93 | 16.18 | 15.55 | >= 12 |
+| S11, worst 2.40 to 2.48 GHz | dB | -13.28 | -13.72 | -11.79 | -10.69 | -11.87 | -10.78 | -9.23 | -9.88 | <= -8 |
+| S22, worst 2.40 to 2.48 GHz | dB | -18.50 | -19.08 | -15.41 | -16.67 | -16.06 | -17.45 | -19.02 | -19.47 | <= -8 |
+| S22 at best code +/- 1 (R1) | dB | -12.75 | -13.65 | -11.07 | -11.45 | -11.42 | -11.82 | -13.75 | -14.59 |  |
+| best code (P3) |  | 8 | 7 | 5 | 4 | 5 | 4 | 12 | 11 | 4 to 11 (own) |
+| S21, worst over codes within 0.5 dB | dB | 14.68 | 14.04 | 15.47 | 14.80 | 14.27 | 13.69 | 15.81 | 15.19 | >= 12 (own) |
+| S11, worst over codes within 0.5 dB | dB | -13.27 | -13.70 | -11.79 | -10.68 | -11.86 | -10.78 | -9.22 | -9.87 | <= -8 (own) |
+| S22, worst over codes within 0.5 dB | dB | -7.56 | -8.11 | -8.24 | -8.71 | -8.48 | -8.96 | -8.55 | -9.01 | <= -8 (own) |
+| compression at 0 dBm out | dB | 0.26 | 0.27 | 0.46 | 0.46 | 0.51 | 0.50 | 0.22 | 0.22 | <= 1 |
+| compression, worst over codes within 0.5 dB | dB | 0.30 | 0.30 | 0.52 | 0.52 | 0.54 | 0.53 | 0.23 | 0.24 | <= 1 (own) |
+| OP1dB | dBm | 4.54 | 4.52 | 2.66 | 2.66 | 2.35 | 2.38 | 5.67 | 5.66 |  |
+| compression at 0 dBm, res and cap at bcs (N3) | dB |  |  | 0.61 | 0.60 | 0.69 | 0.67 |  |  | <= 1 (own) |
+| OP1dB, res and cap at bcs (N3) | dBm |  |  | 1.64 | 1.70 | 1.34 | 1.37 |  |  | >= 1.2 (own) |
+| compression at the -12 dBm tone (R2) | dB | 0.52 | 0.44 | 1.06 | 0.89 | 0.81 | 0.69 | 0.50 | 0.44 |  |
+| peak Vds with the tone (R8) | V | 1.13 | 1.10 | 1.17 | 1.15 | 1.08 | 1.06 | 1.22 | 1.18 |  |
 | pick pairs right |  | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | >= 2 |
-| pick margin (R2) | mV | 7.04 | 6.12 | 7.77 | 7.56 | 6.73 | 6.54 | 5.89 | 4.95 |  |
-| decision offset, no mismatch | mV | 0.008 | 0.008 | 0.010 | 0.010 | 0.011 | 0.011 | 0.005 | 0.005 | <= 3.5 (own) |
-| mu, 0.1 to 20 GHz, every code |  | 1.0005 | 1.0005 | 1.0007 | 1.0007 | 1.0007 | 1.0007 | 1.0004 | 1.0004 | >= 1 |
-| bank span | % | 35.3 | 33.6 | 36.4 | 34.8 | 36.2 | 34.7 | 34.0 | 32.3 | >= 20 |
-| smallest step between codes | % | 3.74 | 3.48 | 3.84 | 3.59 | 3.83 | 3.58 | 3.63 | 3.36 | >= 0 (own) |
+| pick margin (P1) | mV | 10.79 | 8.40 | 13.93 | 11.21 | 11.83 | 9.46 | 8.31 | 6.48 | >= 5.5 (own) |
+| decision offset, no mismatch | mV | 0.009 | 0.132 | 0.010 | 0.093 | 0.069 | 0.223 | 0.004 | 0.193 | <= 3.5 (own) |
+| mu, 0.1 to 20 GHz, every code |  | 1.0005 | 1.0005 | 1.0006 | 1.0006 | 1.0006 | 1.0006 | 1.0003 | 1.0003 | >= 1 |
+| bank span | % | 39.7 | 35.5 | 40.8 | 36.8 | 40.6 | 36.6 | 38.4 | 34.0 | >= 20 |
+| smallest step between codes | % | 4.11 | 3.63 | 4.20 | 3.76 | 4.19 | 3.74 | 4.00 | 3.50 | >= 0 (own) |
 | first search step right |  | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | >= 1 |
-| supply current, tone applied | mA | 19.21 | 19.55 | 19.93 |  | 20.63 |  | 19.99 |  | <= 26 at tt (13 estimate) |
+| supply current, tone applied | mA | 18.85 | 18.46 |  |  |  |  |  |  | <= 26 at tt (13 estimate) |
 | enable to DONE | us | 1.6004 | 1.6004 |  |  |  |  |  |  | <= 2 |
-| calibrated code |  | 7 | 6 |  |  |  |  |  |  |  |
-| calibration loss | dB | 0.0000 | 0.0145 |  |  |  |  |  |  | <= 0.5 |
+| calibrated code |  | 8 | 7 |  |  |  |  |  |  |  |
+| calibration loss | dB | 0.0000 | 0.0000 |  |  |  |  |  |  | <= 0.5 |
 
 Notes on the figures:
-- The extracted gain reads about 1.3 dB above the schematic. Magic's netlists set pre_layout=0, so the kit's model drops its own gate overlap and fringe estimates, while T carries about 180 fF of drawn wiring against the 30 fF estimate. We sign off on the extracted figures. Two rows of the project's own fare worse on the schematic: S22 over the calibrated codes also misses at ss_hot (-7.98 dB), and OP1dB with bcs passives at ss_hot is 1.12 dBm, under its 1.2 dBm.
-- S22 over the calibrated codes misses -8 dB at ss_cold after extraction (-7.74 dB) and sits 0.05 and 0.10 dB inside it at ss_hot and ff_cold. Holding it needs a loaded Q at T of 2.4 or less. It stands in signoff/pending, with its three attempts recorded in doc/attempts/ as out of reach.
-- signoff's spec/values.csv and its row messages call every figure of parlo.toml "schematic", while the cells file of each bench run holds the project's extracted outstage and capbank (build/signoff/parlo/spec/BENCH/CORNER/cells.spice). The ext column is taken from those runs.
-- The offset bench simulates no drawn cell, so its two columns are the same netlist. supply runs at tt alone in the whole run, because its rows are held at typical.
-- The tone at -12 dBm sits 0.55 to 1.20 dB into compression (extracted). The lower loaded Q of the tap flattens S21 against code, so the pick margin is 4.95 to 7.56 mV (extracted) against 11.3 to 14.1 mV in the first cut.
-- mu falls toward 1/|S22| at 0.1 GHz, because Cs blocks the output port there. It is above 1 at every frequency and code.
-- The supply current of 19.6 mA misses the estimate of 13 mA (a stretch row, which gates nothing). M2 runs at 11.4 mA at tt, which linearity at 1.08 V needs.
+- Counting the gate-to-contact capacitance (pre_layout=1) took about 1.7 dB from the extracted gain of the core (16.28 to 14.61 dB at tt on commit 640aa28). The bank, the detector, Cc and Lt were then resized. The extracted gain now reads 0.63 to 0.66 dB below the schematic's, which is the drawn wiring's share.
+- The best code lies from 4 to 11 at every corner (the row best_code, P3 of doc/design_review.rst). The bank's unit cmim is 0.147 pF and Lt 1.60 nH, which puts the optimum half a code inside each end (code 4.0 at ss_hot and 11.0 at ff_cold on the sweep). The trim counts the drawn wiring at T (about 180 fF), which the schematic lacks, so on the schematic the best code is one higher, 12 at ff_cold, and S22 over the calibrated codes misses at tt (-7.56 dB). We sign off on the extracted figures.
+- S22 over the codes within 0.5 dB of the best is met at every corner, at -8.11 dB at tt the nearest. It had stood in signoff/pending since the first extraction. Its three attempt records stay in doc/attempts/.
+- The pick margin is 6.48 to 11.21 mV (row pick_margin, at least 5.5 mV, P1). The detector's coupling capacitor is 100 fF, its bleed 42 kohm and its gate bias 0.32 V, so it passes about 0.6 of a change of T's amplitude to VA, where it passed 0.53.
+- OP1dB with ss devices at 1.08 V and bcs passives is 1.37 dBm at 85 C and 1.70 dBm at -20 C (row op1db_slow_bcs), with VC2 raised (XK2r 14 kohm) and Cc at 1.55 pF.
+- The tone at -12 dBm sits 0.44 to 0.89 dB into compression.
+- signoff's spec/values.csv and its row messages call every figure of parlo.toml "schematic", while the cells file of each bench run holds the joined extraction of every block (build/signoff/parlo/spec/BENCH/CORNER/cells.spice). The ext column is taken from those runs.
+- supply runs at tt alone in the whole run, because its rows are held at typical. mu falls toward 1/|S22| at 0.1 GHz, because Cs blocks the output port there.
+- The supply current of 18.5 mA misses the estimate of 13 mA (a stretch row, which gates nothing). M2 runs near 11 mA at tt, which linearity at 1.08 V needs.
+
+### Drawn blocks alone
+
+signoff/core.toml holds one row of the project's own on each drawn block, simulated on the joined extraction (pre_layout=1) at the four corners, from the same `.ci/run` (run 9a5c079):
+
+| row | unit | tt | ss_cold | ss_hot | ff_cold | limit |
+|---|---|---|---|---|---|---|
+| tank_span | % | 35.0 | 36.3 | 36.2 | 33.5 | >= 20 |
+| bias_settle | % | 0.0023 | 0.0041 | 0.0061 | 0.0010 | <= 1 |
+| instage_s11 | dB | -13.74 | -10.68 | -10.78 | -9.91 | <= -8 |
+| systematic_offset | mV | 0.132 | 0.093 | 0.223 | 0.193 | <= 0.5 |
+| xy_unbalance | fF | 0.030 | 0.030 | 0.030 | 0.030 | <= 0.5 |
+| oab_unbalance | fF | 0.0013 | 0.0013 | 0.0013 | 0.0013 | <= 1 |
+| detector_gain | mV/% | 4.55 | 4.30 | 4.05 | 4.59 | >= 3.5 |
+
+- The detector's gain is the held difference at VB - VA for a tone 1% larger at T, with the drawn bias and comparator around it. The pick pairs differ by 1 to 2% of T's amplitude.
+- The systematic offset is the offset bench's F - S on the drawn detector and comparator without mismatch, so it is the layout's own share. X and Y differ by 0.030 fF and OA and OB by 0.001 fF.
 
 ### Decision offset
 
-The offset bench (benches/offset.py) simulates the bias, the detector and the comparator alone, with T driven at 0.75 V peak through 90 ohm. It finds the comparator's flip point F by an 11-trial bisection on levels held on CA and CB, and the residual S that the two sampling paths leave on VB - VA when both sample the same detector output. The offset at VB - VA is F - S. The 10 fixed seeds at tt, schematic, from the CI run:
+The offset bench (benches/offset.py) simulates the bias and the detector and comparator as wired in ip/parlo.sp (sense), all extracted, with T driven at 0.75 V peak through 90 ohm. It finds the comparator's flip point F by an 11-trial bisection on levels held on CA and CB, and the residual S that the two sampling paths leave on VB - VA when both sample the same detector output. The offset at VB - VA is F - S. The 10 fixed seeds at tt, from run 9a5c079:
 
-| seed | F (mV) | S (mV) | F - S (mV) |
-|---|---|---|---|
-| 1 | 2.041 | 0.023 | 2.018 |
-| 2 | 0.928 | 0.311 | 0.617 |
-| 3 | -1.631 | -0.011 | -1.620 |
-| 4 | 0.654 | 0.481 | 0.173 |
-| 5 | 0.381 | 0.080 | 0.301 |
-| 6 | -1.748 | 0.486 | -2.234 |
-| 7 | -0.752 | 0.192 | -0.944 |
-| 8 | -0.029 | 0.138 | -0.167 |
-| 9 | 1.494 | 0.633 | 0.861 |
-| 10 | 0.186 | -0.500 | 0.686 |
+| seed | F (mV) | S (mV) | F - S (mV) | offset in the model (mV) | code held on the model | loss on the model (dB) |
+|---|---|---|---|---|---|---|
+| 1 | 1.768 | -0.394 | 2.162 | 2.149 | 6 | 0.0478 |
+| 2 | 1.826 | -0.106 | 1.932 | 1.936 | 6 | 0.0486 |
+| 3 | 2.275 | -0.303 | 2.578 | 2.607 | 6 | 0.0491 |
+| 4 | 2.354 | -0.241 | 2.595 | 2.625 | 6 | 0.0458 |
+| 5 | 0.557 | 0.088 | 0.469 | 0.499 | 7 | 0.0000 |
+| 6 | 2.510 | 0.197 | 2.313 | 2.349 | 6 | 0.0485 |
+| 7 | 3.506 | -0.470 | 3.976 | 4.029 | 6 | 0.0483 |
+| 8 | 0.771 | -0.262 | 1.033 | 0.997 | 7 | 0.0000 |
+| 9 | -1.006 | -0.326 | -0.680 | -0.656 | 7 | 0.0000 |
+| 10 | -2.432 | 0.185 | -2.617 | -2.643 | 8 | 0.0706 |
 
-Without mismatch the offset is the search's own resolution, 0.005 to 0.011 mV at the four corners. The worst sample, 2.23 mV (sigma 1.26 mV), is 2.7 mV under the smallest extracted pick margin, 4.95 mV at ff_cold. The pick bench runs without mismatch, so this is a difference of two figures and not a run of each seed. The margin itself is just under the 5 mV that the detector was budgeted for.
+Seed 7 reads 3.97 mV, over the 3.5 mV of the row decision_offset_mismatch, and the other nine lie from 0.47 to 2.62 mV in magnitude (sigma 1.90 mV about a mean of 1.38 mV over the 10). Without mismatch the drawn detector and comparator read 0.09 to 0.22 mV. The seeds drew anew once the detector was drawn, because CA and CB became four cmims and every later device took other draws, so these are new samples of the same statistics and not the first cut's seeds. The first cut's 10 seeds on the schematic reached 2.23 mV (sigma 1.26 mV), and the schematic of this commit reaches 3.79 mV (seed 4). A held level raised back toward the first cut's and larger comparator pairs did not bring the worst seed under 3.5 mV (doc/attempts/), so the row stands in signoff/pending as out of reach, with its best figure. The smallest pick margin, 6.48 mV at ff_cold without mismatch, is 2.5 mV over the worst seed. The model bench, fitted to each seed, holds codes 6 to 8 and loses 0.071 dB at most (row cal_loss_mismatch).
 
 ### Logic bench
 
-The logic bench (benches/logic.py) runs cal_search in d_cosim against the envelope model (model/parlo_env.va) with fixed typical parameters, so that it judges the search and not a fit. The parameters sit near the extracted figures at tt: S21 of 16.0 dB at the peak, a loaded Q of 3, a bank step of 4.7% of the 2.30 pF tank, OP1dB near 5 dBm and a detector scale of 280 mV per volt at T. The peak is moved onto each code from 0 to 15 through c0, and each peak is searched with comparator offsets of -3, 0 and +3 mV at the -12 dBm tone. For R2, peak 8 is searched again with the tone at -9.95 dBm, where the output sits at its 1 dB compression point. A run fails when the code it holds lies more than 2 codes from the peak or DONE comes later than 2 us after EN. The Icarus testbench of cal_search runs last and adds its failed cases, and a missing or unreadable result line counts as a failure.
+The logic bench (benches/logic.py) runs cal_search in d_cosim against the envelope model (model/parlo_env.va) with fixed typical parameters, so that it judges the search and not a fit. The parameters are those of the extracted core at tt before every block was drawn: S21 of 16.0 dB at the peak, a loaded Q of 3, a bank step of 4.7% of the 2.30 pF tank, OP1dB near 5 dBm and a detector scale of 280 mV per volt at T. They were not refitted to the drawn IP, whose model bench finds 14.5 dB, a loaded Q of 1.7, a step of 5.2% and a detector scale of 490 mV per volt at tt. The peak is moved onto each code from 0 to 15 through c0, and each peak is searched with comparator offsets of -3, 0 and +3 mV at the -12 dBm tone. For R2, peak 8 is searched again with the tone at -9.95 dBm, where the output sits at its 1 dB compression point. A run fails when the code it holds lies more than 2 codes from the peak or DONE comes later than 2 us after EN. The Icarus testbench of cal_search runs last and adds its failed cases, and a missing or unreadable result line counts as a failure.
 
-`signoff sim signoff/parlo.toml logic --corner tt` gives failures = 0 in 9.1 CPU s. The testbench passes its 130 cases, and DONE comes 1.6003 us after EN in every run. The codes held:
+The logic bench of run 9a5c079 gives failures = 0 in 11 CPU s, the same codes as below. The testbench passes its 130 cases, and DONE comes 1.6003 us after EN in every run. The codes held:
 
 | offset | peak 0 to 15 | compressed, peak 8 |
 |---|---|---|
@@ -114,39 +133,27 @@ The model bench (benches/model.py) fits the envelope model to the transistors at
 
 The gain equation is fitted on codes 0, 5, 10 and 15 with complex S21, each at the capacitance of its own resonance, so err_db over the 16 codes tests the form of the equation. Fitted on four codes around the best code instead, the constant-Q form Q (f/f0 - f0/f) misses by 1.2 dB at ss_cold and 1.5 dB at ss_hot (both at code 15), where the linear form misses by 0.07 and 0.09 dB. From magnitudes alone the four codes hardly fix q0, c0 and gsw apart, so the phase is used.
 
-`signoff sim signoff/parlo.toml model --corner CORNER --samples 0`:
+From run 9a5c079, every block extracted:
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| err_db (dB) | 0.034 | 0.026 | 0.025 | 0.034 |
+| err_db (dB) | 0.037 | 0.029 | 0.028 | 0.036 |
 | loss_db (dB) | 0 | 0 | 0 | 0 |
-| held code (transistors' best) | 7 (7) | 4 (4) | 3 (3) | 11 (11) |
+| held code (transistors' best) | 7 (7) | 4 (4) | 4 (4) | 11 (11) |
 | done_us (us) | 1.6003 | 1.6003 | 1.6003 | 1.6003 |
-| oip3_dbm (dBm) | 17.50 | 14.11 | 14.07 | 18.24 |
-| q0, c0, gsw | 1.63, 2.07 pF, -0.009 | 1.35, 1.73 pF, -0.019 | 1.18, 1.59 pF, -0.028 | 1.84, 2.36 pF, -0.006 |
-| LSB fitted, swept mean step (fF) | 117.1, 116.7 | 130.1, 129.7 | 130.0, 129.7 | 104.2, 103.8 |
-| asat, prapp | 0.778 V, 1.69 | 0.694 V, 1.53 | 0.676 V, 1.48 | 0.891 V, 1.63 |
-| taudet, taurst (ns) | 6.4, 1.7 | 11.7, 4.3 | 9.9, 3.4 | 4.3, 1.0 |
+| oip3_dbm (dBm) | 17.44 | 13.77 | 13.71 | 18.37 |
+| q0, c0, gsw | 1.72, 2.39 pF, -0.011 | 1.42, 2.00 pF, -0.023 | 1.21, 1.82 pF, -0.034 | 1.95, 2.73 pF, -0.007 |
+| LSB fitted, swept mean step (fF) | 140.3, 139.9 | 155.9, 155.6 | 156.0, 155.7 | 124.6, 124.3 |
+| asat, prapp | 0.776 V, 1.58 | 0.689 V, 1.41 | 0.677 V, 1.37 | 0.894 V, 1.54 |
+| kdet (V/V) | 0.491 | 0.473 | 0.476 | 0.498 |
+| taudet, taurst (ns) | 8.6, 1.4 | 11.1, 2.2 | 11.6, 2.3 | 6.4, 0.8 |
 
-On the 10 seeds at tt, loss_db is 0 to 0.016 dB (code 6 on four seeds), err_db 0.033 to 0.035 dB and the offset -2.22 to +2.05 mV, within 0.05 mV of the offset bench's table above. From the whole run of commit 84b5651 (the model bench at each seed, beside the offset bench's F - S of the same seed):
+On the 10 seeds at tt err_db is 0.036 to 0.038 dB, and the codes held and the losses are in the offset table above. The offset that the model bench measures with its shorter search lies within 0.06 mV of the offset bench's on every seed.
 
-| seed | offset bench F - S (mV) | offset in the model (mV) | code held on the model | loss_db (dB) |
-|---|---|---|---|---|
-| 1 | 2.018 | 2.053 | 6 | 0.0145 |
-| 2 | 0.617 | 0.588 | 6 | 0.0142 |
-| 3 | -1.620 | -1.586 | 7 | 0 |
-| 4 | 0.173 | 0.203 | 7 | 0 |
-| 5 | 0.301 | 0.275 | 7 | 0 |
-| 6 | -2.234 | -2.220 | 7 | 0 |
-| 7 | -0.944 | -0.925 | 7 | 0 |
-| 8 | -0.167 | -0.181 | 7 | 0 |
-| 9 | 0.861 | 0.909 | 6 | 0.0124 |
-| 10 | 0.686 | 0.681 | 6 | 0.0158 |
+- gsw comes out negative at every corner. The capacitance from the resonance with Lt is not exactly the bank's at the carrier, and gsw takes up the difference.
+- The model holds one reset level for the detector, taken at the tone's amplitude, although on transistors the reset level rises with the tone.
 
-- gsw comes out negative at every corner, although the tank's conductance at 2.44 GHz rises by 6% from code 0 to 15 at tt. The capacitance from the resonance with Lt is not exactly the bank's at the carrier (at tt the tank's susceptance at 2.44 GHz spans 1.56 pF over the codes against 1.75 pF from the resonances), and gsw takes up the difference.
-- At ss_cold the held level approaches its final value with 14 ns (taudet plus 2.7 ns of the sampling switch), so one window leaves 1.3% of the step from the reset level, alike on both paths. The reset level rises with the tone at T, from 0.08 V at 0.5 V to 0.26 V at 0.95 V at ss_cold, because the tone drives the follower during the reset. The model holds one vrst, taken at the tone's amplitude.
-
-The transistor runs are reduced against the benches they come from, each checked at tt:
+The transistor runs are reduced against the benches they come from. Each reduction was checked at tt when the model bench was written, on the extracted core before every block was drawn, and has not been checked again on the drawn IP:
 
 | run | reduction | effect |
 |---|---|---|
@@ -155,44 +162,28 @@ The transistor runs are reduced against the benches they come from, each checked
 | offset | sampling run at 40 ps and reltol 1e-3, 9 trials in place of 11 | F - S within 0.05 mV on all 10 seeds |
 | tank | 301 points in place of 1001 | resonances within 0.1 MHz of span's |
 
-ngspice CPU seconds of each part, one run alone on the machine:
+ngspice CPU seconds of each part in run 9a5c079, with other benches sharing the machine:
 
 | part | tt | ss_cold |
 |---|---|---|
-| two-port | 4.4 | 4.2 |
-| tank | 5.0 | 4.8 |
-| power sweep | 13.6 | 13.7 |
-| detector transfer | 16.8 | 17.0 |
-| switch | 0.8 | 0.7 |
-| offset | 20.6 | 23.5 |
-| model decks (gains, calibration, two tones) | 0.3 | 0.3 |
-| whole run | 61.5 | 64.2 |
-
-Repeated runs of the same bench took 46 to 71 CPU s, the most with two runs side by side, so the four corners and 10 seeds add about 14 CPU minutes to a whole run.
+| two-port | 5.8 | 4.2 |
+| tank | 6.3 | 5.5 |
+| power sweep | 12.5 | 16.9 |
+| detector transfer | 18.7 | 22.6 |
+| switch | 1.0 | 1.0 |
+| offset | 26.5 | 31.5 |
+| model decks (gains, calibration, two tones) | 0.3 | 0.2 |
+| whole run | 71.3 | 82.0 |
 
 ### Crossed corners
 
-Each block's short bench was run at crossings that the specification's ranges allow and the locked corners leave out (`make crossed`, benches/crossed.toml, outside CI). The coils follow the transistors. The columns from S21 to mu are the schematic of commit ad80f3b, whose amplifier, bank and detector are those of this commit, with the estimated wire loads. The pick and offset columns are `signoff sim benches/crossed.toml pick offset` of commit d4f97a5, with the extracted core and the resized comparator.
-
-| crossing | S21 / S11 / S22 at the best code (dB) | best code | S21 / S11 / S22 over the calibrated codes (dB) | compression at 0 dBm (dB) / OP1dB (dBm) | supply (mA) | span (%) | mu | pick right, margin (mV) | decision offset, no mismatch (mV) |
-|---|---|---|---|---|---|---|---|---|---|
-| ss, -20 C, 1.08 V, bcs | 15.83 / -15.78 / -24.38 | 6 | 15.44 / -15.77 / -8.69 | 0.65 / 1.42 | 20.94 | 32.1 | 1.0005 | 2, 5.99 | 0.010 |
-| ss, 85 C, 1.08 V, bcs | 14.30 / -15.15 / -17.53 | 5 | 13.93 / -15.13 / -8.88 | 0.74 / 1.10 | 21.76 | 32.0 | 1.0005 | 2, 5.32 | 0.087 |
-| ss, -20 C, 1.32 V, wcs | 15.39 / -12.34 / -14.70 | 4 | 14.90 / -12.34 / -7.38 | 0.25 / 5.59 | 17.74 | 36.2 | 1.0007 | 2, 10.39 | 0.012 |
-| ff, 85 C, 1.08 V, bcs | 14.12 / -8.11 / -17.13 | 10 | 13.64 / -8.11 / -7.75 | 0.47 / 2.41 | 21.24 | 32.7 | 1.0004 | 2, 4.13 | 0.001 |
-| ff, 85 C, 1.08 V, wcs | 14.41 / -9.89 / -15.60 | 7 | 13.92 / -9.88 / -7.56 | 0.35 / 3.27 | 20.47 | 36.1 | 1.0006 | 2, 6.73 | 0.003 |
-| ff, -20 C, 1.32 V, wcs | 15.85 / -11.11 / -19.61 | 8 | 15.44 / -11.10 / -8.53 | 0.17 / 6.25 | 19.46 | 36.7 | 1.0006 | 2, 7.87 | 0.003 |
-
-- Compression at 0 dBm with ss and bcs passives was 1.11 dB (-20 C) and 1.23 dB (85 C) in the first cut. The capacitive tap fixed it, and CI keeps the case through comp's bcs sweep at ss_cold and ss_hot.
-- S22 over the calibrated codes misses -8 dB at three crossings (-7.38, -7.75 and -7.56 dB), the window limit of s22_calibrated. These cases are not in CI.
-- The pick margin is 4.13 mV at ff, 85 C, 1.08 V with bcs passives, under the plan's 5 mV and 1.9 mV over the worst offset sample. Every pair picks right at every crossing.
-- S11 at ff, 85 C, 1.08 V with bcs passives is -8.11 dB, as in the first cut.
+Each block's short bench was run at six crossings that the specification's ranges allow and the locked corners leave out (`make crossed JOBS=6`, benches/crossed.toml, outside CI) on the drawn IP. The table is in doc/design_review.rst (Crossed corners). S22 over the calibrated codes misses -8 dB at three crossings (-7.88, -7.68 and -7.94 dB), and the pick margin falls to 4.60 mV at ff, 85 C, 1.08 V with bcs passives, under the 5.5 mV budget. Every pair picks right at every crossing, and OP1dB with bcs passives at the slow corners is 1.37 and 1.70 dBm. These cases are not in CI.
 
 ### Logic layout
 
 cal_search is laid out by the stock OpenROAD flow of the kit (flow/config.mk), from the SystemVerilog through Yosys's slang reader to a routed and filled block. The flow repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners at once, with a hold margin of 0.1 ns. The SDC (flow/cal_search.sdc) sets the 62.5 ns clock, a 5% derate early and late, and a fifth of the period for the logic on either side of each port, counted from the mean clock arrival at the registers once the tree is built. CMP counts from the falling edge, because the comparator decides on CCLK, which rises on that edge.
 
-Each corner is then timed alone on the routed layout, on the flow's SPEF with the capacitance scaled by 1.12 (slow) and 0.88 (fast). The violations add the detailed router's DRC count, the nets that break the antenna rule, the findings of the kit's minimal KLayout deck on the GDS (density rules aside, because they belong to the filled chip), the slew, capacitance and fanout limits at both corners, and any warning of check_setup. From `signoff sim signoff/parlo.toml flow --corner tt`:
+Each corner is then timed alone on the routed layout, on the flow's SPEF with the capacitance scaled by 1.12 (slow) and 0.88 (fast). The violations add the detailed router's DRC count, the nets that break the antenna rule, the findings of the kit's minimal KLayout deck on the GDS (density rules aside, because they belong to the filled chip), the slew, capacitance and fanout limits at both corners, and any warning of check_setup. From the flow bench of run 9a5c079, the same figures as the run of commit 84b5651, because the logic did not change:
 
 | figure | slow | fast |
 |---|---|---|
@@ -207,26 +198,36 @@ Each corner is then timed alone on the routed layout, on the flow's SPEF with th
 | cell area | 3,749 um2 |
 | core | 9,765 um2 (die 135 x 135 um), 38.4% used |
 
-The worst setup path runs from CMP into the search bounds, and the worst hold path is at the fast corner. The flow runs on two threads and took 82 to 120 s of wall time and 97 to 141 s of CPU time here (five runs, with other work on the machine). The stages themselves take 37 to 56 s, the detailed router 23 to 37 s of it, and the rest goes to the Makefile setting up each step.
+The worst setup path runs from CMP into the search bounds, and the worst hold path is at the fast corner. The flow runs on two threads and took 82 to 120 s of wall time and 97 to 141 s of CPU time here (five runs, with other work on the machine), and 161.5 s and 180.5 CPU s in run 9a5c079. The stages themselves take 37 to 56 s, the detailed router 23 to 37 s of it, and the rest goes to the Makefile setting up each step.
 
 ## Run time
 
-Every bench runs one ngspice process at a time on one thread. The seconds below are the CPU seconds that each bench prints (`# cpu_s`, ngspice's for the simulation benches, OpenROAD's and KLayout's for flow), from the whole `.ci/run` on a clean clone of commit 84b5651 with an empty HOME (run 84b5651), with up to eight benches sharing the 8 cores of this machine. That run took 16.5 minutes and 76 CPU minutes in all, of which the benches take 71.6 minutes and the three planted faults 4.0 minutes (the detector fault reruns the model bench at four corners). A 2-core machine therefore needs about 40 minutes. The longest bench run is selftune at 552 CPU s. signoff/core.toml (DRC, LVS, extraction, the tank row and the layout fault) takes under a minute. The same benches ran about 1.5 times slower on the machine of the earlier run of commit d4f97a5 (96 CPU minutes without the model, logic and flow benches), so the figures below are of this machine.
+Every bench runs one ngspice process at a time on one thread. The seconds below are the CPU seconds that each bench prints (`# cpu_s`, ngspice's for the simulation benches, OpenROAD's and KLayout's for flow), from the whole `.ci/run` on a clean clone of commit 9a5c079 with an empty HOME (run 9a5c079), with up to eight benches sharing the 8 cores of this machine. That run took 24.6 minutes. The benches take 101.6 CPU minutes, the three planted faults of parlo.toml 3.2 minutes of wall time (the bias fault redraws and re-extracts the cells and reruns sparam, the detector fault reruns the model bench at four corners), and signoff/core.toml (DRC, LVS, extraction, seven rows and the layout fault) about a minute and a half. A 2-core machine therefore needs about an hour. The longest bench run is selftune at 824 CPU s.
 
 | bench | tt | ss_cold | ss_hot | ff_cold | 10 seeds at tt | total |
 |---|---|---|---|---|---|---|
-| sparam | 5 | 4 | 4 | 7 |  | 20 |
-| stab | 6 | 5 | 4 | 6 |  | 20 |
-| span | 7 | 6 | 5 | 8 |  | 26 |
-| supply | 22 |  |  |  |  | 22 |
-| comp | 135 | 184 | 177 | 164 |  | 659 |
-| pick | 169 | 166 | 177 | 173 |  | 685 |
-| offset | 30 | 30 | 29 | 30 | 364 | 481 |
-| step | 203 | 204 | 205 | 220 |  | 832 |
-| selftune | 552 |  |  |  |  | 552 |
-| model | 68 | 67 | 64 | 69 | 613 | 882 |
-| logic | 8 |  |  |  |  | 8 |
-| flow | 108 |  |  |  |  | 108 |
+| sparam | 8 | 8 | 5 | 7 |  | 28 |
+| stab | 10 | 7 | 8 | 7 |  | 32 |
+| span | 13 | 10 | 9 | 10 |  | 42 |
+| supply | 30 |  |  |  |  | 30 |
+| comp | 182 | 234 | 227 | 187 |  | 831 |
+| pick | 245 | 229 | 252 | 240 |  | 967 |
+| offset | 52 | 56 | 52 | 47 | 469 | 676 |
+| step | 332 | 323 | 323 | 343 |  | 1320 |
+| selftune | 824 |  |  |  |  | 824 |
+| model | 71 | 82 | 79 | 79 | 841 | 1152 |
+| logic | 11 |  |  |  |  | 11 |
+| flow | 180 |  |  |  |  | 180 |
+
+Against the run of commit 84b5651 (76 CPU minutes, extracted output stage and bank, the rest as schematic), step grew from about 205 to 330 CPU s a corner and selftune from 552 to 824 CPU s. The cause was not isolated. A 100 ns transient of the whole circuit with the tone at tt (supply deck stretched to 100 ns, best code), the three netlists run side by side, on the circuits of commit ae4ad3f, which are those of this commit:
+
+| netlist of the six blocks | MOS devices in the blocks | ngspice CPU |
+|---|---|---|
+| schematic | 80 | 61.0 s |
+| Magic's extraction, one device a finger (pre_layout=0) | 695 | 596.2 s |
+| joined fingers, pre_layout=1 (signed off) | 83 | 69.6 s |
+
+The joined netlist holds three more devices than the schematic, the dummies of the comparator and the bias, which are shorted. The nine kit buffers add their own devices to every netlist alike.
 
 The search benches run with `set xtrtol=7`, because any XSPICE device otherwise lowers trtol to 1 for the whole circuit, and with reltol 1e-3 in their own decks against the header's 1e-4. selftune stops 50 ns after the latest possible DONE (1.81 us) and step 50 ns after its first CMP read. comp keeps its 5 ps step at the best code and uses 10 ps on the codes near it. Each bench whose settings changed was run once at tt on the first cut's design, before the output stage and the comparator changed (old: CI run of commit 0d66e3d; new: `signoff sim` at tt on the same design):
 
@@ -238,14 +239,6 @@ The search benches run with `set xtrtol=7`, because any XSPICE device otherwise 
 | comp | compression, OP1dB, tone, Vds, near | 0.375 dB, 3.06 dBm, 0.719 dB, 1.300 V, 0.411 dB | 0.375 dB, 3.06 dBm, 0.719 dB, 1.301 V, 0.400 dB | 258 to 213 |
 
 The pick margin moved by 0.33 mV at tt, which we accept for the halved run time. No bench met "timestep too small" at the looser settings at any corner.
-
-A 100 ns transient of the whole circuit with the tone, at tt (supply deck stretched to 100 ns, code 5), on the drawn output stage of commit 2e8cb5e, the capacitive tap before Cc, Cs and Cp took their last sizes. All three runs took 22,201 time points and gave the same supply current. On the L-section output stage before it (commit 790385e) the same runs took 67, 438 and 96 s with 116, 435 and 116 devices.
-
-| netlist of the drawn core | PSP devices in the circuit | ngspice CPU |
-|---|---|---|
-| schematic | 116 | 95 s |
-| Magic's extraction, one device a finger | 530 | 581 s |
-| joined fingers (signed off) | 116 | 104 s |
 
 ## Ports
 

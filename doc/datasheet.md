@@ -1,8 +1,8 @@
 # Parlo datasheet
 
-Parlo is a self-tuning class-A transmit driver for 2.40 to 2.48 GHz on IHP SG13G2. Two cascoded common-source stages on sg13_lv MOS give 15.6 to 17.2 dB of gain from 50 ohm into 50 ohm on the extracted core, and the output reaches 0 dBm with at most 0.43 dB of compression. The output tank carries a 4-bit binary cap_cmim bank. After enable, a peak detector, an untrimmed dynamic comparator and a four-step search in SystemVerilog set the bank to the code of largest gain, within 1.60 us, so the spread of the coils and capacitors costs no gain.
+Parlo is a self-tuning class-A transmit driver for 2.40 to 2.48 GHz on IHP SG13G2. Two cascoded common-source stages on sg13_lv MOS give 13.9 to 15.6 dB of gain from 50 ohm into 50 ohm on the extracted IP, and the output reaches 0 dBm with at most 0.50 dB of compression. The output tank carries a 4-bit binary cap_cmim bank. After enable, a peak detector, an untrimmed dynamic comparator and a four-step search in SystemVerilog set the bank to the code of largest gain, within 1.60 us, so the spread of the coils and capacitors costs no gain.
 
-Every figure below comes from one run unless it says otherwise: the whole `signoff run` that `.ci/run` made on a clean clone of commit 84b5651 with an empty HOME (run 84b5651). In that run the output stage and the bank are simulated from their extracted layout (capacitance only, gate fingers joined) and the other blocks as schematic. The model rows run the Verilog-A envelope model, fitted in the same run at the same corner and seed. The logic rows run the RTL against the model and the kit's stock OpenROAD flow.
+Every figure below comes from one run unless it says otherwise: the whole `signoff run` that `.ci/run` made on a clean clone of commit 9a5c079 with an empty HOME (run 9a5c079). In that run every analog block is simulated from its extracted layout (capacitance only, gate fingers joined, the kit's estimate of the gate-to-contact capacitance kept with pre_layout=1), and the straps between the blocks are estimated. The model rows run the Verilog-A envelope model, fitted in the same run at the same corner and seed. The logic rows run the RTL against the model and the kit's stock OpenROAD flow.
 
 ## Operation
 
@@ -29,7 +29,7 @@ The sample switches open on rising edges. The code, RST and CCLK move on falling
 
 ![calibration](curve_calibration.png)
 
-In run 84b5651 the whole circuit on transistors reached DONE 1.6004 us after EN at code 6, 0.0145 dB under the best code (7).
+In run 9a5c079 the whole circuit on transistors reached DONE 1.6004 us after EN at code 7, the best code.
 
 ## Ports
 
@@ -70,51 +70,53 @@ The four corners pair the coil spread with the process:
 
 ## Performance
 
-Every row of the specification and of the project's own configuration, from run 84b5651 (`python3 doc/plots.py --run 84b5651 --table` prints this table from the run's values.csv). The view column says what was simulated. "extracted core" means the output stage and bank extracted, the rest as schematic.
+Every row of the specification and of the project's own configuration, from run 9a5c079 (`python3 doc/plots.py --run 9a5c079 --table` prints this table from the run's values.csv). The view column says what was simulated. "extracted IP" means every analog block extracted.
 
 | row | unit | tt | ss_cold | ss_hot | ff_cold | 10 seeds at tt | limit | view |
 |---|---|---|---|---|---|---|---|---|
-| s21 | dB | 16.277 | 17.036 | 15.633 | 17.233 |  | >= 12 | extracted core |
-| s11 | dB | -13.081 | -11.623 | -11.673 | -9.1366 |  | <= -8 | extracted core |
-| s22 | dB | -17.031 | -14.873 | -12.901 | -20.866 |  | <= -8 | extracted core |
-| compression | dB | 0.22448 | 0.39075 | 0.42799 | 0.16973 |  | <= 1 | extracted core |
-| pick | pairs | 2 | 2 | 2 | 2 |  | >= 2 | extracted core |
+| s21 | dB | 14.524 | 15.284 | 13.932 | 15.55 |  | >= 12 | extracted IP |
+| s11 | dB | -13.719 | -10.688 | -10.782 | -9.8797 |  | <= -8 | extracted IP |
+| s22 | dB | -19.079 | -16.669 | -17.452 | -19.472 |  | <= -8 | extracted IP |
+| compression | dB | 0.27013 | 0.46152 | 0.49769 | 0.22218 |  | <= 1 | extracted IP |
+| pick | pairs | 2 | 2 | 2 | 2 |  | >= 2 | extracted IP |
 | cal_loss | dB | 0 | 0 | 0 | 0 |  | <= 0.5 | model |
-| cal_loss_mismatch | dB |  |  |  |  | 0 to 0.0158 | <= 0.5 | model |
-| idd | mA | 19.55 |  |  |  |  | <= 26 | extracted core |
-| idd_estimate | mA | 19.55 |  |  |  |  | <= 13 (stretch) | extracted core |
-| model_agreement | dB | 0.033872 | 0.025576 | 0.024726 | 0.034087 |  | <= 1 | model |
-| oip3 | dBm | 17.503 | 14.108 | 14.068 | 18.241 |  | >= 10 (stretch) | model |
-| bank_span | % | 33.623 | 34.835 | 34.658 | 32.342 |  | >= 20 | extracted core |
-| selftune_time | us | 1.6004 |  |  |  |  | <= 2 | extracted core |
-| selftune_loss | dB | 0.0145 |  |  |  |  | <= 0.5 | extracted core |
-| step | steps | 1 | 1 | 1 | 1 |  | >= 1 | extracted core |
-| stability |  | 1.0005 | 1.0007 | 1.0007 | 1.0004 |  | >= 1 | extracted core |
+| cal_loss_mismatch | dB |  |  |  |  | 0 to 0.07065 | <= 0.5 | model |
+| idd | mA | 18.458 |  |  |  |  | <= 26 | extracted IP |
+| idd_estimate | mA | 18.458 |  |  |  |  | <= 13 (stretch) | extracted IP |
+| model_agreement | dB | 0.037017 | 0.02876 | 0.028083 | 0.035707 |  | <= 1 | model |
+| oip3 | dBm | 17.439 | 13.772 | 13.707 | 18.368 |  | >= 10 (stretch) | model |
+| bank_span | % | 35.475 | 36.823 | 36.65 | 34.006 |  | >= 20 | extracted IP |
+| selftune_time | us | 1.6004 |  |  |  |  | <= 2 | extracted IP |
+| selftune_loss | dB | 0 |  |  |  |  | <= 0.5 | extracted IP |
+| step | steps | 1 | 1 | 1 | 1 |  | >= 1 | extracted IP |
+| stability |  | 1.0005 | 1.0006 | 1.0006 | 1.0003 |  | >= 1 | extracted IP |
 | logic_bench | cases | 0 |  |  |  |  | <= 0 | RTL on the model |
 | flow_violations |  | 0 |  |  |  |  | <= 0 | routed logic |
 | setup_slack | ns | 17.246 |  |  |  |  | >= 0 | routed logic |
 | hold_slack | ns | 0.126 |  |  |  |  | >= 0 | routed logic |
-| s21_calibrated | dB | 15.803 | 16.672 | 15.324 | 16.789 |  | >= 12 | extracted core |
-| s11_calibrated | dB | -13.074 | -11.621 | -11.67 | -9.1322 |  | <= -8 | extracted core |
-| s22_calibrated | dB | -8.9977 | -7.7421 | -8.0488 | -8.0966 |  | <= -8 | extracted core |
-| compression_calibrated | dB | 0.24598 | 0.42099 | 0.46382 | 0.20283 |  | <= 1 | extracted core |
-| decision_offset | mV | 0.0077656 | 0.0097657 | 0.010766 | 0.0047656 |  | <= 3.5 | schematic (no drawn cell) |
-| decision_offset_mismatch | mV |  |  |  |  | 0.1673 to 2.234 | <= 3.5 | schematic (no drawn cell) |
-| bank_monotonic | % | 3.4788 | 3.5919 | 3.5764 | 3.3563 |  | >= 0 | extracted core |
-| compression_slow_bcs | dB |  | 0.51333 | 0.57771 |  |  | <= 1 | extracted core |
-| op1db_slow_bcs | dBm |  | 2.2148 | 1.872 |  |  | >= 1.2 | extracted core |
+| s21_calibrated | dB | 14.036 | 14.803 | 13.685 | 15.191 |  | >= 12 | extracted IP |
+| s11_calibrated | dB | -13.704 | -10.68 | -10.778 | -9.8707 |  | <= -8 | extracted IP |
+| s22_calibrated | dB | -8.1142 | -8.7101 | -8.9623 | -9.0098 |  | <= -8 | extracted IP |
+| compression_calibrated | dB | 0.29719 | 0.5194 | 0.53484 | 0.23679 |  | <= 1 | extracted IP |
+| decision_offset | mV | 0.13242 | 0.092891 | 0.22308 | 0.19302 |  | <= 3.5 | extracted IP |
+| decision_offset_mismatch | mV |  |  |  |  | 0.4686 to 3.976 | <= 3.5 | extracted IP |
+| bank_monotonic | % | 3.6341 | 3.7561 | 3.7402 | 3.4992 |  | >= 0 | extracted IP |
+| pick_margin | mV | 8.3953 | 11.205 | 9.4606 | 6.4826 |  | >= 5.5 | extracted IP |
+| best_code |  | 7 | 4 | 4 | 11 |  | >= 4 and <= 11 | extracted IP |
+| compression_slow_bcs | dB |  | 0.60372 | 0.66842 |  |  | <= 1 | extracted IP |
+| op1db_slow_bcs | dBm |  | 1.7013 | 1.374 |  |  | >= 1.2 | extracted IP |
 
 Notes on the table:
-- s22_calibrated misses at ss_cold (-7.74 dB). It is the one row not met and is discussed under Not met below.
-- idd_estimate is a stretch row (the specification's estimate of 13 mA), missed at 19.55 mA. It gates nothing.
-- The calibration loss on the model is 0 at every corner. On transistors at tt the whole circuit holds code 6 against a best of 7, a loss of 0.0145 dB, because the two codes lie that close. The model holds code 7 there.
-- The model's OIP3 is taken at -22 dBm a tone. With the Rapp curve fitted to the transistors (smoothness 1.5 to 1.7) the third-order product is not cubic at low levels, so the figure depends on the level.
+- decision_offset_mismatch misses on one of the 10 seeds (3.98 mV at seed 7 against 3.5 mV). It stands in signoff/pending, with three attempts recorded, and is discussed under Decision offset and mismatch and Not met below.
+- idd_estimate is a stretch row (the specification's estimate of 13 mA), missed at 18.46 mA. It gates nothing.
+- The calibration loss on the model is 0 at every corner, and on transistors at tt the whole circuit holds the best code.
+- The model's OIP3 is taken at -22 dBm a tone. With the Rapp curve fitted to the transistors (smoothness 1.4 to 1.6) the third-order product is not cubic at low levels, so the figure depends on the level.
 
 ## Curves
 
 ![S21 against code](curve_s21_codes.png)
 
-S21 at 2.44 GHz against code at the four corners. The model's S21 (crosses) lies within 0.034 dB of the transistors at every code and corner, although the gain equation is fitted on codes 0, 5, 10 and 15 only.
+S21 at 2.44 GHz against code at the four corners. The model's S21 (crosses) lies within 0.037 dB of the transistors at every code and corner, although the gain equation is fitted on codes 0, 5, 10 and 15 only. The best code is 7, 4, 4 and 11 at tt, ss_cold, ss_hot and ff_cold.
 
 ![S11 and S22](curve_match.png)
 
@@ -122,32 +124,32 @@ S11 and S22 at the best code, 2.30 to 2.60 GHz. The band is shaded.
 
 ![output power](curve_power.png)
 
-Output power (solid) and gain (dotted) against available input power at the best code, single tone at 2.44 GHz. The output reaches 0 dBm with 0.17 to 0.43 dB of compression, and OP1dB lies at 2.9 to 6.1 dBm.
+Output power (solid) and gain (dotted) against available input power at the best code, single tone at 2.44 GHz. The output reaches 0 dBm with 0.22 to 0.50 dB of compression, and OP1dB lies at 2.4 to 5.7 dBm.
 
-`make curves RUN=84b5651` draws these from the bench outputs of a whole run (doc/plots.py). The curves are generated files.
+`make curves RUN=9a5c079` draws these from the bench outputs of a whole run (doc/plots.py). The curves are generated files.
 
 ## Supply current
 
-The supply current with the tone applied is 19.55 mA at tt (run 84b5651, extracted core). On the schematic, from the run of commit d4f97a5 in the README, it is 19.93 mA at ss_cold, 20.63 mA at ss_hot and 19.99 mA at ff_cold. M2 takes about 11.4 mA, which linearity at 1.08 V needs. The limit is 26 mA at typical. The specification's estimate of 13 mA is not met.
+The supply current with the tone applied is 18.46 mA at tt (run 9a5c079, extracted IP). The row is held at typical only, so the other corners were not simulated in that run. M2 takes about 11 mA, which linearity at 1.08 V needs. The limit is 26 mA at typical. The specification's estimate of 13 mA is not met.
 
 ## Decision offset and mismatch
 
-The comparator is used untrimmed. Its offset at VB - VA includes the two sampling paths: F is the comparator's flip point on held levels and S the residual that both paths leave when they sample the same detector output, so the offset is F - S. The offset bench simulates the bias, the detector and the comparator as schematic. The model bench measures the offset again with a shorter search, fits the model to that seed and runs the calibration on it. The 10 fixed seeds at tt, run 84b5651:
+The comparator is used untrimmed. Its offset at VB - VA includes the two sampling paths: F is the comparator's flip point on held levels and S the residual that both paths leave when they sample the same detector output, so the offset is F - S. The offset bench simulates the bias and the detector and comparator, all extracted. The model bench measures the offset again with a shorter search, fits the model to that seed and runs the calibration on it. The 10 fixed seeds at tt, run 9a5c079:
 
-| seed | F (mV) | S (mV) | F - S (mV) | offset in the model (mV) | code held on the model | calibration loss on the model (dB) | transistors' S21 at the best and held code (dB) |
-|---|---|---|---|---|---|---|---|
-| 1 | 2.041 | 0.023 | 2.018 | 2.053 | 6 | 0.0145 | 16.811, 16.796 |
-| 2 | 0.928 | 0.311 | 0.617 | 0.588 | 6 | 0.0142 | 16.589, 16.574 |
-| 3 | -1.631 | -0.011 | -1.620 | -1.586 | 7 | 0 | 16.739, 16.739 |
-| 4 | 0.654 | 0.481 | 0.173 | 0.203 | 7 | 0 | 16.073, 16.073 |
-| 5 | 0.381 | 0.080 | 0.301 | 0.275 | 7 | 0 | 16.262, 16.262 |
-| 6 | -1.748 | 0.486 | -2.234 | -2.220 | 7 | 0 | 16.518, 16.518 |
-| 7 | -0.752 | 0.192 | -0.944 | -0.925 | 7 | 0 | 16.352, 16.352 |
-| 8 | -0.029 | 0.138 | -0.167 | -0.181 | 7 | 0 | 16.463, 16.463 |
-| 9 | 1.494 | 0.633 | 0.861 | 0.909 | 6 | 0.0124 | 16.972, 16.959 |
-| 10 | 0.186 | -0.500 | 0.686 | 0.681 | 6 | 0.0158 | 15.875, 15.859 |
+| seed | F (mV) | S (mV) | F - S (mV) | offset in the model (mV) | code held on the model | loss on the model (dB) |
+|---|---|---|---|---|---|---|
+| 1 | 1.768 | -0.394 | 2.162 | 2.149 | 6 | 0.0478 |
+| 2 | 1.826 | -0.106 | 1.932 | 1.936 | 6 | 0.0486 |
+| 3 | 2.275 | -0.303 | 2.578 | 2.607 | 6 | 0.0491 |
+| 4 | 2.354 | -0.241 | 2.595 | 2.625 | 6 | 0.0458 |
+| 5 | 0.557 | 0.088 | 0.469 | 0.499 | 7 | 0.0000 |
+| 6 | 2.510 | 0.197 | 2.313 | 2.349 | 6 | 0.0485 |
+| 7 | 3.506 | -0.470 | 3.976 | 4.029 | 6 | 0.0483 |
+| 8 | 0.771 | -0.262 | 1.033 | 0.997 | 7 | 0.0000 |
+| 9 | -1.006 | -0.326 | -0.680 | -0.656 | 7 | 0.0000 |
+| 10 | -2.432 | 0.185 | -2.617 | -2.643 | 8 | 0.0706 |
 
-The worst offset is 2.23 mV (sigma 1.26 mV over the 10 seeds), against 3.5 mV for the project's own row and a smallest pick margin of 4.95 mV (ff_cold, no mismatch). Without mismatch the offset bench reads 0.005 to 0.011 mV, its own search resolution.
+Seed 7 reads 3.98 mV, over the 3.5 mV of the project's own row, and the other nine reach 2.62 mV (sigma 1.90 mV about a mean of 1.38 mV). Without mismatch the drawn detector and comparator read 0.09 to 0.22 mV at the four corners, the layout's own share, against the 0.5 mV budget. The smallest pick margin is 6.48 mV (ff_cold, no mismatch), 2.5 mV over the worst seed. On every seed the model calibrates to within 0.071 dB of its best code.
 
 ## Envelope model
 
@@ -161,25 +163,25 @@ model/parlo_env.va is a continuous-time envelope model. Its gain against code fo
 
 | fitted parameter | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| g0 (V/V) | 6.162 | 6.728 | 5.680 | 6.823 |
-| q0 | 1.627 | 1.345 | 1.179 | 1.835 |
-| c0 (pF) | 2.066 | 1.728 | 1.590 | 2.362 |
-| gsw | -0.0088 | -0.0191 | -0.0280 | -0.0060 |
-| LSB fitted, swept mean step (fF) | 117.1, 116.7 | 130.1, 129.7 | 130.0, 129.7 | 104.2, 103.8 |
-| asat (V), prapp | 0.778, 1.69 | 0.694, 1.53 | 0.676, 1.48 | 0.891, 1.63 |
-| kdet (V/V) | 0.451 | 0.594 | 0.518 | 0.447 |
-| taudet (ns) | 6.4 | 11.7 | 9.9 | 4.3 |
-| err_db, largest over 16 codes (dB) | 0.034 | 0.026 | 0.025 | 0.034 |
+| g0 (V/V) | 4.958 | 5.375 | 4.518 | 5.560 |
+| q0 | 1.722 | 1.417 | 1.206 | 1.945 |
+| c0 (pF) | 2.387 | 1.998 | 1.816 | 2.733 |
+| gsw | -0.0106 | -0.0227 | -0.0345 | -0.0069 |
+| LSB fitted, swept mean step (fF) | 140.3, 139.9 | 155.9, 155.6 | 156.0, 155.7 | 124.6, 124.3 |
+| asat (V), prapp | 0.776, 1.58 | 0.689, 1.41 | 0.677, 1.37 | 0.894, 1.54 |
+| kdet (V/V) | 0.491 | 0.473 | 0.476 | 0.498 |
+| taudet (ns) | 8.6 | 11.1 | 11.6 | 6.4 |
+| err_db, largest over 16 codes (dB) | 0.037 | 0.029 | 0.028 | 0.036 |
 
 gsw comes out negative at every corner. It is not a switch gain. The capacitance taken from the resonance with Lt spans a little more than the bank's susceptance at 2.44 GHz, and gsw takes up the difference. The model holds one reset level for the detector, taken at the tone's amplitude, although on transistors the reset level rises with the tone.
 
-Each model bench run takes 58 to 69 CPU s, of which the model's own decks take under 0.5 s.
+Each model bench run took 71 to 101 CPU s in run 9a5c079, of which the model's own decks take under 0.5 s.
 
 ## Calibration logic
 
-rtl/cal_search.sv is one synthesisable module. Its Icarus testbench (130 cases, any unknown output a failure) and the logic bench, which runs it against the model at every peak position from 0 to 15 with comparator offsets of -3, 0 and +3 mV and at the 1 dB compression point with the peak at code 8, report no failure in run 84b5651.
+rtl/cal_search.sv is one synthesisable module. Its Icarus testbench (130 cases, any unknown output a failure) and the logic bench, which runs it against the model at every peak position from 0 to 15 with comparator offsets of -3, 0 and +3 mV and at the 1 dB compression point with the peak at code 8, report no failure in run 9a5c079.
 
-The kit's stock OpenROAD flow takes it to a routed block, timed at each corner alone with a 5% derate on the flow's SPEF (run 84b5651):
+The kit's stock OpenROAD flow takes it to a routed block, timed at each corner alone with a 5% derate on the flow's SPEF (run 9a5c079):
 
 | figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
 |---|---|---|
@@ -218,7 +220,9 @@ The comparator's X and Y carry 17.062 and 17.032 fF of wiring, and OA and OB 13.
 
 ## Not met
 
-- S22 over every code within 0.5 dB of the best (s22_calibrated, a row of the project's own) reaches -7.74 dB at ss_cold against -8 dB. It is met at the other corners, at -8.05 dB (ss_hot) and -8.10 dB (ff_cold) by a small margin. Holding -8 dB over that window needs a loaded Q at T of 2.4 or less. The three attempts are recorded in doc/attempts/ and doc/failures.md. The row stands in signoff/pending, and signoff prints it as unmet and out of reach.
-- The supply current of 19.55 mA misses the specification's estimate of 13 mA (a stretch row).
-- S21 sits above the 12.5 to 14.5 dB that the plan set to keep the calibration tone out of compression. The tone is 0.55 to 1.20 dB into compression, and the smallest pick margin is 4.95 mV at ff_cold, just under the 5 mV the detector was budgeted for. Every pick pair is still picked right at every corner.
+- The decision offset on the 10 fixed seeds (decision_offset_mismatch, a row of the project's own) reaches 3.98 mV at seed 7 against 3.5 mV. Every other seed is under 2.7 mV, and every pick pair is still picked right at every corner with 2.5 mV to spare over that seed. A held level raised toward the first cut's and larger comparator pairs did not bring the worst seed under 3.5 mV. The three attempts are recorded in doc/attempts/, and the row stands in signoff/pending, which signoff prints as unmet and out of reach.
+- The smallest pick margin (6.48 mV, ff_cold) is over the worst seed's offset but not twice it, which the plan's budget asks.
+- The supply current of 18.46 mA misses the specification's estimate of 13 mA (a stretch row).
+- S21 sits above the 12.5 to 14.5 dB that the plan set to keep the calibration tone out of compression at three corners. The tone is 0.44 to 0.89 dB into compression.
 - Noise is not simulated. ngspice has no periodic noise analysis, and no row of the specification asks for it.
+- The blocks are drawn one by one. The top cell that assembles them, and its extraction of the straps between them, are not built yet.

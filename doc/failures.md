@@ -96,7 +96,7 @@ Fitted with the bank's least-squares capacitances at the four fit codes, the swi
 ORFS takes the period for ABC from the SDC's text, from `set clk_period` or a literal `-period` only. Under another variable name ABC ran with a period of 0. The SDC names it clk_period.
 
 ## S22 over the calibrated codes stays over -8 dB at ss_cold
-Four designs were tried against s22_calibrated. The 800 ohm shunt at T and a wider cascode M2c left it at -7.8 and -7.90 dB at tt. The capacitive tap at 110 ohm met it on the schematic with estimated wire loads but reads -7.74 dB at ss_cold on the extracted core, and a tap to 95 ohm cost the pick margin (entries above). The window of 0.5 dB is fixed in capacitance by the loaded Q at T, and -8 dB needs that Q at 2.4 or less, so the row stays in signoff/pending, and signoff/parlo.toml names the three records in doc/attempts/ as out_of_reach.
+Four designs were tried against s22_calibrated. The 800 ohm shunt at T and a wider cascode M2c left it at -7.8 and -7.90 dB at tt. The capacitive tap at 110 ohm met it on the schematic with estimated wire loads but reads -7.74 dB at ss_cold on the extracted core, and a tap to 95 ohm cost the pick margin (entries above). The window of 0.5 dB is fixed in capacitance by the loaded Q at T, and -8 dB needs that Q at 2.4 or less, so the row stays in signoff/pending, and signoff/parlo.toml names the three records in doc/attempts/ as out_of_reach. With every block drawn, the device parasitics counted and the bank retrimmed, the row is met at every corner (-8.11 dB at tt the nearest, run 9a5c079) and left the list.
 
 ## Pick margin at ff_cold once the device parasitics were counted
 With pre_layout=1 on every joined device, pick at ff_cold on the extracted core of commit 640aa28 gave 4.13 mV on the pair (7, 8), under the 5.5 mV budget. Two causes added up. S21 against code was flat, so the pair differed by only 0.12 dB, and the detector passed only about 0.53 of a change of T's amplitude to VA. The follower loses to its body effect and to its bleed current, the gate saw 0.86 of T, and at ss_cold the held level sat where the sampling switch barely conducts. The coupling capacitor went from 50 to 100 fF, the bleed from 21 to 42 kohm and VDB from 0.50 to 0.32 V. On a detector alone at ff_cold this took the held difference from 4.46 to 5.03 mV a percent of tone, and at ss_cold from 3.27 to 4.19 mV. The wider bank step of the next entry did the rest.
@@ -117,3 +117,12 @@ With pre_layout=1, OP1dB at ss_hot with bcs passives fell from 1.87 to 1.07 dBm.
 
 ## Layout asymmetry in the comparator and the detector
 The comparator's first layout coupled CKB about 1 fF more to OA than to OB, which gave 7.4 mV of systematic offset at tt. The latch and precharge devices and their routing are now mirrored about one axis, with OA and OB between grounded tracks. In the detector the facing plates of CA and CB coupled VA to VB by 2.1 fF, with a 1.9 fF imbalance, until grounded TopMetal1 shields went between the cmims.
+
+## Decision offset over 3.5 mV on one seed of the drawn IP
+With the detector and comparator extracted, the offset bench on the 10 seeds gave 3.98 mV at seed 7 (F 3.51 mV, S -0.47 mV), over the project's 3.5 mV. Drawing the detector split CA and CB into four cmims, so every later device took other draws and the seeds are new samples. The schematic of the same commit also misses (3.79 mV at seed 4). Raising the held level toward the first cut's and enlarging the comparator's pairs did not hold every seed under 3.5 mV (doc/attempts/). The row stands in signoff/pending as out of reach with its best figure.
+
+## Detector fault stopped reaching the model
+Once the detector was drawn the fault moved to the top wiring, where the detector's tank input went to VDB. The model's own detector runs drove T on a fixture that wired the detector itself, so the fault did not reach the fit, and cal_loss passed. ip/parlo.sp now wires the detector and comparator once (sense), for the whole circuit and for the fixture alike.
+
+## Fit refused the broken detector's settling
+With the fault applied, the held level settled with 41 ns on a 62.5 ns trace, and the fit refused any time constant over half its trace, so the model bench stopped and the fault gave no value. A slow settling is a measured fact of a slow or broken detector, so the fit keeps its time constant, and cal_loss reads 2.01 dB at tt and 0.92 dB at ss_hot with the fault.
