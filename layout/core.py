@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from draw import Canvas, Mos, cascode_pattern, drop, gate_bar, place_cmim, track  # noqa: E402
+from draw import Canvas, Mos, cascode_pair, drop, place_cmim, track  # noqa: E402
 
 # DEVICE SIZES
 # Transistors: total width and fingers in um, as in ip/capbank.sp and ip/outstage.sp.
@@ -285,30 +285,10 @@ def draw_bank_bias(canvas, strap_x, rows):
 # OUTPUT STAGE
 def draw_outstage():
     canvas = Canvas("outstage")
-    (gain_width, gain_fingers), (cascode_width, cascode_fingers) = OUTSTAGE["gain"], OUTSTAGE["cascode"]
-    finger = gain_width / gain_fingers
-    if cascode_width / cascode_fingers != finger:
-        raise SystemExit("M2 and M2c share one diffusion, so their fingers must be equally wide")
-    stripes, gates = cascode_pattern(gain_fingers, cascode_fingers)
-
     # GAIN PAIR ON ONE DIFFUSION
-    pair = Mos(canvas, "nmos", finger * len(gates), len(gates), 0.0, 0.0)
-    # D carries no current along the pair, so its strap is one via high and kept away from T
-    middle = finger / 2
-    bands = {"VSS": (0.2, middle - 0.7), "D": (middle - 0.2, middle + 0.2), "T": (middle + 0.7, finger - 0.2)}
-    for net, (low, high) in bands.items():
-        canvas.box("Metal2", pair.left, low, pair.right, high)
-    for index, net in enumerate(stripes):
-        low, high = bands[net]
-        centre = pair.centre(index)
-        canvas.box("Metal1", centre - 0.105, low - 0.05, centre + 0.105, high + 0.05)
-        canvas.via_array("Via1", centre - 0.105, low, centre + 0.105, high)
-    for net in ("VSS", "T"):
-        low, high = bands[net]
-        canvas.box("Metal3", pair.left, low, pair.right, high)
-        canvas.via_array("Via2", pair.left, low, pair.right, high)
-    gate_y, gate_start = gate_bar(canvas, pair, gates, "G", above=False)
-    cascode_y, _ = gate_bar(canvas, pair, gates, "VC2", above=True)
+    names = {"VSS": "VSS", "D": "D", "T": "T", "G": "G", "VC2": "VC2"}
+    pair, bands, (gate_y, gate_start), cascode_y = cascode_pair(canvas, OUTSTAGE["gain"],
+                                                                OUTSTAGE["cascode"], names)
 
     # GROUND STRAP AND SUBSTRATE TIES
     # Metal3 carries 2 mA/um and Via2 0.4 mA a cut (the kit's technology LEF), so the strap

@@ -203,3 +203,41 @@ def cascode_pattern(gain_fingers, cascode_fingers):
     if gates.count("G") != gain_fingers or gates.count("VC2") != cascode_fingers:
         raise SystemExit(f"no shared diffusion for {gain_fingers} and {cascode_fingers} fingers")
     return stripes, gates
+
+
+def cascode_pair(canvas, gain, cascode, names):
+    """A gain device and its cascode on one diffusion, strapped by net, with both gate bars.
+
+    gain and cascode are (total width, fingers). names maps cascode_pattern's nets (VSS, D,
+    T, G, VC2) to the stage's own. Returns the device, the strap bands by net and the
+    middles of the gain and cascode gate bars, with the first gain gate's centre.
+    """
+    (gain_width, gain_fingers), (cascode_width, cascode_fingers) = gain, cascode
+    finger = gain_width / gain_fingers
+    if cascode_width / cascode_fingers != finger:
+        raise SystemExit("the two devices share one diffusion, so their fingers must be equally wide")
+    pattern, gate_pattern = cascode_pattern(gain_fingers, cascode_fingers)
+    stripes = [names[net] for net in pattern]
+    gates = [names[net] for net in gate_pattern]
+    source, middle_net, drain = names["VSS"], names["D"], names["T"]
+
+    pair = Mos(canvas, "nmos", finger * len(gates), len(gates), 0.0, 0.0)
+    # The middle net carries no current along the pair, so its strap is one via high and
+    # kept away from the drain.
+    middle = finger / 2
+    bands = {source: (0.2, middle - 0.7), middle_net: (middle - 0.2, middle + 0.2),
+             drain: (middle + 0.7, finger - 0.2)}
+    for net, (low, high) in bands.items():
+        canvas.box("Metal2", pair.left, low, pair.right, high)
+    for index, net in enumerate(stripes):
+        low, high = bands[net]
+        centre = pair.centre(index)
+        canvas.box("Metal1", centre - 0.105, low - 0.05, centre + 0.105, high + 0.05)
+        canvas.via_array("Via1", centre - 0.105, low, centre + 0.105, high)
+    for net in (source, drain):
+        low, high = bands[net]
+        canvas.box("Metal3", pair.left, low, pair.right, high)
+        canvas.via_array("Via2", pair.left, low, pair.right, high)
+    gate_y, gate_start = gate_bar(canvas, pair, gates, names["G"], above=False)
+    cascode_y, _ = gate_bar(canvas, pair, gates, names["VC2"], above=True)
+    return pair, bands, (gate_y, gate_start), cascode_y

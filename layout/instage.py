@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from draw import Canvas, Mos, cascode_pattern, gate_bar, place_cmim  # noqa: E402
+from draw import Canvas, Mos, cascode_pair, place_cmim  # noqa: E402
 
 # DEVICE SIZES
 # Transistors: total width and fingers in um, as in ip/instage.sp.
@@ -29,31 +29,9 @@ def stack_pad(canvas, low, high, x, y, half):
 
 def draw_instage():
     canvas = Canvas("instage")
-    (gain_width, gain_fingers), (cascode_width, cascode_fingers) = INSTAGE["gain"], INSTAGE["cascode"]
-    finger = gain_width / gain_fingers
-    if cascode_width / cascode_fingers != finger:
-        raise SystemExit("M1 and M1c share one diffusion, so their fingers must be equally wide")
-    pattern, gate_pattern = cascode_pattern(gain_fingers, cascode_fingers)
-    stripes = [NETS[net] for net in pattern]
-    gates = [NETS[net] for net in gate_pattern]
-
     # GAIN PAIR ON ONE DIFFUSION
-    pair = Mos(canvas, "nmos", finger * len(gates), len(gates), 0.0, 0.0)
-    middle = finger / 2
-    bands = {"S": (0.2, middle - 0.7), "X": (middle - 0.2, middle + 0.2), "D1": (middle + 0.7, finger - 0.2)}
-    for net, (low, high) in bands.items():
-        canvas.box("Metal2", pair.left, low, pair.right, high)
-    for index, net in enumerate(stripes):
-        low, high = bands[net]
-        centre = pair.centre(index)
-        canvas.box("Metal1", centre - 0.105, low - 0.05, centre + 0.105, high + 0.05)
-        canvas.via_array("Via1", centre - 0.105, low, centre + 0.105, high)
-    for net in ("S", "D1"):
-        low, high = bands[net]
-        canvas.box("Metal3", pair.left, low, pair.right, high)
-        canvas.via_array("Via2", pair.left, low, pair.right, high)
-    gate_y, gate_start = gate_bar(canvas, pair, gates, "G", above=False)
-    cascode_y, _ = gate_bar(canvas, pair, gates, "VC1", above=True)
+    pair, bands, (gate_y, gate_start), cascode_y = cascode_pair(canvas, INSTAGE["gain"],
+                                                                INSTAGE["cascode"], NETS)
 
     # S AND D1 STRAPS
     # Metal3 carries 2 mA/um and Via2 0.4 mA a cut (the kit's technology LEF). Each band has
@@ -136,6 +114,7 @@ def draw_instage():
 
     # Mr RIGHT OF THE PAIR, RD UP TO THE Cr BOTTOM PLATE
     width, fingers = INSTAGE["triode"]
+    finger = width / fingers
     triode = Mos(canvas, "nmos", width, fingers, pair.right + 2.5, 0.0)
     triode_bands = {"VSS": (0.2, finger / 2 - 0.2), "RD": (finger / 2 + 0.2, finger - 0.2)}
     for net, centres in (("VSS", triode.sources()), ("RD", triode.drains())):
