@@ -298,6 +298,10 @@ def settling(time, values):
     return {"tau": float(tau), "start": float(start), "final": float(final)}
 
 
+# smallest movement of a detector trace whose time constant can be read
+TRACE_RESOLUTION = 1e-3
+
+
 def detector(amplitudes, levels, settle=None, reset=None, sampling_tau=0.0):
     """Held level against T amplitude as vdet0 + kdet a + kdet2 a^2, and the time constants.
 
@@ -326,8 +330,12 @@ def detector(amplitudes, levels, settle=None, reset=None, sampling_tau=0.0):
         found = settling(*key)
         tau = found["tau"] - sampling_tau
         if tau <= 0:
-            raise ValueError(f"{name} time constant {found['tau']:.3g} s is not above the "
-                             f"sampling switch's {sampling_tau:.3g} s")
+            if abs(found["final"] - found["start"]) >= TRACE_RESOLUTION or sampling_tau == 0:
+                raise ValueError(f"{name} time constant {found['tau']:.3g} s is not above the "
+                                 f"sampling switch's {sampling_tau:.3g} s")
+            # A trace that moves by less than a millivolt (a detector that sees no tone)
+            # shows no time constant of its own, so the switch's stands in for it.
+            tau = sampling_tau
         result[trace] = float(tau)
         if trace == "taurst":
             result["vrst"] = found["final"]

@@ -276,6 +276,13 @@ def test_detector_rejects_a_time_constant_below_the_switch():
                      sampling_tau=3e-9)
 
 
+def test_detector_that_barely_moves_takes_the_switch_time_constant():
+    found = fit.detector(AMPLITUDES, np.full(len(AMPLITUDES), 0.3e-3), settle=approach(0.22, 0.45, 6e-9),
+                         reset=approach(0.4e-3, 0.3e-3, 3e-12, 30e-9), sampling_tau=2.5e-9)
+    assert found["taurst"] == pytest.approx(2.5e-9)
+    assert found["vrst"] == pytest.approx(0.3e-3, abs=1e-6)
+
+
 def test_settling_reads_a_falling_trace():
     found = fit.settling(*approach(0.45, 0.22, 3e-9, 30e-9))
     assert found["tau"] == pytest.approx(3e-9, rel=1e-6)

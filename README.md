@@ -109,7 +109,7 @@ The offset bench (benches/offset.py) simulates the bias and the detector and com
 | 9 | -1.006 | -0.326 | -0.680 | -0.656 | 7 | 0.0000 |
 | 10 | -2.432 | 0.185 | -2.617 | -2.643 | 8 | 0.0706 |
 
-Seed 7 reads 3.97 mV, over the 3.5 mV of the row decision_offset_mismatch, and the other nine lie from 0.47 to 2.62 mV in magnitude (sigma 1.90 mV about a mean of 1.38 mV over the 10). Without mismatch the drawn detector and comparator read 0.09 to 0.22 mV. The seeds drew anew once the detector was drawn, because CA and CB became four cmims and every later device took other draws, so these are new samples of the same statistics and not the first cut's seeds. The first cut's 10 seeds on the schematic reached 2.23 mV (sigma 1.26 mV), and the schematic of this commit reaches 3.79 mV (seed 4). A held level raised back toward the first cut's and larger comparator pairs did not bring the worst seed under 3.5 mV (doc/attempts/), so the row stands in signoff/pending as out of reach, with its best figure. The smallest pick margin, 6.48 mV at ff_cold without mismatch, is 2.5 mV over the worst seed. The model bench, fitted to each seed, holds codes 6 to 8 and loses 0.071 dB at most (row cal_loss_mismatch).
+Seed 7 reads 3.98 mV, over the 3.5 mV of the row decision_offset_mismatch, and the other nine lie from 0.47 to 2.62 mV in magnitude (sigma 1.90 mV about a mean of 1.38 mV over the 10). Without mismatch the drawn detector and comparator read 0.09 to 0.22 mV. The seeds drew anew once the detector was drawn, because CA and CB became four cmims and every later device took other draws, so these are new samples of the same statistics and not the first cut's seeds. The first cut's 10 seeds on the schematic reached 2.23 mV (sigma 1.26 mV), and the schematic of commit 4ab72eb, whose circuits are these, reaches 3.79 mV (seed 4). A held level raised back toward the first cut's and larger comparator pairs did not bring the worst seed under 3.5 mV (doc/attempts/), so the row stands in signoff/pending as out of reach, with its best figure. The smallest pick margin, 6.48 mV at ff_cold without mismatch, is 2.5 mV over the worst seed. The model bench, fitted to each seed, holds codes 6 to 8 and loses 0.071 dB at most (row cal_loss_mismatch).
 
 ### Logic bench
 
@@ -174,6 +174,17 @@ ngspice CPU seconds of each part in run 9a5c079, with other benches sharing the 
 | offset | 26.5 | 31.5 |
 | model decks (gains, calibration, two tones) | 0.3 | 0.2 |
 | whole run | 71.3 | 82.0 |
+
+### Planted faults
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project before it reruns the fault's row at every corner. A fault in a drawn block is made alike in its schematic and its layout script, so that LVS still matches and the simulated netlist is the redrawn cell's.
+
+| fault | slip | row | figure with the fault |
+|---|---|---|---|
+| bias_replica_mirror | the mirror branch of the M2 replica loses its four units (bias.sp and bias.py) | s21 | S21 of 4.24, 3.87, 2.35 and 6.30 dB at tt, ss_cold, ss_hot and ff_cold (run 9a5c079) |
+| detector_coupling_vdb | the detector's tank input wired to VDB in the top wiring (parlo.sp, sense) | cal_loss | cal_loss of 2.01, 1.01, 0.92 and 3.25 dB at tt, ss_cold, ss_hot and ff_cold, the model holding code 0 (run 8cab6a0 at tt, ss_hot and ff_cold; signoff sim at ss_cold, where that run's fit stopped on the reset trace) |
+| search_lo_mid | the search sets lo = m in place of m + 1 (cal_search.sv) | logic_bench | 123 failures (run 9a5c079) |
+| bank_unit_to_bit3 (core) | one unit of bank bit 2 drawn into bit 3 (core.py) | lvs:capbank | LVS mismatch (run 9a5c079) |
 
 ### Crossed corners
 

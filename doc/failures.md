@@ -125,4 +125,4 @@ With the detector and comparator extracted, the offset bench on the 10 seeds gav
 Once the detector was drawn the fault moved to the top wiring, where the detector's tank input went to VDB. The model's own detector runs drove T on a fixture that wired the detector itself, so the fault did not reach the fit, and cal_loss passed. ip/parlo.sp now wires the detector and comparator once (sense), for the whole circuit and for the fixture alike.
 
 ## Fit refused the broken detector's settling
-With the fault applied, the held level settled with 41 ns on a 62.5 ns trace, and the fit refused any time constant over half its trace, so the model bench stopped and the fault gave no value. A slow settling is a measured fact of a slow or broken detector, so the fit keeps its time constant, and cal_loss reads 2.01 dB at tt and 0.92 dB at ss_hot with the fault.
+With the fault applied, the held level settled with 41 ns on a 62.5 ns trace, and the fit refused any time constant over half its trace, so the model bench stopped and the fault gave no value. A slow settling is a measured fact of a slow or broken detector, so the fit keeps its time constant. At ss_cold the fault then stopped the fit on the reset trace, which moved by 0.1 mV and gave a time constant under the sampling switch's. A trace that moves by less than a millivolt shows no time constant of its own, so the switch's now stands in for it. With the fault, cal_loss reads 2.01, 1.01, 0.92 and 3.25 dB at tt, ss_cold, ss_hot and ff_cold.
