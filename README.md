@@ -77,18 +77,19 @@ Notes on the figures:
 
 ### Drawn blocks alone
 
-signoff/core.toml holds one row of the project's own on each drawn block, simulated on the joined extraction (pre_layout=1) at the four corners, from the same `.ci/run` (run 9a5c079):
+signoff/core.toml holds one row of the project's own on each drawn block, simulated on the joined extraction (pre_layout=1) at the four corners, from the same `.ci/run` (run 9a5c079) except bias_settle:
 
 | row | unit | tt | ss_cold | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
 | tank_span | % | 35.0 | 36.3 | 36.2 | 33.5 | >= 20 |
-| bias_settle | % | 0.0023 | 0.0041 | 0.0061 | 0.0010 | <= 1 |
+| bias_settle | % | 0.033 | 0.076 | 0.097 | 0.008 | <= 1 |
 | instage_s11 | dB | -13.74 | -10.68 | -10.78 | -9.91 | <= -8 |
 | systematic_offset | mV | 0.132 | 0.093 | 0.223 | 0.193 | <= 0.5 |
 | xy_unbalance | fF | 0.030 | 0.030 | 0.030 | 0.030 | <= 0.5 |
 | oab_unbalance | fF | 0.0013 | 0.0013 | 0.0013 | 0.0013 | <= 1 |
 | detector_gain | mV/% | 4.55 | 4.30 | 4.05 | 4.59 | >= 3.5 |
 
+- bias_settle comes from `signoff sim signoff/core.toml bias_enable` at the four corners at commit 00a9255, whose deck loads the bias outputs with the drawn input stage, output stage and detector in place of kit devices copied from them (the copies had kept the detector's old coupling capacitor and bleed). The other rows are run 9a5c079's.
 - The detector's gain is the held difference at VB - VA for a tone 1% larger at T, with the drawn bias and comparator around it. The pick pairs differ by 1 to 2% of T's amplitude.
 - The systematic offset is the offset bench's F - S on the drawn detector and comparator without mismatch, so it is the layout's own share. X and Y differ by 0.030 fF and OA and OB by 0.001 fF.
 

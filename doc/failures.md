@@ -126,3 +126,6 @@ Once the detector was drawn the fault moved to the top wiring, where the detecto
 
 ## Fit refused the broken detector's settling
 With the fault applied, the held level settled with 41 ns on a 62.5 ns trace, and the fit refused any time constant over half its trace, so the model bench stopped and the fault gave no value. A slow settling is a measured fact of a slow or broken detector, so the fit keeps its time constant. At ss_cold the fault then stopped the fit on the reset trace, which moved by 0.1 mV and gave a time constant under the sampling switch's. A trace that moves by less than a millivolt shows no time constant of its own, so the switch's now stands in for it. With the fault, cal_loss reads 2.01, 1.01, 0.92 and 3.25 dB at tt, ss_cold, ss_hot and ff_cold.
+
+## Bias deck loaded with stale copies of the blocks
+The bias settling deck first loaded the bias outputs with kit devices copied from the input stage, the output stage and the detector. The copies kept the detector's 50 fF coupling capacitor and 21 kohm bleed after the detector changed, and Cc was kept in step by hand. The deck now instantiates the drawn blocks with their coils. The settling figure rose from 0.006% to 0.097% at ss_hot, still far under 1%.
