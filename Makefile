@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl model unit logic-test synth flow selftune test signoff timing-shift layout extract plots curves crossed clean
+.PHONY: all deps rtl model unit logic-test synth flow selftune test signoff timing-shift layout extract plots curves crossed offset-budget clean
 
 all: rtl model
 
@@ -69,6 +69,10 @@ build/extracted/%.spice: build/gds/%.gds
 build/joined/%.spice: build/extracted/%.spice ip/%.sp layout/join_fingers.py
 	$(PYTHON) layout/join_fingers.py $< ip/$*.sp $@
 
+# PYTHON PACKAGES
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
 # TESTS
 unit: rtl model
 	$(PYTHON) -m pytest -q tests
@@ -77,13 +81,13 @@ unit: rtl model
 # that runs signoff needs it built.
 
 # MAIN JOB: the whole driver self-tuning at typical
-selftune: rtl model layout extract
+selftune: deps rtl model layout extract
 	signoff sim signoff/parlo.toml selftune --corner tt
 
 signoff: rtl model
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-test: unit logic-test synth rtl model layout extract signoff
+test: deps unit logic-test synth rtl model layout extract signoff
 
 # R4: pick with CCLK and RST moved against SA and SB
 timing-shift: rtl model layout extract
@@ -96,6 +100,14 @@ CROSSINGS := ss_cold_bcs,ss_hot_bcs,ss_cold_high,ff_hot_low,ff_hot_low_wcs,ff_co
 
 crossed: rtl model layout extract
 	signoff sim benches/crossed.toml sparam comp supply span stab pick offset --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossed
+
+# DECISION OFFSET BUDGET
+# One-sigma terms of every device of the drawn detector and comparator, then 40 seeds, at tt,
+# outside CI
+offset-budget: rtl model layout extract
+	OFFSET_BUDGET_JOBS=$(JOBS) signoff sim benches/offset_budget.toml offset_budget --corner tt --samples 0 --out build/offset_budget/table
+	signoff sim benches/offset_budget.toml offset --corner tt --samples 40 -j $(JOBS) --out build/offset_budget/seeds
+	$(PYTHON) benches/offset_summary.py build/offset_budget
 
 clean:
 	rm -rf build

@@ -2,51 +2,53 @@ import math
 import re
 import subprocess
 
-from common import F0, ROOT, TONE_DBM, corner, figure
+from common import ROOT, TONE_DBM, corner, figure
 from model import run as model
+from model.fit import capacitance
 
 # TYPICAL MODEL
-# Fixed values, so that the bench judges the logic and not a fit. They are those of the
-# extracted core at tt before every block was drawn (1.85 nH tank coil, detector scale
-# 0.28), not refitted to the drawn IP.
-TANK_C = 1 / ((2 * math.pi * F0) ** 2 * 1.85e-9)  # 2.30 pF
-LSB = 0.047 * TANK_C  # smallest bank step 3.5 to 3.7 %, span about 35 % over 8 codes
+# Fixed values, so that the bench judges the logic and not a fit. They are the model
+# bench's fit at tt, `signoff sim signoff/parlo.toml model --corner tt` on commit 2df2509,
+# rounded to four digits. They are equal within 0.5% to the values that CI run 9a5c079
+# recorded at tt for q0, c0, the bank step, asat, prapp, kdet and taudet, and within 4%
+# for gsw and taurst, which that run recorded to two digits only.
 TYPICAL = {
     "vdd": 1.2,
-    "g0": 6.6,  # S21 of 16.0 dB at the best code
-    "q0": 3.0,  # S22 over the calibrated codes needs a loaded Q near 2.4
-    "c0": TANK_C,
-    "cfix": TANK_C - 8 * LSB,  # moved per case by tuned()
-    "cb0": LSB,
-    "cb1": 2 * LSB,
-    "cb2": 4 * LSB,
-    "cb3": 8 * LSB,
-    "gsw": 0.006,  # unit switch on-Q of 27 against the tank's loaded Q of 3
-    "asat": 0.85,  # with prapp, OP1dB 5.0 dBm and 0.59 dB compression at the tone
-    "prapp": 1.5,
-    "ktank": 1.5,  # tap of about 110 ohm at T into 50 ohm
-    "tauenv": 0.39e-9,  # Q0 / (pi f0)
-    "vdet0": 0.12,
-    "kdet": 0.28,  # detector scale of about 280 mV per volt at T
-    "kdet2": 0.05,
-    "taudet": 10e-9,  # 21 kohm bleed on 0.5 pF
-    "vrst": 0.1,  # reset holds D near 0.1 V
-    "taurst": 2e-9,
-    "csamp": 1e-12,  # CA and CB
-    "ron": 3e3,  # XSA and XSB
-    "roff": 1e9,
+    "g0": 4.958,
+    "q0": 1.722,
+    "c0": 2.387e-12,  # moved per case by tuned()
+    "cfix": 1.552e-12,
+    "cb0": 134.7e-15,
+    "cb1": 276.7e-15,
+    "cb2": 561.4e-15,
+    "cb3": 1.123e-12,
+    "gsw": -0.01057,
+    "asat": 0.7755,
+    "prapp": 1.580,
+    "ktank": 1.478,
+    "tauenv": 0.2247e-9,  # q0 / (pi f0)
+    "vdet0": -0.03441,
+    "kdet": 0.4909,
+    "kdet2": 0.09551,
+    "taudet": 8.564e-9,
+    "vrst": 0.06508,
+    "taurst": 1.361e-9,
+    "csamp": 1.227e-12,  # CA and CB
+    "ron": 1524.0,  # XSA and XSB
+    "roff": 4.032e9,
     "voff": 0.0,  # set per case
-    "vwidth": 0.1e-3,
-    "s11a": -13.1,
-    "s11b": 0.0,
-    "r22": 0.75,  # S22 of -17 dB at the best code
-    "q22": 3.0,
-    "c22": TANK_C,
+    "vwidth": 78.13e-6,
+    "s11a": -14.08,
+    "s11b": 0.003668,
+    "r22": 0.9453,
+    "q22": 2.015,
+    "c22": 2.591e-12,  # moved with c0
 }
 
-OFFSETS = (-3e-3, 0.0, 3e-3)
+# The worst of the 10 mismatch seeds at tt reads 3.98 mV, rounded up here to 4 mV.
+OFFSETS = (-4e-3, 0.0, 4e-3)
 COMPRESSED_PEAK = 8
-COMPRESSED_OFFSETS = (-3e-3, 3e-3)
+COMPRESSED_OFFSETS = (-4e-3, 4e-3)
 # the search may leave any code this close to the peak
 CODE_LIMIT = 2
 DONE_LIMIT_US = 2.0
@@ -55,18 +57,25 @@ DONE_LIMIT_US = 2.0
 def tuned(params, peak):
     """The parameters with the gain's peak moved onto a code by c0.
 
-    The switch loss tilts the gain toward low codes, so c0 sits a little above
-    C(peak), where the slope of |1 + j q0 (C/c0 - 1) + gsw code| in code is zero.
+    gsw tilts the gain along the code, so c0 is put where the codes either side of
+    the peak have equal gain in |1 + j q0 (C/c0 - 1) + gsw code|. For an evenly
+    stepped bank that is where the slope in code is zero, a little off C(peak).
+    The missing neighbour of code 0 or 15 continues the step of the other side.
     """
-    q0, gsw, cfix = params["q0"], params["gsw"], params["cfix"]
-    lsb = params["cb0"]
-    cap = cfix + lsb * peak
-    # q0^2 lsb cap u^2 - q0^2 lsb u + gsw (1 + gsw peak) = 0 in u = 1 / c0
-    a = q0 ** 2 * lsb * cap
-    b = -q0 ** 2 * lsb
+    q0, gsw = params["q0"], params["gsw"]
+    here = capacitance(params, peak)
+    below = capacitance(params, peak - 1) if peak > 0 else 2 * here - capacitance(params, 1)
+    above = capacitance(params, peak + 1) if peak < 15 else 2 * here - capacitance(params, 14)
+    middle = (below + above) / 2
+    step = (above - below) / 2
+
+    # q0^2 step middle u^2 - q0^2 step u + gsw (1 + gsw peak) = 0 in u = 1 / c0
+    a = q0 ** 2 * step * middle
+    b = -q0 ** 2 * step
     c = gsw * (1 + gsw * peak)
     u = (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)
-    return dict(params, c0=1 / u, c22=1 / u)
+    shift = 1 / u - params["c0"]
+    return dict(params, c0=1 / u, c22=params["c22"] + shift)
 
 
 def compression_tone_dbm(params, s21_db):
