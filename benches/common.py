@@ -253,17 +253,25 @@ def search_run(setting, name, stop, nodes):
 # T level of the calibration tone at the best code (0.745 V at tt), from 90 ohm as the tank's impedance
 TONE_PEAK = 0.75
 TANK_OHMS = 90
-# comparator alone on held levels, before the sampling starts
+# comparator alone on held levels, read as the logic reads it, 31 ns after CCLK rises
 CCLK_RISE = 2e-9
-READ = 5.5e-9
-TRIAL_STOP = 6e-9
+READ = CCLK_RISE + 31e-9
+CCLK_FALL = CCLK_RISE + CLOCK_PERIOD / 2
+TRIAL_STOP = CCLK_FALL + 3e-9
+# The tone is off during the trials. With SA and SB open it reaches VA and VB only through
+# the switches' overlap (under a microvolt), and its cycles would set every trial's step.
+TRIAL_STEP = 100e-12
 # one compare step of the calibration with both paths on the same detector output
-OFFSET_START = 10e-9
+OFFSET_START = 40e-9
 SAMPLED = OFFSET_START + 4 * CLOCK_PERIOD
 # A 20 ps step halves the sampling run. It moved both held levels alike by 0.13 mV.
 SAMPLING_STEP = 20e-12
 SEARCH_MV = 20.0
 TRIALS = 11
+# The final bracket is widened by this much on each side before it is run from both latch
+# states. Within a few microvolts of F the decision moves with the latch's state and with
+# the held levels' last microvolt, which is no reading of the starting state.
+GUARD = 5e-6
 
 
 def detector_fixture(title, setting, tone, events, reltol=None):
@@ -308,14 +316,18 @@ def detector_fixture(title, setting, tone, events, reltol=None):
     return lines
 
 
-def decision_offset(setting, name="offset", step=SAMPLING_STEP, trials=TRIALS, reltol=None):
+def decision_offset(setting, name="offset", step=SAMPLING_STEP, trials=TRIALS, reltol=None,
+                    sampled=None):
     """Input-referred offset at VB - VA of the sampling paths and the comparator.
 
     The comparator's flip point F comes from a bisection on levels held on CA and
-    CB, the residual S from one compare step with both paths sampling the same
-    detector output at the tone's level on T. The offset is F - S.
+    CB, with the SR latch preset low, and its final bracket, widened by GUARD, is run
+    with the latch preset low and high. The residual S comes from one compare step with
+    both paths sampling the same detector output at the tone's level on T. The offset
+    is F - S. sampled, a result of an earlier run, skips the sampling run and takes
+    its held levels, for a change that cannot reach the sampling paths.
     """
-    from meas import offset
+    from meas import offset, wrdata
 
     vdd = setting["vdd"]
     half = CLOCK_PERIOD / 2
@@ -323,7 +335,7 @@ def decision_offset(setting, name="offset", step=SAMPLING_STEP, trials=TRIALS, r
     events = [
         (0.0, 0, 0, 0, 0),
         (CCLK_RISE, 0, 0, 0, 1),
-        (OFFSET_START - 4e-9, 0, 0, 0, 0),
+        (CCLK_FALL, 0, 0, 0, 0),
         (OFFSET_START, 1, 1, 0, 0),
         (OFFSET_START + half, 0, 1, 0, 0),
         (OFFSET_START + half + CLOCK_PERIOD, 0, 0, 0, 0),
@@ -331,30 +343,59 @@ def decision_offset(setting, name="offset", step=SAMPLING_STEP, trials=TRIALS, r
         (OFFSET_START + half + 2 * CLOCK_PERIOD, 0, 0, 1, 0),
         (OFFSET_START + half + 3 * CLOCK_PERIOD, 0, 0, 0, 0),
     ]
-    tone = f"Vt tone 0 dc {vdd} sin({vdd} {TONE_PEAK} {F0} 0)"
+    tone = f"Vt tone 0 dc {vdd} sin({vdd} {{tone_peak}} {F0} 0)"
     lines = detector_fixture(f"parlo {name}: detector sampling paths and comparator", setting,
                              tone, events, reltol)
+    trial = [
+        "  alterparam held_a = $&level_a",
+        "  alterparam held_b = $&level_b",
+        "  reset",
+        f"  tran 10p {TRIAL_STOP:.6e} 0 {TRIAL_STEP:.6e}",
+        f"  meas tran start find v(cmp) at={CCLK_RISE - 0.2e-9:.6e}",
+        f"  meas tran decided find v(cmp) at={READ:.6e}",
+        '  echo "trial $state $trial $&start $&decided"',
+        "  let next = $count + 1",
+        '  set count = "$&next"',
+        "  wrdata trial_{$count}.txt v(cmp) v(va) v(vb)",
+    ]
     lines += [
-        # The held levels reach CA and CB only through the operating point of each trial.
-        ".param held_a=0.3 held_b=0.3",
-        ".ic v(va)={held_a} v(vb)={held_b}",
+        # The held levels reach CA and CB, and the latch its starting state, only through
+        # the operating point of each trial.
+        f".param held_a=0.3 held_b=0.3 tone_peak={TONE_PEAK} latch_q=0 latch_qb={vdd}",
+        ".ic v(va)={held_a} v(vb)={held_b} v(xsense.xcmp.q)={latch_q} v(xsense.xcmp.qb)={latch_qb}",
         "",
         ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
         "save v(va) v(vb) v(t) v(cmp)",
         "",
-        # SAMPLING RESIDUAL
-        f"tran {step:.6e} {SAMPLED:.6e} 0 {step:.6e}",
-        f"meas tran sampled_a find v(va) at={SAMPLED - 0.5e-9:.6e}",
-        f"meas tran sampled_b find v(vb) at={SAMPLED - 0.5e-9:.6e}",
-        f"meas tran tone_high max v(t) from={SAMPLED - 20e-9:.6e} to={SAMPLED:.6e}",
-        f"meas tran tone_low min v(t) from={SAMPLED - 20e-9:.6e} to={SAMPLED:.6e}",
-        'echo "residual $&sampled_a $&sampled_b"',
-        "let tone = (tone_high - tone_low) / 2",
-        'echo "tone $&tone"',
-        "let common_level = 0.5 * (sampled_a + sampled_b)",
-        'set common = "$&common_level"',
+    ]
+    if sampled is None:
+        lines += [
+            # SAMPLING RESIDUAL
+            f"tran {step:.6e} {SAMPLED:.6e} 0 {step:.6e}",
+            f"meas tran sampled_a find v(va) at={SAMPLED - 0.5e-9:.6e}",
+            f"meas tran sampled_b find v(vb) at={SAMPLED - 0.5e-9:.6e}",
+            f"meas tran tone_high max v(t) from={SAMPLED - 20e-9:.6e} to={SAMPLED:.6e}",
+            f"meas tran tone_low min v(t) from={SAMPLED - 20e-9:.6e} to={SAMPLED:.6e}",
+            'echo "residual $&sampled_a $&sampled_b"',
+            "let tone = (tone_high - tone_low) / 2",
+            'echo "tone $&tone"',
+            "let common_level = 0.5 * (sampled_a + sampled_b)",
+            'set common = "$&common_level"',
+        ]
+    else:
+        lines += [
+            f'echo "residual {sampled["held_a"]:.9e} {sampled["held_b"]:.9e}"',
+            f'echo "tone {sampled["tone"]:.9e}"',
+            f'set common = "{0.5 * (sampled["held_a"] + sampled["held_b"]):.9e}"',
+        ]
+    lines += [
         "",
-        # FLIP POINT, BISECTION ON VB - VA
+        # FLIP POINT, BISECTION ON VB - VA FROM CMP LOW
+        "alterparam tone_peak = 0",
+        "set count = 0",
+        "set state = 0",
         f"set lower = {-SEARCH_MV * 1e-3}",
         f"set upper = {SEARCH_MV * 1e-3}",
         f"repeat {trials}",
@@ -362,16 +403,30 @@ def decision_offset(setting, name="offset", step=SAMPLING_STEP, trials=TRIALS, r
         "  let level_a = $common - 0.5 * level",
         "  let level_b = $common + 0.5 * level",
         '  set trial = "$&level"',
-        "  alterparam held_a = $&level_a",
-        "  alterparam held_b = $&level_b",
-        "  reset",
-        f"  tran 10p {TRIAL_STOP:.6e} 0 10p",
-        f"  meas tran decided find v(cmp) at={READ:.6e}",
-        '  echo "trial $trial $&decided"',
+        *trial,
         f"  if decided > {vdd / 2}",
         "    set upper = $trial",
         "  else",
         "    set lower = $trial",
+        "  end",
+        "end",
+        "",
+        # FINAL BRACKET FROM BOTH LATCH STATES
+        f"let wide_lower = $lower - {GUARD:.6e}",
+        f"let wide_upper = $upper + {GUARD:.6e}",
+        'set lower = "$&wide_lower"',
+        'set upper = "$&wide_upper"',
+        "foreach state 0 1",
+        f"  let preset = {vdd} * $state",
+        f"  let preset_bar = {vdd} - preset",
+        "  alterparam latch_q = $&preset",
+        "  alterparam latch_qb = $&preset_bar",
+        "  foreach end $lower $upper",
+        "    let level = $end",
+        "    let level_a = $common - 0.5 * level",
+        "    let level_b = $common + 0.5 * level",
+        '    set trial = "$&level"',
+        *["  " + line for line in trial],
         "  end",
         "end",
         ".endc",
@@ -381,13 +436,29 @@ def decision_offset(setting, name="offset", step=SAMPLING_STEP, trials=TRIALS, r
     log = run(setting, name, "\n".join(lines))
 
     held_a, held_b, decisions = offset.read_log(log, vdd)
-    if len(decisions) != trials:
-        sys.exit(f"{name}: {len(decisions)} comparator trials in the log, {trials} were run")
+    if len(decisions) != trials + 4:
+        sys.exit(f"{name}: {len(decisions)} comparator trials in the log, {trials + 4} were run")
     flip, bracket = offset.flip_point(decisions)
+
+    # DECISION TIME AND KICKBACK AT THE BRACKET'S ENDS
+    lower, upper = flip - bracket / 2, flip + bracket / 2
+    settle, kick, shift = 0.0, 0.0, 0.0
+    for index, (level, _, _) in enumerate(decisions, start=1):
+        if not any(math.isclose(level, end, rel_tol=0, abs_tol=1e-12) for end in (lower, upper)):
+            continue
+        trace = wrdata.read(setting["dir"] / f"trial_{index}.txt", ["v(cmp)", "v(va)", "v(vb)"])
+        settle = max(settle, offset.settling_time(trace["time"], trace["v(cmp)"], vdd, CCLK_RISE))
+        kick = max(kick, offset.kickback(trace["time"], trace["v(va)"], trace["v(vb)"],
+                                         CCLK_RISE - 0.2e-9, CCLK_RISE, READ))
+        moved = offset.held_shift(trace["time"], trace["v(va)"], trace["v(vb)"], CCLK_RISE - 0.2e-9,
+                                  TRIAL_STOP)
+        shift = max(shift, abs(moved))
+
     residual = held_b - held_a
     peak = re.search(r"^tone (\S+)", log, re.MULTILINE)
     if peak is None:
         sys.exit(f"{name}: the tone amplitude at T was not printed")
     return {"held_a": held_a, "held_b": held_b, "tone": float(peak.group(1)), "flip": flip,
             "bracket": bracket, "trials": len(decisions), "residual": residual,
-            "signed": offset.input_offset(flip, residual)}
+            "signed": offset.input_offset(flip, residual), "settle": settle, "kick": kick,
+            "shift": shift}
