@@ -1,19 +1,19 @@
 .subckt comparator VDD VSS VA VB CCLK CMP
 
 * CLOCK INVERTER
-XCKP CKB CCLK VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4  ; CKB ~85 ps after CCLK at ss_cold with the wide tail and precharge gates
+XCKP CKB CCLK VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4  ; drives the tail and precharge gates
 XCKN CKB CCLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2  ; same
 
 * TAIL AND INPUT PAIR
-XMT S CKB VDD VDD sg13_lv_pmos w=24u l=0.13u ng=12  ; S up ~60 ps after CKB at ss_cold with the wide pair
-XM1 X VA S VDD sg13_lv_pmos w=60u l=1.1u ng=12  ; long for the kit's fixed length sigma, wide for current at 0.5 V and ss_cold
-XM2 Y VB S VDD sg13_lv_pmos w=60u l=1.1u ng=12  ; same as XM1
+XMT S CKB VDD VDD sg13_lv_pmos w=4u l=0.7u ng=4  ; weak, holds the pair near 0.2 V of overdrive while it integrates
+XM1 X VA S VDD sg13_lv_pmos w=60u l=1.5u ng=12  ; long for the kit's fixed length sigma, 0.25 mV length term
+XM2 Y VB S VDD sg13_lv_pmos w=60u l=1.5u ng=12  ; same as XM1
 
 * LATCH
-XM3 OA OB X VDD sg13_lv_pmos w=8u l=0.2u ng=2  ; 0.8 mV offset term, a longer L moves the offset onto XM5
-XM4 OB OA Y VDD sg13_lv_pmos w=8u l=0.2u ng=2  ; same as XM3
-XM5 OA OB VSS VSS sg13_lv_nmos w=4u l=0.52u ng=2  ; long L keeps its gain from the pair high, 0.35 mV offset term
-XM6 OB OA VSS VSS sg13_lv_nmos w=4u l=0.52u ng=2  ; same as XM5
+XM3 OA OB X VDD sg13_lv_pmos w=16u l=0.2u ng=4  ; wide for its threshold term, a longer L moves the offset onto XM5
+XM4 OB OA Y VDD sg13_lv_pmos w=16u l=0.2u ng=4  ; same as XM3
+XM5 OA OB VSS VSS sg13_lv_nmos w=8u l=1u ng=2  ; 8 um2 for its threshold term
+XM6 OB OA VSS VSS sg13_lv_nmos w=8u l=1u ng=2  ; same as XM5
 
 * PRECHARGE LOW
 * When S rises the pair's channel charge pulls X and Y below ground, and XP1 and XP2
@@ -28,9 +28,9 @@ XP4 OB CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; minimum
 XP5 S CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; minimum
 
 * OUTPUT INVERTERS
-XIAP AN OA VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2  ; high threshold, ignores the common rise of OA and OB
+XIAP AN OA VDD VDD sg13_lv_pmos w=4u l=0.26u ng=2  ; high threshold, ignores the common rise of OA and OB, L for its length term
 XIAN AN OA VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  ; weak pull-down for the high threshold
-XIBP BN OB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2  ; same as XIAP
+XIBP BN OB VDD VDD sg13_lv_pmos w=4u l=0.26u ng=2  ; same as XIAP
 XIBN BN OB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1  ; same as XIAN
 
 * NAND SR LATCH

@@ -9,15 +9,15 @@ from draw import Canvas, Mos, drop, track  # noqa: E402
 # kind, total width and length in um, fingers, as in ip/comparator.sp
 SIZES = {
     "XCKP": ("pmos", 8.0, 0.13, 4), "XCKN": ("nmos", 4.0, 0.13, 2),
-    "XMT": ("pmos", 24.0, 0.13, 12),
-    "XM1": ("pmos", 60.0, 1.1, 12), "XM2": ("pmos", 60.0, 1.1, 12),
-    "XM3": ("pmos", 8.0, 0.2, 2), "XM4": ("pmos", 8.0, 0.2, 2),
-    "XM5": ("nmos", 4.0, 0.52, 2), "XM6": ("nmos", 4.0, 0.52, 2),
+    "XMT": ("pmos", 4.0, 0.7, 4),
+    "XM1": ("pmos", 60.0, 1.5, 12), "XM2": ("pmos", 60.0, 1.5, 12),
+    "XM3": ("pmos", 16.0, 0.2, 4), "XM4": ("pmos", 16.0, 0.2, 4),
+    "XM5": ("nmos", 8.0, 1.0, 2), "XM6": ("nmos", 8.0, 1.0, 2),
     "XP1": ("nmos", 1.0, 1.0, 1), "XP2": ("nmos", 1.0, 1.0, 1),
     "XP3": ("nmos", 0.5, 0.13, 1), "XP4": ("nmos", 0.5, 0.13, 1),
     "XP5": ("nmos", 0.5, 0.13, 1),
-    "XIAP": ("pmos", 4.0, 0.13, 2), "XIAN": ("nmos", 0.6, 0.13, 1),
-    "XIBP": ("pmos", 4.0, 0.13, 2), "XIBN": ("nmos", 0.6, 0.13, 1),
+    "XIAP": ("pmos", 4.0, 0.26, 2), "XIAN": ("nmos", 0.6, 0.13, 1),
+    "XIBP": ("pmos", 4.0, 0.26, 2), "XIBN": ("nmos", 0.6, 0.13, 1),
     "XSP1": ("pmos", 1.0, 0.13, 1), "XSP2": ("pmos", 1.0, 0.13, 1),
     "XSN1": ("nmos", 1.0, 0.13, 1), "XSN2": ("nmos", 1.0, 0.13, 1),
     "XRP1": ("pmos", 1.0, 0.13, 1), "XRP2": ("pmos", 1.0, 0.13, 1),
@@ -26,7 +26,7 @@ SIZES = {
 }
 # The pair and the tail are drawn in two halves each, so the pair forms ABBA and
 # the tail sits at both ends of the row. LVS merges the halves again.
-HALVES = {"XM1": 6, "XM2": 6, "XMT": 4}
+HALVES = {"XM1": 6, "XM2": 6, "XMT": 2}
 GAP = 0.8          # between the instances of the pair row
 PITCH = 0.8        # Metal2 tracks
 EDGE = 0.25        # track beyond its last via
@@ -210,8 +210,8 @@ def main():
         middle[net] = round(latch_bottom - 0.8 - index * PITCH, 3)
     p = {"VDD": middle["VDD"], "AN": middle["ANBN"], "BN": middle["ANBN"], "X": middle["XYp"],
          "Y": middle["XYp"], "OA": middle["OAOBp"], "OB": middle["OAOBp"]}
-    wiring.stripes(m3, ["X", "OA", "X"], p)
-    wiring.stripes(m4, ["Y", "OB", "Y"], p)
+    wiring.stripes(m3, ["X", "OA", "X", "OA", "X"], p)
+    wiring.stripes(m4, ["Y", "OB", "Y", "OB", "Y"], p)
     wiring.stripes(ia, ["VDD", "AN", "VDD"], p)
     wiring.stripes(ib, ["VDD", "BN", "VDD"], p)
     # The drops to OA run on to the OB track, so both nets have drops of one length
