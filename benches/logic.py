@@ -45,10 +45,10 @@ TYPICAL = {
     "c22": 2.591e-12,  # moved with c0
 }
 
-# The worst of the 10 mismatch seeds at tt reads 3.98 mV, rounded up here to 4 mV.
-OFFSETS = (-4e-3, 0.0, 4e-3)
+# The worst of the 10 mismatch seeds at tt reads 1.03 mV, rounded up here to 2 mV.
+OFFSETS = (-2e-3, 0.0, 2e-3)
 COMPRESSED_PEAK = 8
-COMPRESSED_OFFSETS = (-4e-3, 4e-3)
+COMPRESSED_OFFSETS = (-2e-3, 2e-3)
 # the search may leave any code this close to the peak
 CODE_LIMIT = 2
 DONE_LIMIT_US = 2.0
