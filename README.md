@@ -27,13 +27,13 @@ The extracted netlist that the benches simulate is Magic's, with the gate finger
 | outstage | 182.3 x 80.2 | ![outstage](doc/layout_outstage.png) |
 | capbank | 118.5 x 95.9 | ![capbank](doc/layout_capbank.png) |
 | peakdet | 137.8 x 54.1 | ![peakdet](doc/layout_peakdet.png) |
-| comparator | 58.9 x 50.3 | ![comparator](doc/layout_comparator.png) |
+| comparator | 69.5 x 52.3 | ![comparator](doc/layout_comparator.png) |
 
-The comparator's inner nets carry the same wiring on both sides (Magic's extraction, sum of every capacitor on the net): X and Y 17.062 and 17.032 fF, OA and OB 13.734 and 13.735 fF. The offset bench prints both differences, and core's rows hold them under 0.5 fF and 1 fF.
+The comparator's inner nets carry the same wiring on both sides (Magic's extraction, sum of every capacitor on the net): X and Y 19.995 and 19.963 fF, OA and OB 18.556 and 18.557 fF. The offset bench prints both differences, and core's rows hold them under 0.18 fF and 0.4 fF, the unbalances that cost 0.25 mV of offset.
 
 ## Results
 
-Every figure below comes from two runs of commit 9a5c079, whose circuits are those of this commit. The extracted (ext) figures are the whole `signoff run` that `.ci/run` made on a clean clone with an empty HOME on 2026-12-20 (run 9a5c079), with every block extracted (capacitance only, joined fingers, pre_layout=1) and the straps between the blocks estimated in ip/parlo.sp. The schematic (sch) figures are `signoff sim signoff/parlo.toml ... --schematic --samples 0` in the same clone, which simulates every block as schematic with the same estimated straps. Rows marked "own" belong to the project's configuration.
+Every figure below comes from two runs of commit 9a5c079, whose circuits are those of this commit except the comparator, which was resized since (doc/verification.md, Decision offset). The comparator sits behind the open sampling switches and is idle in the two-port, compression, span, stability and supply benches (SA, SB and CCLK held low). The rows that it can move, marked (c), come from `signoff sim signoff/parlo.toml BENCH` runs of commit 95b3e86, extracted and, with `--schematic`, on the schematic. The extracted (ext) figures of the other rows are the whole `signoff run` that `.ci/run` made on a clean clone with an empty HOME on 2026-12-20 (run 9a5c079), with every block extracted (capacitance only, joined fingers, pre_layout=1) and the straps between the blocks estimated in ip/parlo.sp. The schematic (sch) figures are `signoff sim signoff/parlo.toml ... --schematic --samples 0` in the same clone, which simulates every block as schematic with the same estimated straps. Rows marked "own" belong to the project's configuration.
 
 | figure | unit | tt sch | tt ext | ss_cold sch | ss_cold ext | ss_hot sch | ss_hot ext | ff_cold sch | ff_cold ext | limit |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -52,25 +52,27 @@ Every figure below comes from two runs of commit 9a5c079, whose circuits are tho
 | OP1dB, res and cap at bcs (N3) | dBm |  |  | 1.64 | 1.70 | 1.34 | 1.37 |  |  | >= 1.2 (own) |
 | compression at the -12 dBm tone (R2) | dB | 0.52 | 0.44 | 1.06 | 0.89 | 0.81 | 0.69 | 0.50 | 0.44 |  |
 | peak Vds with the tone (R8) | V | 1.13 | 1.10 | 1.17 | 1.15 | 1.08 | 1.06 | 1.22 | 1.18 |  |
-| pick pairs right |  | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | >= 2 |
-| pick margin (P1) | mV | 10.79 | 8.40 | 13.93 | 11.21 | 11.83 | 9.46 | 8.31 | 6.48 | >= 5.5 (own) |
-| decision offset, no mismatch | mV | 0.009 | 0.132 | 0.010 | 0.093 | 0.069 | 0.223 | 0.004 | 0.193 | <= 3.5 (own) |
+| pick pairs right (c) |  | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | >= 2 |
+| pick margin (P1) (c) | mV | 10.79 | 8.40 | 13.90 | 11.19 | 11.81 | 9.45 | 8.32 | 6.48 | >= 5.5 (own) |
+| decision offset, no mismatch (c) | mV | 0.009 | 0.077 | 0.011 | 0.055 | 0.010 | 0.070 | 0.005 | 0.099 | <= 3.5 (own) |
+| decision offset, worst of 10 seeds (c) | mV |  | 1.03 |  |  |  |  |  |  | <= 3.5 (own) |
 | mu, 0.1 to 20 GHz, every code |  | 1.0005 | 1.0005 | 1.0006 | 1.0006 | 1.0006 | 1.0006 | 1.0003 | 1.0003 | >= 1 |
 | bank span | % | 39.7 | 35.5 | 40.8 | 36.8 | 40.6 | 36.6 | 38.4 | 34.0 | >= 20 |
 | smallest step between codes | % | 4.11 | 3.63 | 4.20 | 3.76 | 4.19 | 3.74 | 4.00 | 3.50 | >= 0 (own) |
-| first search step right |  | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | >= 1 |
+| first search step right (c) |  | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | >= 1 |
 | supply current, tone applied | mA | 18.85 | 18.46 |  |  |  |  |  |  | <= 26 at tt (13 estimate) |
-| enable to DONE | us | 1.6004 | 1.6004 |  |  |  |  |  |  | <= 2 |
-| calibrated code |  | 8 | 7 |  |  |  |  |  |  |  |
-| calibration loss | dB | 0.0000 | 0.0000 |  |  |  |  |  |  | <= 0.5 |
+| enable to DONE (c) | us | 1.6004 | 1.6004 |  |  |  |  |  |  | <= 2 |
+| calibrated code (c) |  | 8 | 7 |  |  |  |  |  |  |  |
+| calibration loss (c) | dB | 0.0000 | 0.0000 |  |  |  |  |  |  | <= 0.5 |
 
 Notes on the figures:
 - Counting the gate-to-contact capacitance (pre_layout=1) took about 1.7 dB from the extracted gain of the core (16.28 to 14.61 dB at tt on commit 640aa28). The bank, the detector, Cc and Lt were then resized. The extracted gain now reads 0.63 to 0.66 dB below the schematic's, which is the drawn wiring's share.
 - The best code lies from 4 to 11 at every corner (the row best_code, P3 of doc/design_review.rst). The bank's unit cmim is 0.147 pF and Lt 1.60 nH, which puts the optimum half a code inside each end (code 4.0 at ss_hot and 11.0 at ff_cold on the sweep). The trim counts the drawn wiring at T (about 180 fF), which the schematic lacks, so on the schematic the best code is one higher, 12 at ff_cold, and S22 over the calibrated codes misses at tt (-7.56 dB). We sign off on the extracted figures.
 - S22 over the codes within 0.5 dB of the best is met at every corner, at -8.11 dB at tt the nearest. It had stood in signoff/pending since the first extraction. Its three attempt records stay in doc/attempts/.
-- The pick margin is 6.48 to 11.21 mV (row pick_margin, at least 5.5 mV, P1). The detector's coupling capacitor is 100 fF, its bleed 42 kohm and its gate bias 0.32 V, so it passes about 0.6 of a change of T's amplitude to VA, where it passed 0.53.
+- The pick margin is 6.48 to 11.19 mV (row pick_margin, at least 5.5 mV, P1), and must also reach twice the worst of the 10 seeds plus the corner's offset without mismatch less tt's, 2.07 to 2.09 mV. The detector's coupling capacitor is 100 fF, its bleed 42 kohm and its gate bias 0.32 V, so it passes about 0.6 of a change of T's amplitude to VA, where it passed 0.53.
 - OP1dB with ss devices at 1.08 V and bcs passives is 1.37 dBm at 85 C and 1.70 dBm at -20 C (row op1db_slow_bcs), with VC2 raised (XK2r 14 kohm) and Cc at 1.55 pF.
 - The tone at -12 dBm sits 0.44 to 0.89 dB into compression.
+- The decision offset is 1.03 mV at worst over the 10 seeds at tt (row decision_offset_mismatch, at most 3.5 mV), from a comparator resized at the largest terms of a table of every device's one-sigma mismatch. The table predicts a sigma of 0.755 mV, and 40 seeds give 0.636 mV (doc/verification.md, Decision offset).
 - The installed signoff writes "configured" in the netlist column of spec/values.csv for every figure of parlo.toml, and a `signoff sim` run closes with "Not a sign-off. Configured netlists; runs in" followed by its run folder. The row messages name no netlist. The cells file of each bench run (build/signoff/parlo/spec/BENCH/CORNER/cells.spice) holds the joined extraction of every block, each headed "extracted by the project". The ext column is taken from those runs.
 - supply runs at tt alone in the whole run, because its rows are held at typical.
 - The supply current of 18.5 mA misses the estimate of 13 mA (a stretch row, which gates nothing). M2 runs near 11 mA at tt, which linearity at 1.08 V needs.
@@ -113,6 +115,7 @@ The project needs ngspice 45, OpenVAF, Icarus Verilog, Yosys, OpenROAD with the 
 | `make selftune` | installs the packages of requirements.txt, then the main job: the whole driver on transistors at typical, tone applied, cal_search acting; prints DONE time, code and calibration loss |
 | `make test` | installs the packages of requirements.txt, then unit tests (meas/, model/, layout/, the flow reports and the logic testbench), the build of everything from source (logic, model, layout, joined extraction), then `signoff run` whole on each configuration in signoff/ |
 | `make crossed JOBS=n` | each block's short bench at the crossed corners of benches/crossed.toml, n at a time (not part of CI) |
+| `make offset-budget JOBS=n` | the decision offset's one-sigma term of every device of the detector and comparator, then 40 seeds, at typical, n at a time (not part of CI) |
 | `make flow` | the logic's routed layout by the stock OpenROAD flow, its DRC and its timing at the slow and fast corners, in build/flow (the flow bench runs the same script) |
 | `make timing-shift` | pick at typical with RST and CCLK moved by -200 ps and +200 ps (the R4 check of doc/design_review.rst) |
 | `make plots` | the layout pictures in doc/ |

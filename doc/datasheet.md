@@ -2,7 +2,7 @@
 
 Parlo is a self-tuning class-A transmit driver for 2.40 to 2.48 GHz on IHP SG13G2. Two cascoded common-source stages on sg13_lv MOS give 13.9 to 15.6 dB of gain from 50 ohm into 50 ohm on the extracted IP, and the output reaches 0 dBm with at most 0.50 dB of compression. The output tank carries a 4-bit binary cap_cmim bank. After enable, a peak detector, an untrimmed dynamic comparator and a four-step search in SystemVerilog set the bank to the code of largest gain, within 1.60 us, so the spread of the coils and capacitors costs no gain.
 
-Every figure below comes from one run unless it says otherwise: the whole `signoff run` that `.ci/run` made on a clean clone of commit 9a5c079 with an empty HOME (run 9a5c079). In that run every analog block is simulated from its extracted layout (capacitance only, gate fingers joined, the kit's estimate of the gate-to-contact capacitance kept with pre_layout=1), and the straps between the blocks are estimated. The model rows run the Verilog-A envelope model, fitted in the same run at the same corner and seed. The logic rows run the RTL against the model and the kit's stock OpenROAD flow.
+The figures below come from the runs of two commits whose circuits differ only in the comparator, which was resized after the first of them to bring its decision offset inside its budget. The figures that the comparator can move (decision offset, pick, step, self-tuning and the model bench) come from `signoff sim signoff/parlo.toml BENCH` runs of commit 95b3e86, and the logic bench from the same command on commit debd582. The comparator sits behind the open sampling switches and is idle in the two-port, compression, span, stability and supply benches, so every other figure comes from the whole `signoff run` that `.ci/run` made on a clean clone of commit 9a5c079 with an empty HOME (run 9a5c079). In both, every analog block is simulated from its extracted layout (capacitance only, gate fingers joined, the kit's estimate of the gate-to-contact capacitance kept with pre_layout=1), and the straps between the blocks are estimated. The model rows run the Verilog-A envelope model, fitted in the same run at the same corner and seed. The logic bench runs the RTL against the model with fixed parameters, and the flow rows come from the kit's stock OpenROAD flow.
 
 ## Operation
 
@@ -29,7 +29,7 @@ The sample switches open on rising edges. The code, RST and CCLK move on falling
 
 ![calibration](curve_calibration.png)
 
-In run 9a5c079 the whole circuit on transistors reached DONE 1.6004 us after EN at code 7, the best code.
+The trace is that of run 9a5c079, before the comparator was resized. On commit 95b3e86 the self-tuning bench (the whole circuit on transistors, extracted, tt) again reached DONE 1.6004 us after EN at code 7, the best code.
 
 ## Ports
 
@@ -70,7 +70,7 @@ The four corners pair the coil spread with the process:
 
 ## Performance
 
-Every row of the specification and of the project's own configuration, from run 9a5c079 (`python3 doc/plots.py --run 9a5c079 --table` prints this table from the run's values.csv). The view column says what was simulated. "extracted IP" means every analog block extracted.
+Every row of the specification and of the project's own configuration. Rows marked (c) can be moved by the comparator and come from the runs of commit 95b3e86 (logic_bench from commit debd582). The other rows come from run 9a5c079, and `python3 doc/plots.py --run 9a5c079 --table` prints them from that run's values.csv. The view column says what was simulated. "extracted IP" means every analog block extracted.
 
 | row | unit | tt | ss_cold | ss_hot | ff_cold | 10 seeds at tt | limit | view |
 |---|---|---|---|---|---|---|---|---|
@@ -78,19 +78,19 @@ Every row of the specification and of the project's own configuration, from run 
 | s11 | dB | -13.719 | -10.688 | -10.782 | -9.8797 |  | <= -8 | extracted IP |
 | s22 | dB | -19.079 | -16.669 | -17.452 | -19.472 |  | <= -8 | extracted IP |
 | compression | dB | 0.27013 | 0.46152 | 0.49769 | 0.22218 |  | <= 1 | extracted IP |
-| pick | pairs | 2 | 2 | 2 | 2 |  | >= 2 | extracted IP |
-| cal_loss | dB | 0 | 0 | 0 | 0 |  | <= 0.5 | model |
-| cal_loss_mismatch | dB |  |  |  |  | 0 to 0.07065 | <= 0.5 | model |
+| pick (c) | pairs | 2 | 2 | 2 | 2 |  | >= 2 | extracted IP |
+| cal_loss (c) | dB | 0 | 0 | 0 | 0 |  | <= 0.5 | model |
+| cal_loss_mismatch (c) | dB |  |  |  |  | 0 | <= 0.5 | model |
 | idd | mA | 18.458 |  |  |  |  | <= 26 | extracted IP |
 | idd_estimate | mA | 18.458 |  |  |  |  | <= 13 (stretch) | extracted IP |
-| model_agreement | dB | 0.037017 | 0.02876 | 0.028083 | 0.035707 |  | <= 1 | model |
-| oip3 | dBm | 17.439 | 13.772 | 13.707 | 18.368 |  | >= 10 (stretch) | model |
+| model_agreement (c) | dB | 0.0370 | 0.0288 | 0.0281 | 0.0357 |  | <= 1 | model |
+| oip3 (c) | dBm | 17.44 | 13.77 | 13.71 | 18.37 |  | >= 10 (stretch) | model |
 | bank_span | % | 35.475 | 36.823 | 36.65 | 34.006 |  | >= 20 | extracted IP |
-| selftune_time | us | 1.6004 |  |  |  |  | <= 2 | extracted IP |
-| selftune_loss | dB | 0 |  |  |  |  | <= 0.5 | extracted IP |
-| step | steps | 1 | 1 | 1 | 1 |  | >= 1 | extracted IP |
+| selftune_time (c) | us | 1.6004 |  |  |  |  | <= 2 | extracted IP |
+| selftune_loss (c) | dB | 0 |  |  |  |  | <= 0.5 | extracted IP |
+| step (c) | steps | 1 | 1 | 1 | 1 |  | >= 1 | extracted IP |
 | stability |  | 1.0005 | 1.0006 | 1.0006 | 1.0003 |  | >= 1 | extracted IP |
-| logic_bench | cases | 0 |  |  |  |  | <= 0 | RTL on the model |
+| logic_bench (c) | cases | 0 |  |  |  |  | <= 0 | RTL on the model |
 | flow_violations |  | 0 |  |  |  |  | <= 0 | routed logic |
 | setup_slack | ns | 17.246 |  |  |  |  | >= 0 | routed logic |
 | hold_slack | ns | 0.126 |  |  |  |  | >= 0 | routed logic |
@@ -98,16 +98,16 @@ Every row of the specification and of the project's own configuration, from run 
 | s11_calibrated | dB | -13.704 | -10.68 | -10.778 | -9.8707 |  | <= -8 | extracted IP |
 | s22_calibrated | dB | -8.1142 | -8.7101 | -8.9623 | -9.0098 |  | <= -8 | extracted IP |
 | compression_calibrated | dB | 0.29719 | 0.5194 | 0.53484 | 0.23679 |  | <= 1 | extracted IP |
-| decision_offset | mV | 0.13242 | 0.092891 | 0.22308 | 0.19302 |  | <= 3.5 | extracted IP |
-| decision_offset_mismatch | mV |  |  |  |  | 0.4686 to 3.976 | <= 3.5 | extracted IP |
+| decision_offset (c) | mV | 0.076828 | 0.054828 | 0.069828 | 0.099359 |  | <= 3.5 | extracted IP |
+| decision_offset_mismatch (c) | mV |  |  |  |  | 0.062 to 1.034 | <= 3.5 | extracted IP |
 | bank_monotonic | % | 3.6341 | 3.7561 | 3.7402 | 3.4992 |  | >= 0 | extracted IP |
-| pick_margin | mV | 8.3953 | 11.205 | 9.4606 | 6.4826 |  | >= 5.5 | extracted IP |
+| pick_margin (c) | mV | 8.3971 | 11.186 | 9.4457 | 6.4836 |  | >= 5.5 | extracted IP |
 | best_code |  | 7 | 4 | 4 | 11 |  | >= 4 and <= 11 | extracted IP |
 | compression_slow_bcs | dB |  | 0.60372 | 0.66842 |  |  | <= 1 | extracted IP |
 | op1db_slow_bcs | dBm |  | 1.7013 | 1.374 |  |  | >= 1.2 | extracted IP |
 
 Notes on the table:
-- decision_offset_mismatch misses on one of the 10 seeds (3.98 mV at seed 7 against 3.5 mV). It stands in signoff/pending, with three attempts recorded, and is discussed under Decision offset and mismatch and Not met below.
+- decision_offset_mismatch is met since the comparator was resized (Decision offset and mismatch, below). The row has left signoff/pending, and the records of its three earlier attempts stay in doc/attempts/.
 - idd_estimate is a stretch row (the specification's estimate of 13 mA), missed at 18.46 mA. It gates nothing.
 - The calibration loss on the model is 0 at every corner, and on transistors at tt the whole circuit holds the best code.
 - The model's OIP3 is taken at -22 dBm a tone. With the Rapp curve fitted to the transistors (smoothness 1.4 to 1.6) the third-order product is not cubic at low levels, so the figure depends on the level.
@@ -134,22 +134,28 @@ The supply current with the tone applied is 18.46 mA at tt (run 9a5c079, extract
 
 ## Decision offset and mismatch
 
-The comparator is used untrimmed. Its offset at VB - VA includes the two sampling paths: F is the comparator's flip point on held levels and S the residual that both paths leave when they sample the same detector output, so the offset is F - S. The offset bench simulates the bias and the detector and comparator, all extracted. The model bench measures the offset again with a shorter search, fits the model to that seed and runs the calibration on it. The 10 fixed seeds at tt, run 9a5c079:
+The comparator is used untrimmed. Its offset at VB - VA includes the two sampling paths: F is the comparator's flip point on held levels and S the residual that both paths leave when they sample the same detector output, so the offset is F - S. The offset bench simulates the bias and the detector and comparator, all extracted. It presets the SR latch, reads CMP 31 ns after CCLK as the logic does, and runs the final bracket, widened by 5 uV, from both latch states. The model bench measures the offset again with a shorter search, fits the model to that seed and runs the calibration on it.
 
-| seed | F (mV) | S (mV) | F - S (mV) | offset in the model (mV) | code held on the model | loss on the model (dB) |
-|---|---|---|---|---|---|---|
-| 1 | 1.768 | -0.394 | 2.162 | 2.149 | 6 | 0.0478 |
-| 2 | 1.826 | -0.106 | 1.932 | 1.936 | 6 | 0.0486 |
-| 3 | 2.275 | -0.303 | 2.578 | 2.607 | 6 | 0.0491 |
-| 4 | 2.354 | -0.241 | 2.595 | 2.625 | 6 | 0.0458 |
-| 5 | 0.557 | 0.088 | 0.469 | 0.499 | 7 | 0.0000 |
-| 6 | 2.510 | 0.197 | 2.313 | 2.349 | 6 | 0.0485 |
-| 7 | 3.506 | -0.470 | 3.976 | 4.029 | 6 | 0.0483 |
-| 8 | 0.771 | -0.262 | 1.033 | 0.997 | 7 | 0.0000 |
-| 9 | -1.006 | -0.326 | -0.680 | -0.656 | 7 | 0.0000 |
-| 10 | -2.432 | 0.185 | -2.617 | -2.643 | 8 | 0.0706 |
+The comparator's tail is weak (4u/0.7u), so its 60u/1.5u input pair integrates at a low overdrive and builds gain before the latch takes over. The latch (pMOS 16u/0.2u, nMOS 8u/1u) and the output inverters' pMOS (4u/0.26u) were sized against their mismatch terms. The figures of this section come from `signoff sim signoff/parlo.toml offset`, `model` and `pick` on commit 95b3e86, extracted, unless they say otherwise.
 
-Seed 7 reads 3.98 mV, over the 3.5 mV of the project's own row, and the other nine reach 2.62 mV (sigma 1.90 mV about a mean of 1.38 mV). Without mismatch the drawn detector and comparator read 0.09 to 0.22 mV at the four corners, the layout's own share, against the 0.5 mV budget. The smallest pick margin is 6.48 mV (ff_cold, no mismatch), 2.5 mV over the worst seed. On every seed the model calibrates to within 0.071 dB of its best code.
+| figure | tt | ss_cold | ss_hot | ff_cold | limit |
+|---|---|---|---|---|---|
+| decision time on 0.02 mV or less (ns) | 7.7 | 9.4 | 11.4 | 5.5 | 31 |
+| held VB - VA left by one decision (mV) | 0.027 | 0.012 | 0.214 | 0.030 | 0.5 |
+
+The offset without mismatch (the row decision_offset above) is the layout's own share. Its 0.5 mV budget is a row of the core's configuration, as are the decision time and what one decision leaves on the held levels. The 10 fixed seeds at tt read:
+
+| seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| F - S (mV) | +0.289 | +0.717 | +0.562 | -0.874 | +0.062 | -0.387 | +0.260 | -0.339 | +1.034 | -0.301 |
+
+The worst is 1.03 mV at seed 9, against 3.5 mV in the row decision_offset_mismatch. The model bench measures -0.867 to 1.019 mV on these seeds, holds code 7 on every one and loses 0 dB.
+
+The 10 seeds are the first 10 of 40 that `make offset-budget` ran on commit 95b3e86. The 40 have a mean of -0.014 mV and a sigma of 0.636 mV about the offset without mismatch, and the table of one-sigma terms of every device predicts 0.755 mV. Before the resize the table predicted 1.822 mV, the 40 seeds gave 2.020 mV, and the worst of them read -4.843 mV.
+
+The pick margin must be at least twice the worst of the 10 seeds plus the corner's offset without mismatch less tt's. That rule asks 2.07, 2.05, 2.06 and 2.09 mV at tt, ss_cold, ss_hot and ff_cold, against margins of 8.40, 11.19, 9.45 and 6.48 mV. The rule stays under the 5.5 mV limit of the row pick_margin, so that limit stands.
+
+The same model bench run also took the 10 seeds at the other three corners, which CI does not run. At the slow corners the model's offsets spread wider, from -1.16 to 2.55 mV at ss_cold and from -1.66 to 3.05 mV at ss_hot, where the pick margins are 11.19 and 9.45 mV. There the codes held were 3 to 5, and the largest loss was 0.073 dB (ss_cold).
 
 ## Envelope model
 
@@ -160,6 +166,8 @@ model/parlo_env.va is a continuous-time envelope model. Its gain against code fo
 - the detector's held level at four T amplitudes,
 - the sampling switch's admittances,
 - the offset, F - S.
+
+The fitted parameters below are those of run 9a5c079, before the comparator was resized. The detector's terms are taken on VA, which the comparator's input pair loads. The model bench of commit 95b3e86 fits kdet of 0.492, 0.474, 0.476 and 0.498 and taudet of 8.8, 11.4, 11.8 and 6.6 ns at tt, ss_cold, ss_hot and ff_cold, within 0.002 and 0.3 ns of the table, and the tank and compression terms within 0.1%.
 
 | fitted parameter | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -179,7 +187,7 @@ Each model bench run took 71 to 101 CPU s in run 9a5c079, of which the model's o
 
 ## Calibration logic
 
-rtl/cal_search.sv is one synthesisable module. Its Icarus testbench (130 cases, any unknown output a failure) and the logic bench, which runs it against the model at every peak position from 0 to 15 with comparator offsets of -3, 0 and +3 mV and at the 1 dB compression point with the peak at code 8, report no failure in run 9a5c079.
+rtl/cal_search.sv is one synthesisable module. Its Icarus testbench (130 cases, any unknown output a failure) and the logic bench report no failure (`signoff sim signoff/parlo.toml logic` on commit debd582, 9.4 CPU s). The logic bench runs the RTL against the model, with the parameters fitted to the drawn IP at tt, at every peak position from 0 to 15 and at the 1 dB compression point with the peak at code 8. Each case is run with comparator offsets of -2, 0 and +2 mV, the worst of the 10 seeds rounded up to the next millivolt. Every case holds a code within one of its peak, and DONE comes 1.6003 us after EN in every run.
 
 The kit's stock OpenROAD flow takes it to a routed block, timed at each corner alone with a 5% derate on the flow's SPEF (run 9a5c079):
 
@@ -206,9 +214,9 @@ Every analog block is drawn from the kit's PCells by a short script a block, and
 | outstage | 182.3 x 80.2 | M2 and M2c on one diffusion, Cc, Cd, Cs and Cp, folded Rg |
 | capbank | 118.5 x 95.9 | 6 x 6 array of unit cmims with a ring of dummies, switches scaled with their caps, folded hold and mid-rail resistors |
 | peakdet | 137.8 x 54.1 | CA and CB as A B B A halves between dummies and grounded shields, SA and SB mirrored, CC at the T pin |
-| comparator | 58.9 x 50.3 | input pair A B B A with dummies, latch and precharge mirrored about one axis |
+| comparator | 69.5 x 52.3 | input pair A B B A with dummies, latch and precharge mirrored about one axis |
 
-The comparator's X and Y carry 17.062 and 17.032 fF of wiring, and OA and OB 13.734 and 13.735 fF (Magic's extraction). The blocks are not yet assembled into one top cell, so the straps between them (T, D1, VA and VB, the bias lines) are estimated in ip/parlo.sp.
+The comparator's X and Y carry 19.995 and 19.963 fF of wiring, and OA and OB 18.556 and 18.557 fF (Magic's extraction of the resized comparator, commit 95b3e86). The blocks are not yet assembled into one top cell, so the straps between them (T, D1, VA and VB, the bias lines) are estimated in ip/parlo.sp.
 
 | bias | instage | outstage |
 |---|---|---|
@@ -220,8 +228,6 @@ The comparator's X and Y carry 17.062 and 17.032 fF of wiring, and OA and OB 13.
 
 ## Not met
 
-- The decision offset on the 10 fixed seeds (decision_offset_mismatch, a row of the project's own) reaches 3.98 mV at seed 7 against 3.5 mV. Every other seed is under 2.7 mV, and every pick pair is still picked right at every corner with 2.5 mV to spare over that seed. A held level raised toward the first cut's and larger comparator pairs did not bring the worst seed under 3.5 mV. The three attempts are recorded in doc/attempts/, and the row stands in signoff/pending, which signoff prints as unmet and out of reach.
-- The smallest pick margin (6.48 mV, ff_cold) is over the worst seed's offset but not twice it, which the plan's budget asks.
 - The supply current of 18.46 mA misses the specification's estimate of 13 mA (a stretch row).
 - S21 sits above the 12.5 to 14.5 dB that the plan set to keep the calibration tone out of compression at three corners. The tone is 0.44 to 0.89 dB into compression.
 - Noise is not simulated. ngspice has no periodic noise analysis, and no row of the specification asks for it.

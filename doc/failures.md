@@ -129,3 +129,15 @@ With the fault applied, the held level settled with 41 ns on a 62.5 ns trace, an
 
 ## Bias deck loaded with stale copies of the blocks
 The bias settling deck first loaded the bias outputs with kit devices copied from the input stage, the output stage and the detector. The copies kept the detector's 50 fF coupling capacitor and 21 kohm bleed after the detector changed, and Cc was kept in step by hand. The deck now instantiates the drawn blocks with their coils. The settling figure rose from 0.006% to 0.097% at ss_hot, still far under 1%.
+
+## Offset bench decided on the latch's starting state
+The offset bench read CMP 3.5 ns after CCLK, from an SR latch in its operating-point state, so a trial close to F could read that state. Reading 31 ns after CCLK, as the logic does, moved the offset at ss_hot from 0.223 to 0.107 mV and the 10 seeds by 0.08 mV at most. The bench now presets the latch and runs its final bracket from both states.
+
+## A bracket end microvolts from F split by the latch's state
+The first contribution table stopped on the threshold term of XM4: at -0.48828 mV, 0.7 uV above F, the trial preset low read high and the trial preset high read low. Tighter tolerances (reltol 1e-6, vntol 1 nV) gave the same split, and a 0.5 uV change of the common level moved it, so within a microvolt or so of F the decision follows the preset state and the held levels' last microvolt. The final bracket is widened by 5 uV before it is run from both states, and each term's failure is now reported with the others instead of ending the table.
+
+## A longer pMOS latch moved the offset onto the nMOS latch
+With the weaker tail, XM3 and XM4 at 0.4 um in place of 0.2 um cut their own threshold term from 0.33 to 0.25 mV, but the threshold term of XM5 rose from 0.18 to 0.39 mV, and the partial table on the schematic grew from 1.06 to 1.16 mV. XM3 and XM4 were widened to 16 um at 0.2 um instead, and XM5 and XM6 went from 4u/0.52u to 8u/1u.
+
+## Decision offset set by lengths and the latch, not by the pair's threshold
+The three recorded attempts (doc/attempts/) raised the held level and enlarged the comparator's pairs. The contribution table showed why they could not work: the input pair's length term (0.86 mV a device) and the pMOS latch's threshold term (0.61 mV) led, and the pair's threshold term was only 0.29 mV. The 24 um tail switch let the pair integrate at about 0.4 V of overdrive, which turned the kit's fixed 2 nm length sigma into a large current error and left the latch little gain to hide behind. A 4u/0.7u tail, a 1.5 um pair and larger latch and output devices took the predicted sigma from 1.82 to 0.755 mV, and the worst of the 10 seeds from 3.97 to 1.03 mV.

@@ -28,24 +28,123 @@ The rows of core.toml run on the joined extraction of each block (pre_layout=1),
 
 ## Decision offset
 
-The offset bench (benches/offset.py) simulates the bias and the detector and comparator as wired in ip/parlo.sp (sense), all extracted, with T driven at 0.75 V peak through 90 ohm. It finds the comparator's flip point F by an 11-trial bisection on levels held on CA and CB, and the residual S that the two sampling paths leave on VB - VA when both sample the same detector output. The offset at VB - VA is F - S. The 10 fixed seeds at tt, from run 9a5c079:
+### The bench
 
-| seed | F (mV) | S (mV) | F - S (mV) | offset in the model (mV) | code held on the model | loss on the model (dB) |
-|---|---|---|---|---|---|---|
-| 1 | 1.768 | -0.394 | 2.162 | 2.149 | 6 | 0.0478 |
-| 2 | 1.826 | -0.106 | 1.932 | 1.936 | 6 | 0.0486 |
-| 3 | 2.275 | -0.303 | 2.578 | 2.607 | 6 | 0.0491 |
-| 4 | 2.354 | -0.241 | 2.595 | 2.625 | 6 | 0.0458 |
-| 5 | 0.557 | 0.088 | 0.469 | 0.499 | 7 | 0.0000 |
-| 6 | 2.510 | 0.197 | 2.313 | 2.349 | 6 | 0.0485 |
-| 7 | 3.506 | -0.470 | 3.976 | 4.029 | 6 | 0.0483 |
-| 8 | 0.771 | -0.262 | 1.033 | 0.997 | 7 | 0.0000 |
-| 9 | -1.006 | -0.326 | -0.680 | -0.656 | 7 | 0.0000 |
-| 10 | -2.432 | 0.185 | -2.617 | -2.643 | 8 | 0.0706 |
+The offset bench (benches/offset.py) simulates the bias and the detector and comparator as wired in ip/parlo.sp (sense), all extracted, with T driven at 0.75 V peak through 90 ohm. The offset at VB - VA is F - S, where F is the comparator's flip point and S the residual that the two sampling paths leave on VB - VA when both sample the same detector output in one compare step.
 
-Seed 7 reads 3.98 mV, over the 3.5 mV of the row decision_offset_mismatch, and the other nine lie from 0.47 to 2.62 mV in magnitude (sigma 1.90 mV about a mean of 1.38 mV over the 10). Without mismatch the drawn detector and comparator read 0.09 to 0.22 mV. The seeds drew anew once the detector was drawn, because CA and CB became four cmims and every later device took other draws, so these are new samples of the same statistics and not the first cut's seeds. The first cut's 10 seeds on the schematic reached 2.23 mV (sigma 1.26 mV), and the schematic of commit 4ab72eb, whose circuits are these, reaches 3.79 mV (seed 4). A held level raised back toward the first cut's and larger comparator pairs did not bring the worst seed under 3.5 mV (doc/attempts/), so the row stands in signoff/pending as out of reach, with its best figure. The smallest pick margin, 6.48 mV at ff_cold without mismatch, is 2.5 mV over the worst seed. The model bench, fitted to each seed, holds codes 6 to 8 and loses 0.071 dB at most (row cal_loss_mismatch).
+- F comes from an 11-trial bisection on levels held on CA and CB. Each trial starts from an operating point with the SR latch preset low, raises CCLK at 2 ns and reads CMP 31 ns later, on the edge where the logic reads it. The tone is off during the trials, because with SA and SB open it reaches VA and VB only through the switches' overlap (under a microvolt) and its cycles would set every trial's time step.
+- The final bracket, widened by 5 uV on each side, is then run with the latch preset low and preset high. A level whose decision depends on the starting state fails the bench (meas/offset.py, tests/test_meas_offset.py). Within a few microvolts of F the decision did move with the preset state and with the held levels' last microvolt, and one term of the first contribution table failed on it (doc/failures.md), so the bracket's ends are kept 5 uV clear of the last bisection step. A latch that reads its starting state moves every decision within about 0.2 mV of F, so the check still catches it.
+- At the bracket's ends the bench prints the time from CCLK until CMP stays within a tenth of VDD of its rail (`decision_ns`), the largest swing of the held VB - VA while CCLK is high (`kick_peak_mv`) and what is left of it 3 ns after CCLK falls (`kick_mv`).
 
-### Further runs
+Before any circuit change, the bench was run on the circuits of commit 2df2509 (those of run 9a5c079) at every corner (`signoff sim ... offset`) and on the 10 seeds (the first 10 of the 40-seed run below, `make offset-budget` with the bench of commit 8b29482). The old bench read CMP 3.5 ns after CCLK from the operating point's latch state:
+
+| run | F - S, old bench (run 9a5c079) (mV) | F - S, new bench (mV) | old less new (mV) |
+|---|---|---|---|
+| tt | 0.132 | 0.132 | 0.000 |
+| ss_cold | 0.093 | 0.094 | -0.001 |
+| ss_hot | 0.223 | 0.107 | 0.116 |
+| ff_cold | 0.193 | 0.193 | 0.000 |
+| seed 1 | 2.162 | 2.160 | 0.002 |
+| seed 2 | 1.932 | 1.898 | 0.034 |
+| seed 3 | 2.578 | 2.557 | 0.021 |
+| seed 4 | 2.595 | 2.573 | 0.022 |
+| seed 5 | 0.469 | 0.448 | 0.021 |
+| seed 6 | 2.313 | 2.230 | 0.083 |
+| seed 7 | 3.976 | 3.974 | 0.002 |
+| seed 8 | 1.033 | 1.035 | -0.002 |
+| seed 9 | -0.680 | -0.680 | 0.000 |
+| seed 10 | -2.617 | -2.617 | 0.000 |
+
+The old reading was off by 0.12 mV at most (ss_hot), and by 0.08 mV at most on the seeds, so the old bench did not cause the missed seed.
+
+### Where the offset comes from
+
+`make offset-budget` runs the offset bench at tt on the extracted detector and comparator with one parameter of one device moved by one sigma of the kit's mismatch model at a time, then 40 seeds (benches/offset_budget.py, benches/offset_summary.py, benches/offset_budget.toml, outside CI). The threshold and mobility terms move delvto and factuo directly, through a copy of the kit's sg13_lv subcircuits that the bench writes into its run folder from the kit's own model file, with both as parameters. The length and width terms move l by 2 nm and w by 4 nm. The sigmas are read from the kit's mismatch files: 3.9 and 2.2 mV um on the threshold of sg13_lv_nmos and sg13_lv_pmos, 0.5% and 0.33% um on the mobility, and 1% um on the area of a cmim. Every device of the comparator and the detector is moved, both devices of every pair, and CA and CB's four cmims. The comparator's devices that cannot reach VA or VB while CA and CB sample take the nominal run's held levels and skip the sampling run. The root sum of squares of the terms is the predicted sigma. The bisection resolves F to about 0.02 mV, so terms of that size are the bench's resolution, not the device's.
+
+The terms over 0.05 mV in either run, one sigma each, before the resize (circuits of commit 2df2509) and after it (commit 95b3e86):
+
+| term | before (mV) | after (mV) |
+|---|---|---|
+| XM1 length (input pair) | +0.858 | +0.291 |
+| XM2 length | -0.837 | -0.291 |
+| XM3 threshold (pMOS latch) | +0.606 | +0.195 |
+| XM4 threshold | -0.606 | -0.195 |
+| XM3 length | +0.430 | +0.098 |
+| XM4 length | -0.410 | -0.078 |
+| XM6 threshold (nMOS latch) | +0.332 | +0.117 |
+| XM5 threshold | -0.312 | -0.117 |
+| XIAP length (output inverter) | +0.312 | +0.059 |
+| XIBP length | -0.293 | -0.059 |
+| XM1 threshold | +0.294 | +0.233 |
+| XM2 threshold | -0.272 | -0.234 |
+| XSB threshold (sampling switch) | +0.233 | +0.259 |
+| XSA threshold | -0.232 | -0.259 |
+| XM2 mobility | +0.118 | +0.059 |
+| XM6 length | +0.117 | +0.059 |
+| XM4 mobility | +0.117 | +0.020 |
+| XM1 mobility | -0.116 | -0.039 |
+| XP1 threshold (precharge of X) | +0.098 | -0.020 |
+| XP2 threshold | -0.098 | +0.020 |
+| XM3 mobility | -0.098 | -0.020 |
+| XM5 length | -0.098 | -0.039 |
+| XP3 threshold (precharge of OA) | +0.078 | +0.020 |
+| XSA mobility | +0.064 | +0.070 |
+| XSB mobility | -0.062 | -0.070 |
+| XP4 threshold | -0.059 | +0.000 |
+| XM5 mobility | +0.059 | +0.020 |
+| XM6 mobility | -0.059 | -0.020 |
+| the other 104 terms, root sum of squares | 0.133 | 0.093 |
+| predicted sigma | 1.822 | 0.755 |
+
+| 40 seeds at tt | before | after |
+|---|---|---|
+| F - S without mismatch (mV) | 0.132 | 0.077 |
+| mean (mV) | 0.242 | -0.014 |
+| sigma about the offset without mismatch (mV) | 2.020 | 0.636 |
+| prediction against that sigma | -10% | +19% |
+| worst seed (mV) | -4.843 | -1.267 |
+
+Both tables agree with their seeds: the prediction lies within 25% of the seeds' sigma and the mean within 0.5 mV of the offset without mismatch, so no term is missing. The 10 seeds of the last CI run, with a mean of 1.38 mV and 8 of 10 positive, were a chance draw. Terms of the tail, the clock inverter, the detector's follower and reset and the SR latch read 0.02 mV or less, as the circuit's symmetry makes them.
+
+The length of the input pair, the threshold of the pMOS latch and the output inverters' pMOS length carried two thirds of the variance. The kit's 2 nm length sigma gives each a fixed fraction of its current, which reaches the input through the pair's overdrive and through the gain that the pair has built before the latch takes over. With the 24 um tail switch the pair integrated at about 0.4 V of overdrive. The resize:
+
+| device | before | after | reason |
+|---|---|---|---|
+| XMT (tail) | 24u/0.13u | 4u/0.7u | weak, so the pair integrates at lower overdrive and builds more gain before the latch |
+| XM1, XM2 (pair) | 60u/1.1u | 60u/1.5u | length term |
+| XM3, XM4 (pMOS latch) | 8u/0.2u | 16u/0.2u | threshold term; a longer L moved the offset onto XM5 and XM6 (doc/failures.md) |
+| XM5, XM6 (nMOS latch) | 4u/0.52u | 8u/1u | threshold term |
+| XIAP, XIBP (output inverters) | 4u/0.13u | 4u/0.26u | length term |
+
+The sizes were chosen on the schematic from partial tables of one device of each pair (OFFSET_BUDGET_ONLY), which read about a fifth lower than the extracted tables, and then checked by the whole table on the redrawn, extracted comparator. The sampling switches now carry the largest single term. Their threshold mismatch sets their charge injection, which grows with their area, so they stay at 0.5u/0.13u.
+
+The integration is sensitive to the wiring of the inner nets: 1 fF at X moves F - S by 3.40 mV before the resize and 1.37 mV after it, 1 fF at OA by 2.68 and 0.63 mV. The rows xy_unbalance and oab_unbalance in core.toml hold the unbalance that costs 0.25 mV, 0.18 fF and 0.4 fF. The drawn comparator has 0.032 fF and 0.0006 fF.
+
+### After the resize
+
+From `signoff sim signoff/parlo.toml offset` on commit 95b3e86, every block extracted:
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| F - S without mismatch (mV) | 0.077 | 0.055 | 0.070 | 0.099 |
+| decision time on 0.02 mV (ns) | 7.7 | 9.4 | 11.4 | 5.5 |
+| held VB - VA after one decision (mV) | 0.027 | 0.012 | 0.214 | 0.030 |
+| largest swing while CCLK is high (mV) | 22.5 | 19.2 | 17.9 | 27.6 |
+
+The swing while CCLK is high is the regenerating X and Y coupled back through the pair's gate-drain capacitance. It comes after the decision and is gone once the comparator resets, and the next compare samples CA and CB anew.
+
+The 10 fixed seeds at tt (the first 10 of the 40 above) read +0.289, +0.717, +0.562, -0.874, +0.062, -0.387, +0.260, -0.339, +1.034 and -0.301 mV, the worst 1.03 mV at seed 9, against 3.2 mV budgeted and 3.5 mV in the row decision_offset_mismatch.
+
+The pick margin must be at least twice the worst seed plus the corner's offset without mismatch less tt's. With pick on commit 95b3e86:
+
+| corner | pick margin (mV) | twice the worst seed plus the corner's shift (mV) |
+|---|---|---|
+| tt | 8.40 | 2.07 |
+| ss_cold | 11.19 | 2.05 |
+| ss_hot | 9.45 | 2.06 |
+| ff_cold | 6.48 | 2.09 |
+
+The rule's sum stays under 5.5 mV, so the row pick_margin keeps its limit.
 
 ## Model bench
 
@@ -68,7 +167,7 @@ From run 9a5c079, every block extracted:
 | kdet (V/V) | 0.491 | 0.473 | 0.476 | 0.498 |
 | taudet, taurst (ns) | 8.6, 1.4 | 11.1, 2.2 | 11.6, 2.3 | 6.4, 0.8 |
 
-On the 10 seeds at tt err_db is 0.036 to 0.038 dB, and the codes held and the losses are in the offset table above. The offset that the model bench measures with its shorter search lies within 0.06 mV of the offset bench's on every seed.
+On the 10 seeds at tt (model bench on commit 95b3e86) err_db is 0.036 to 0.038 dB, the model holds code 7 on every seed and loses nothing, and the offset that it measures with its shorter search lies within 0.05 mV of the offset bench's on every seed. That run also took the 10 seeds at the other three corners, which CI does not. There the model's offsets reach 2.55 mV at ss_cold and 3.05 mV at ss_hot (sigma 1.41 and 1.82 mV), against a sigma of 0.59 mV at tt and 0.62 mV at ff_cold, the codes held lie from 3 to 5 at the slow corners, and the largest loss is 0.073 dB (ss_cold). The pick margin there is 11.19 and 9.45 mV. The contribution table runs at tt only, so the slow corners' larger spread is not broken down into terms.
 
 - gsw comes out negative at every corner. The capacitance from the resonance with Lt is not exactly the bank's at the carrier, and gsw takes up the difference.
 - The model holds one reset level for the detector, taken at the tone's amplitude, although on transistors the reset level rises with the tone.
@@ -97,17 +196,17 @@ ngspice CPU seconds of each part in run 9a5c079, with other benches sharing the 
 
 ## Logic bench
 
-The logic bench (benches/logic.py) runs cal_search in d_cosim against the envelope model (model/parlo_env.va) with fixed typical parameters, so that it judges the search and not a fit. The parameters are those of the extracted core at tt before every block was drawn: S21 of 16.0 dB at the peak, a loaded Q of 3, a bank step of 4.7% of the 2.30 pF tank, OP1dB near 5 dBm and a detector scale of 280 mV per volt at T. They were not refitted to the drawn IP, whose model bench finds 14.5 dB, a loaded Q of 1.7, a step of 5.2% and a detector scale of 490 mV per volt at tt. The peak is moved onto each code from 0 to 15 through c0, and each peak is searched with comparator offsets of -3, 0 and +3 mV at the -12 dBm tone. For R2, peak 8 is searched again with the tone at -9.95 dBm, where the output sits at its 1 dB compression point. A run fails when the code it holds lies more than 2 codes from the peak or DONE comes later than 2 us after EN. The Icarus testbench of cal_search runs last and adds its failed cases, and a missing or unreadable result line counts as a failure.
+The logic bench (benches/logic.py) runs cal_search in d_cosim against the envelope model (model/parlo_env.va) with fixed typical parameters, so that it judges the search and not a fit. The parameters are the model bench's fit of the drawn IP at tt (`signoff sim signoff/parlo.toml model --corner tt` on commit 2df2509), within 0.5% of what run 9a5c079 recorded for q0, c0, the bank step, asat, prapp, kdet and taudet and within 4% for gsw and taurst, which that run gave to two digits. The bank takes the fitted capacitance of each bit. The peak is moved onto each code from 0 to 15 through c0, and each peak is searched with comparator offsets of -2, 0 and +2 mV at the -12 dBm tone, the worst of the 10 seeds (1.03 mV) rounded up to the next millivolt. For R2, peak 8 is searched again with the tone at -9.09 dBm, where the output sits at its 1 dB compression point. A run fails when the code it holds lies more than 2 codes from the peak or DONE comes later than 2 us after EN. The Icarus testbench of cal_search runs last and adds its failed cases, and a missing or unreadable result line counts as a failure.
 
-The logic bench of run 9a5c079 gives failures = 0 in 11 CPU s, the same codes as below. The testbench passes its 130 cases, and DONE comes 1.6003 us after EN in every run. The codes held:
+`signoff sim signoff/parlo.toml logic` on commit debd582 gives failures = 0 in 9.4 CPU s. The testbench passes its 130 cases, and DONE comes 1.6003 us after EN in every run. The codes held:
 
 | offset | peak 0 to 15 | compressed, peak 8 |
 |---|---|---|
-| -3 mV | 0 1 2 3 5 6 7 8 9 10 11 12 13 14 15 15 | 9 |
+| -2 mV | 0 1 2 3 4 5 7 7 9 10 11 12 13 14 15 15 | 9 |
 | 0 | 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 |  |
-| +3 mV | 0 1 2 3 3 4 5 6 7 8 9 10 11 12 12 13 | 7 |
+| +2 mV | 0 1 2 3 4 5 5 7 7 8 9 10 11 12 13 14 | 7 |
 
-From peak 4 up, -3 mV moves the code one up and +3 mV one down. At peaks 14 and 15, +3 mV moves it two down. The bank's step is the smallest share of the tank at high codes, so the pair two codes under the peak differs by less than 3 mV there (2.90 mV for codes 12 and 13 at peak 14). The planted fault (tests/faults/search_lo_mid.patch) makes the bench report 123 failures: 121 testbench cases and peaks 14 and 15 at +3 mV, which land 3 codes low.
+Every case lands within one code of its peak. From peak 8 up, 2 mV moves the code by one, and at peak 7 neither offset moves it. With the parameters of the earlier extracted core and offsets of 3 mV (run 9a5c079) peaks 14 and 15 landed two codes low. With the drawn IP's parameters and offsets of 4 mV (`signoff sim` of this bench on commit 2df2509), five cases landed two codes from the peak and none further.
 
 A calibration run of the model (2.1 us) takes 0.19 CPU s at its 1 ns largest step, and every code and DONE time of the bench is the same at 0.5 ns. The S21 sweep over 16 codes takes 0.02 CPU s. With these parameters the model's OIP3 at the best code is 17.0 dBm at -22 dBm a tone (oip3_dbm's level). The Rapp curve with prapp = 1.5 gives IM3 of fourth order, so OIP3 depends on the level: 20.0 dBm at -28 dBm a tone and 14.1 dBm at -16 dBm.
 
@@ -119,7 +218,7 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 |---|---|---|---|
 | bias_replica_mirror | the mirror branch of the M2 replica loses its four units (bias.sp and bias.py) | s21 | S21 of 4.24, 3.87, 2.35 and 6.30 dB at tt, ss_cold, ss_hot and ff_cold (run 9a5c079) |
 | detector_coupling_vdb | the detector's tank input wired to VDB in the top wiring (parlo.sp, sense) | cal_loss | cal_loss of 2.01, 1.01, 0.92 and 3.25 dB at tt, ss_cold, ss_hot and ff_cold, the model holding code 0 (run 8cab6a0 at tt, ss_hot and ff_cold; signoff sim at ss_cold, where that run's fit stopped on the reset trace) |
-| search_lo_mid | the search sets lo = m in place of m + 1 (cal_search.sv) | logic_bench | 123 failures (run 9a5c079) |
+| search_lo_mid | the search sets lo = m in place of m + 1 (cal_search.sv) | logic_bench | 121 failures, all of them testbench cases (`signoff sim` of the logic bench with the patch on commit debd582; 123 in run 9a5c079 with offsets of 3 mV) |
 | bank_unit_to_bit3 (core) | one unit of bank bit 2 drawn into bit 3 (core.py) | lvs:capbank | LVS mismatch (run 9a5c079) |
 
 ## Crossed corners
