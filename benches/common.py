@@ -443,9 +443,11 @@ def decision_offset(setting, name="offset", step=SAMPLING_STEP, trials=TRIALS, r
     # DECISION TIME AND KICKBACK AT THE BRACKET'S ENDS
     lower, upper = flip - bracket / 2, flip + bracket / 2
     settle, kick, shift = 0.0, 0.0, 0.0
-    for index, (level, _, _) in enumerate(decisions, start=1):
-        if not any(math.isclose(level, end, rel_tol=0, abs_tol=1e-12) for end in (lower, upper)):
-            continue
+    ends = [index for index, (level, _, _) in enumerate(decisions, start=1)
+            if any(math.isclose(level, end, rel_tol=0, abs_tol=1e-12) for end in (lower, upper))]
+    if len(ends) != 4:
+        sys.exit(f"{name}: {len(ends)} trials at the bracket's ends, 4 were run")
+    for index in ends:
         trace = wrdata.read(setting["dir"] / f"trial_{index}.txt", ["v(cmp)", "v(va)", "v(vb)"])
         settle = max(settle, offset.settling_time(trace["time"], trace["v(cmp)"], vdd, CCLK_RISE))
         kick = max(kick, offset.kickback(trace["time"], trace["v(va)"], trace["v(vb)"],
