@@ -144,7 +144,7 @@ The pick margin must be at least twice the worst seed plus the corner's offset w
 | ss_hot | 9.45 | 2.06 |
 | ff_cold | 6.48 | 2.09 |
 
-The rule's sum stays under 5.5 mV, so the row pick_margin keeps its limit.
+The rule's sum stays under 5.5 mV, so the row pick_margin keeps its limit. Pick at ff_cold on the 10 seeds (`signoff sim benches/pick_seeds.toml pick --samples 10`, outside CI) picks both pairs right on every seed with margins of 6.16 to 6.64 mV.
 
 ## Model bench
 
@@ -223,7 +223,7 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 
 ## Crossed corners
 
-Each block's short bench was run at six crossings that the specification's ranges allow and the locked corners leave out (`make crossed JOBS=6`, benches/crossed.toml, outside CI) on the drawn IP. The table is in doc/design_review.rst (Crossed corners). S22 over the calibrated codes misses -8 dB at three crossings (-7.88, -7.68 and -7.94 dB), and the pick margin falls to 4.60 mV at ff, 85 C, 1.08 V with bcs passives, under the 5.5 mV budget. Every pair picks right at every crossing, and OP1dB with bcs passives at the slow corners is 1.37 and 1.70 dBm. These cases are not in CI.
+Each block's short bench was run at six crossings that the specification's ranges allow and the locked corners leave out (`make crossed JOBS=6`, benches/crossed.toml, outside CI) on the drawn IP. The table is in doc/design_review.rst (Crossed corners). S22 over the calibrated codes misses -8 dB at three crossings (-7.88, -7.68 and -7.94 dB), and the pick margin falls to 4.60 mV at ff, 85 C, 1.08 V with bcs passives, under the 5.5 mV budget but over the 2.07 mV that twice the worst seed plus that crossing's offset shift asks. No crossing falls under that sum (run of `make crossed JOBS=6` on commit f3eac41). Every pair picks right at every crossing, and OP1dB with bcs passives at the slow corners is 1.37 and 1.70 dBm. These cases are not in CI.
 
 ## Logic layout
 
