@@ -33,7 +33,7 @@ The comparator's inner nets carry the same wiring on both sides (Magic's extract
 
 ## Results
 
-Every figure below comes from two runs of commit 9a5c079, whose circuits are those of this commit except the comparator, which was resized since (doc/verification.md, Decision offset). The comparator sits behind the open sampling switches and is idle in the two-port, compression, span, stability and supply benches (SA, SB and CCLK held low). The rows that it can move, marked (c), come from `signoff sim signoff/parlo.toml BENCH` runs of commit 95b3e86, extracted and, with `--schematic`, on the schematic. The extracted (ext) figures of the other rows are the whole `signoff run` that `.ci/run` made on a clean clone with an empty HOME on 2026-12-20 (run 9a5c079), with every block extracted (capacitance only, joined fingers, pre_layout=1) and the straps between the blocks estimated in ip/parlo.sp. The schematic (sch) figures are `signoff sim signoff/parlo.toml ... --schematic --samples 0` in the same clone, which simulates every block as schematic with the same estimated straps. Rows marked "own" belong to the project's configuration.
+The extracted (ext) figures come from the whole `signoff run` that `.ci/run` made on a clean clone of commit f649552 with an empty HOME on 2026-12-20 (run f649552), with every block extracted (capacitance only, joined fingers, pre_layout=1) and the straps between the blocks estimated in ip/parlo.sp. The schematic (sch) figures are `signoff sim signoff/parlo.toml ... --schematic --samples 0`, which simulates every block as schematic with the same estimated straps. For the rows that the comparator can move, marked (c), they come from commit 95b3e86, and for the others from commit 9a5c079, whose circuits differ from these only in the comparator. The comparator sits behind the open sampling switches and is idle in the two-port, compression, span, stability and supply benches (SA, SB and CCLK held low), and the extracted figures of those rows are the same in runs 9a5c079 and f649552. Rows marked "own" belong to the project's configuration.
 
 | figure | unit | tt sch | tt ext | ss_cold sch | ss_cold ext | ss_hot sch | ss_hot ext | ff_cold sch | ff_cold ext | limit |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -79,19 +79,19 @@ Notes on the figures:
 
 ### Drawn blocks alone
 
-signoff/core.toml holds one row of the project's own on each drawn block, simulated on the joined extraction (pre_layout=1) at the four corners, from the same `.ci/run` (run 9a5c079) except bias_settle:
+signoff/core.toml holds rows of the project's own on the drawn blocks alone, simulated on the joined extraction (pre_layout=1) at the four corners, from the same `.ci/run` (run f649552):
 
 | row | unit | tt | ss_cold | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
 | tank_span | % | 35.0 | 36.3 | 36.2 | 33.5 | >= 20 |
 | bias_settle | % | 0.033 | 0.076 | 0.097 | 0.008 | <= 1 |
 | instage_s11 | dB | -13.74 | -10.68 | -10.78 | -9.91 | <= -8 |
-| systematic_offset | mV | 0.132 | 0.093 | 0.223 | 0.193 | <= 0.5 |
-| xy_unbalance | fF | 0.030 | 0.030 | 0.030 | 0.030 | <= 0.5 |
-| oab_unbalance | fF | 0.0013 | 0.0013 | 0.0013 | 0.0013 | <= 1 |
-| detector_gain | mV/% | 4.55 | 4.30 | 4.05 | 4.59 | >= 3.5 |
-
-- bias_settle comes from `signoff sim signoff/core.toml bias_enable` at the four corners at commit 00a9255, whose deck loads the bias outputs with the drawn input stage, output stage and detector in place of kit devices copied from them (the copies had kept the detector's old coupling capacitor and bleed). The other rows are run 9a5c079's.
+| systematic_offset | mV | 0.077 | 0.055 | 0.070 | 0.099 | <= 0.5 |
+| decision_time | ns | 7.7 | 9.4 | 11.4 | 5.5 | <= 31 |
+| decision_kickback | mV | 0.027 | 0.012 | 0.214 | 0.030 | <= 0.5 |
+| xy_unbalance | fF | 0.032 | 0.032 | 0.032 | 0.032 | <= 0.18 |
+| oab_unbalance | fF | 0.0006 | 0.0006 | 0.0006 | 0.0006 | <= 0.4 |
+| detector_gain | mV/% | 4.54 | 4.27 | 4.02 | 4.58 | >= 3.5 |
 
 Benches, run times and the model's details are in doc/verification.md.
 

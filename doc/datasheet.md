@@ -2,7 +2,7 @@
 
 Parlo is a self-tuning class-A transmit driver for 2.40 to 2.48 GHz on IHP SG13G2. Two cascoded common-source stages on sg13_lv MOS give 13.9 to 15.6 dB of gain from 50 ohm into 50 ohm on the extracted IP, and the output reaches 0 dBm with at most 0.50 dB of compression. The output tank carries a 4-bit binary cap_cmim bank. After enable, a peak detector, an untrimmed dynamic comparator and a four-step search in SystemVerilog set the bank to the code of largest gain, within 1.60 us, so the spread of the coils and capacitors costs no gain.
 
-The figures below come from the runs of two commits whose circuits differ only in the comparator, which was resized after the first of them to bring its decision offset inside its budget. The figures that the comparator can move (decision offset, pick, step, self-tuning and the model bench) come from `signoff sim signoff/parlo.toml BENCH` runs of commit 95b3e86, and the logic bench from the same command on commit debd582. The comparator sits behind the open sampling switches and is idle in the two-port, compression, span, stability and supply benches, so every other figure comes from the whole `signoff run` that `.ci/run` made on a clean clone of commit 9a5c079 with an empty HOME (run 9a5c079). In both, every analog block is simulated from its extracted layout (capacitance only, gate fingers joined, the kit's estimate of the gate-to-contact capacitance kept with pre_layout=1), and the straps between the blocks are estimated. The model rows run the Verilog-A envelope model, fitted in the same run at the same corner and seed. The logic bench runs the RTL against the model with fixed parameters, and the flow rows come from the kit's stock OpenROAD flow.
+The figures below come from the runs of two commits whose circuits differ only in the comparator, which was resized after the first of them to bring its decision offset inside its budget. The figures that the comparator can move (decision offset, pick, step, self-tuning and the model bench) come from `signoff sim signoff/parlo.toml BENCH` runs of commit 95b3e86, and the logic bench from the same command on commit debd582. The comparator sits behind the open sampling switches and is idle in the two-port, compression, span, stability and supply benches, so every other figure comes from the whole `signoff run` that `.ci/run` made on a clean clone of commit 9a5c079 with an empty HOME (run 9a5c079). The whole `.ci/run` on a clean clone of commit f649552 (run f649552), with these circuits, gave every row of the table below the same figure to the digits shown. In all of them, every analog block is simulated from its extracted layout (capacitance only, gate fingers joined, the kit's estimate of the gate-to-contact capacitance kept with pre_layout=1), and the straps between the blocks are estimated. The model rows run the Verilog-A envelope model, fitted in the same run at the same corner and seed. The logic bench runs the RTL against the model with fixed parameters, and the flow rows come from the kit's stock OpenROAD flow.
 
 ## Operation
 

@@ -21,10 +21,10 @@ The pick margin moved by 0.33 mV at tt, which we accept for the halved run time.
 
 ### Drawn blocks alone
 
-The rows of core.toml run on the joined extraction of each block (pre_layout=1), and their table is in the README. Two of them are read as follows (run 9a5c079):
+The rows of core.toml run on the joined extraction of each block (pre_layout=1), and their table is in the README. Two of them are read as follows (run f649552):
 
 - The detector's gain is the held difference at VB - VA for a tone 1% larger at T, with the drawn bias and comparator around it. The pick pairs differ by 1 to 2% of T's amplitude.
-- The systematic offset is the offset bench's F - S on the drawn detector and comparator without mismatch, so it is the layout's own share. X and Y differ by 0.030 fF and OA and OB by 0.001 fF.
+- The systematic offset is the offset bench's F - S on the drawn detector and comparator without mismatch, so it is the layout's own share. X and Y differ by 0.032 fF and OA and OB by 0.0006 fF.
 
 ## Decision offset
 
@@ -216,10 +216,10 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 
 | fault | slip | row | figure with the fault |
 |---|---|---|---|
-| bias_replica_mirror | the mirror branch of the M2 replica loses its four units (bias.sp and bias.py) | s21 | S21 of 4.24, 3.87, 2.35 and 6.30 dB at tt, ss_cold, ss_hot and ff_cold (run 9a5c079) |
-| detector_coupling_vdb | the detector's tank input wired to VDB in the top wiring (parlo.sp, sense) | cal_loss | cal_loss of 2.01, 1.01, 0.92 and 3.25 dB at tt, ss_cold, ss_hot and ff_cold, the model holding code 0 (run 8cab6a0 at tt, ss_hot and ff_cold; signoff sim at ss_cold, where that run's fit stopped on the reset trace) |
-| search_lo_mid | the search sets lo = m in place of m + 1 (cal_search.sv) | logic_bench | 121 failures, all of them testbench cases (`signoff sim` of the logic bench with the patch on commit debd582; 123 in run 9a5c079 with offsets of 3 mV) |
-| bank_unit_to_bit3 (core) | one unit of bank bit 2 drawn into bit 3 (core.py) | lvs:capbank | LVS mismatch (run 9a5c079) |
+| bias_replica_mirror | the mirror branch of the M2 replica loses its four units (bias.sp and bias.py) | s21 | S21 of 4.24, 3.87, 2.35 and 6.30 dB at tt, ss_cold, ss_hot and ff_cold (run f649552) |
+| detector_coupling_vdb | the detector's tank input wired to VDB in the top wiring (parlo.sp, sense) | cal_loss | cal_loss of 2.01, 1.01, 0.92 and 3.25 dB at tt, ss_cold, ss_hot and ff_cold, the model holding code 0 (run f649552) |
+| search_lo_mid | the search sets lo = m in place of m + 1 (cal_search.sv) | logic_bench | 121 failures, all of them testbench cases (run f649552; 123 in run 9a5c079 with offsets of 3 mV) |
+| bank_unit_to_bit3 (core) | one unit of bank bit 2 drawn into bit 3 (core.py) | lvs:capbank | LVS mismatch (run f649552) |
 
 ## Crossed corners
 
@@ -248,24 +248,26 @@ The worst setup path runs from CMP into the search bounds, and the worst hold pa
 
 ## Run time
 
-Every bench runs one ngspice process at a time on one thread. The seconds below are the CPU seconds that each bench prints (`# cpu_s`, ngspice's for the simulation benches, OpenROAD's and KLayout's for flow), from the whole `.ci/run` on a clean clone of commit 9a5c079 with an empty HOME (run 9a5c079), with up to eight benches sharing the 8 cores of this machine. That run took 24.6 minutes. The benches take 101.6 CPU minutes, the three planted faults of parlo.toml 3.2 minutes of wall time (the bias fault redraws and re-extracts the cells and reruns sparam, the detector fault reruns the model bench at four corners), and signoff/core.toml (DRC, LVS, extraction, seven rows and the layout fault) about a minute and a half. A 2-core machine therefore needs about an hour. The longest bench run is selftune at 824 CPU s.
+Every bench runs one ngspice process at a time on one thread. The seconds below are the CPU seconds that each bench prints (`# cpu_s`, ngspice's for the simulation benches, OpenROAD's and KLayout's for flow), from the whole `.ci/run` on a clean clone of commit f649552 with an empty HOME (run f649552), with up to eight benches sharing the 8 cores of this machine. That run took 19.8 minutes and 102.4 CPU minutes in all (`time`, user and system). The benches of parlo.toml take 91.1 CPU minutes, its three planted faults 114 s of wall time (the bias fault redraws and re-extracts the cells and reruns sparam, the detector fault reruns the model bench at four corners), and signoff/core.toml (DRC, LVS, extraction, nine rows and the layout fault) about 75 s, of which its offset bench takes 178 CPU s. A 2-core machine therefore needs about 55 minutes. The longest bench run is selftune at 627 CPU s.
 
 | bench | tt | ss_cold | ss_hot | ff_cold | 10 seeds at tt | total |
 |---|---|---|---|---|---|---|
-| sparam | 8 | 8 | 5 | 7 |  | 28 |
-| stab | 10 | 7 | 8 | 7 |  | 32 |
-| span | 13 | 10 | 9 | 10 |  | 42 |
-| supply | 30 |  |  |  |  | 30 |
-| comp | 182 | 234 | 227 | 187 |  | 831 |
-| pick | 245 | 229 | 252 | 240 |  | 967 |
-| offset | 52 | 56 | 52 | 47 | 469 | 676 |
-| step | 332 | 323 | 323 | 343 |  | 1320 |
-| selftune | 824 |  |  |  |  | 824 |
-| model | 71 | 82 | 79 | 79 | 841 | 1152 |
-| logic | 11 |  |  |  |  | 11 |
-| flow | 180 |  |  |  |  | 180 |
+| sparam | 8 | 5 | 6 | 6 |  | 24 |
+| stab | 8 | 6 | 7 | 8 |  | 29 |
+| span | 6 | 7 | 8 | 8 |  | 29 |
+| supply | 17 |  |  |  |  | 17 |
+| comp | 174 | 223 | 196 | 160 |  | 752 |
+| pick | 214 | 202 | 226 | 219 |  | 861 |
+| offset | 50 | 50 | 52 | 60 | 478 | 690 |
+| step | 301 | 291 | 307 | 298 |  | 1198 |
+| selftune | 627 |  |  |  |  | 627 |
+| model | 90 | 85 | 81 | 86 | 737 | 1079 |
+| logic | 10 |  |  |  |  | 10 |
+| flow | 148 |  |  |  |  | 148 |
 
-Against the run of commit 84b5651 (76 CPU minutes, extracted output stage and bank, the rest as schematic), step grew from about 205 to 330 CPU s a corner and selftune from 552 to 824 CPU s. The cause was not isolated. A 100 ns transient of the whole circuit with the tone at tt (supply deck stretched to 100 ns, best code), the three netlists run side by side, on the circuits of commit ae4ad3f, which are those of this commit:
+The offset bench's trials now run for 34 ns in place of 6 ns, but with the tone off and a 100 ps largest step, so its run time did not grow (52 CPU s at tt in run 9a5c079, 50 CPU s here). Outside CI, `make offset-budget` took 3157 CPU s for the table (134 runs) and about 28 CPU minutes for the 40 seeds, 14.5 minutes of wall time on six workers.
+
+Against the run of commit 84b5651 (76 CPU minutes, extracted output stage and bank, the rest as schematic), step grew from about 205 to 330 CPU s a corner and selftune from 552 to 824 CPU s. The cause was not isolated. A 100 ns transient of the whole circuit with the tone at tt (supply deck stretched to 100 ns, best code), the three netlists run side by side, on the circuits of commit ae4ad3f, which are those of this commit except the comparator, resized since with the same devices:
 
 | netlist of the six blocks | MOS devices in the blocks | ngspice CPU |
 |---|---|---|
