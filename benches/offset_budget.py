@@ -195,9 +195,19 @@ def main():
     print(f"# nominal: F {1e3 * nominal['flip']:.4f} mV, S {1e3 * nominal['residual']:.4f} mV, "
           f"F - S {1e3 * nominal['signed']:.4f} mV")
 
+    # a netlist read wrongly would give a short table and a small sigma
+    found = moves(netlist, sigmas)
+    labels = {label for label, *_ in found}
+    needed = {f"{device} {term}" for device in ("comparator.XM1", "comparator.XM2", "peakdet.XSA", "peakdet.XSB")
+              for term in ("vth", "mobility", "length", "width")}
+    cmims = [label for label in labels if " area " in label]
+    if not needed <= labels or len(cmims) != 4:
+        sys.exit(f"the netlist gave {len(found)} moves, without {sorted(needed - labels)} "
+                 f"or with {len(cmims)} cmims on VA and VB in place of 4")
+
     lines = netlist.splitlines()
     jobs = []
-    for label, cell, index, sampling, line in moves(netlist, sigmas) + probes(netlist):
+    for label, cell, index, sampling, line in found + probes(netlist):
         if only and not re.search(only, label) and not label.startswith("1 fF"):
             continue
         changed = list(lines)
