@@ -103,10 +103,10 @@ crossed: rtl model layout extract
 
 # DECISION OFFSET BUDGET
 # One-sigma terms of every device of the drawn detector and comparator, then 40 seeds, at tt,
-# outside CI
+# outside CI. A missed row must not stop the summary, which fails on any missing figure.
 offset-budget: rtl model layout extract
 	-OFFSET_BUDGET_JOBS=$(JOBS) signoff sim benches/offset_budget.toml offset_budget --corner tt --samples 0 --out build/offset_budget/table
-	signoff sim benches/offset_budget.toml offset --corner tt --samples 40 -j $(JOBS) --out build/offset_budget/seeds
+	-signoff sim benches/offset_budget.toml offset --corner tt --samples 40 -j $(JOBS) --out build/offset_budget/seeds
 	$(PYTHON) benches/offset_summary.py build/offset_budget
 
 clean:

@@ -45,7 +45,7 @@ TYPICAL = {
     "c22": 2.591e-12,  # moved with c0
 }
 
-# The worst of the 10 mismatch seeds at tt reads 1.03 mV, rounded up here to 2 mV.
+# The worst of the 10 mismatch seeds at tt reads 1.03 mV (run f649552), rounded up here to 2 mV.
 OFFSETS = (-2e-3, 0.0, 2e-3)
 COMPRESSED_PEAK = 8
 COMPRESSED_OFFSETS = (-2e-3, 2e-3)

@@ -8,6 +8,7 @@ from pathlib import Path
 # seeds' mean within 0.5 mV of the offset without mismatch.
 AGREEMENT = 0.25
 MEAN_MV = 0.5
+SEEDS = 40
 SIGNED = re.compile(r"^signed_mv = (\S+)\s*$", re.MULTILINE)
 
 
@@ -31,8 +32,8 @@ def main(root):
         raise ValueError("the table was run on part of the terms (OFFSET_BUDGET_ONLY)")
     runs = root / "seeds/spec/offset"
     samples = sorted(runs.glob("tt_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
-    if len(samples) < 2:
-        raise ValueError(f"{len(samples)} seed runs in {runs}")
+    if len(samples) != SEEDS:
+        raise ValueError(f"{len(samples)} seed runs in {runs}, {SEEDS} expected")
     systematic = signed(runs / "tt")
     seeds = [signed(folder) for folder in samples]
 
