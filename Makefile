@@ -41,12 +41,15 @@ export KLAYOUT_PATH
 
 CELLS := bias instage outstage capbank peakdet comparator
 
-layout: $(CELLS:%=build/gds/%.gds)
+layout: $(CELLS:%=build/gds/%.gds) build/gds/parlo_core.gds
 
 build/gds/capbank.gds build/gds/outstage.gds &: layout/core.py layout/draw.py
 	klayout -zz -r layout/core.py
 
 build/gds/%.gds: layout/%.py layout/draw.py
+	klayout -zz -r $<
+
+build/gds/parlo_core.gds: layout/top.py layout/draw.py $(CELLS:%=build/gds/%.gds)
 	klayout -zz -r $<
 
 plots: layout
@@ -69,6 +72,28 @@ build/extracted/%.spice: build/gds/%.gds
 build/joined/%.spice: build/extracted/%.spice ip/%.sp layout/join_fingers.py
 	$(PYTHON) layout/join_fingers.py $< ip/$*.sp $@
 
+# TOP CELL
+# The top cell is drawn by layout/top.py. Its extraction goes through a configuration of its
+# own, since layout/extract.toml lists only the blocks.
+.PHONY: lef top-extract
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+lef: build/lef/parlo_core.lef
+
+top-extract: build/joined/parlo_core.spice
+
+build/extracted/parlo_core.spice: build/gds/parlo_core.gds layout/extract_top.toml
+	signoff extract layout/extract_top.toml parlo_core
+
+build/joined/parlo_core.spice: build/extracted/parlo_core.spice ip/parlo_core.sp layout/join_fingers.py
+	$(PYTHON) layout/join_fingers.py $< ip/parlo_core.sp $@
+
+# Magic's log goes to a file beside the abstract, and its tail is shown when it fails.
+build/lef/%.lef: build/gds/%.gds layout/lef.tcl
+	mkdir -p $(@D)
+	LEF_GDS=$< LEF_CELL=$* LEF_OUT=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl \
+		</dev/null >$(@:.lef=.log) 2>&1 || { tail -20 $(@:.lef=.log); exit 1; }
+
 # PYTHON PACKAGES
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -87,7 +112,7 @@ selftune: deps rtl model layout extract
 signoff: rtl model
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-test: deps unit logic-test synth rtl model layout extract signoff
+test: deps unit logic-test synth rtl model layout extract top-extract lef signoff
 
 # R4: pick with CCLK and RST moved against SA and SB
 timing-shift: rtl model layout extract

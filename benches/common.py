@@ -52,6 +52,7 @@ def preamble(title, setting, reltol=None):
         f".include {setting['header']}",
         f".include {setting['netlist']}",
         f".include {ROOT / 'ip' / 'coil.sp'}",
+        f".include {ROOT / 'ip' / 'parlo_core.sp'}",
         f".include {ROOT / 'ip' / 'parlo.sp'}",
     ]
     if reltol is not None:
@@ -285,7 +286,7 @@ def detector_fixture(title, setting, tone, events, reltol=None):
         f"* {title}",
         f".include {setting['header']}",
         f".include {setting['netlist']}",
-        f".include {ROOT / 'ip' / 'parlo.sp'}",
+        f".include {ROOT / 'ip' / 'parlo_core.sp'}",
     ]
     if reltol is not None:
         lines.append(f".options reltol={reltol:g}")
@@ -308,9 +309,11 @@ def detector_fixture(title, setting, tone, events, reltol=None):
         # BLOCKS
         "Xbias vdd 0 iref en vg1 vc1 vg2 vc2 vdb bias",
         "Xsense vdd 0 t vdb rst sa sb cclk va vb cmp sense",
-        # T and VDB wiring between the blocks, as estimated in ip/parlo.sp
-        "Cw_t t 0 10f",
+        # STRAPS BETWEEN THE BLOCKS, AS ESTIMATED IN ip/parlo.sp
+        "Cw_t t 0 21.8f",
         "Cw_vdb vdb 0 10f",
+        "Cw_va va 0 7.9f",
+        "Cw_vb vb 0 7.9f",
         "",
     ]
     return lines

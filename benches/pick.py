@@ -57,7 +57,7 @@ for column, name in enumerate(["rst", "sa", "sb", "cclk"], start=2):
     shift = SHIFT if name in ("rst", "cclk") else 0.0
     lines.append(pwl(name, name, [(max(0.0, event[0] + shift), event[column]) for event in events],
                      vdd))
-names = ["v(cmp)", "v(x1.va)", "v(x1.vb)"]
+names = ["v(cmp)", "v(x1.xcore.va)", "v(x1.xcore.vb)"]
 lines += [DUT, ".control\nsave " + " ".join(names) + "\n",
           f"tran 10p {stop:.6e} 0 10p\nset wr_singlescale\nset wr_vecnames\n",
           "wrdata pick.txt " + " ".join(names) + "\n.endc\n.end\n"]
@@ -71,7 +71,7 @@ margins = []
 for (low, high), read in zip(inside, reads):
     before_clock = np.searchsorted(time, read - HALF - 0.5e-9)
     at_read = np.searchsorted(time, read - 0.5e-9)
-    held = data["v(x1.vb)"][before_clock] - data["v(x1.va)"][before_clock]
+    held = data["v(x1.xcore.vb)"][before_clock] - data["v(x1.xcore.va)"][before_clock]
     picked_high = data["v(cmp)"][at_read] > vdd / 2
     high_larger = gains[high] > gains[low]
     margin = held if high_larger else -held

@@ -10,7 +10,7 @@ vdd = setting["vdd"]
 lines = [fixture("parlo sparam: two-port at every bank code", setting, PORTS), ".control\n"]
 
 # gm of M2 at the operating point, for the record of the gain budget
-lines.append("op\nlet gm2 = @n.x1.xout.xm2.nsg13_lv_nmos[gm]\necho \"gm2 $&gm2\"\n")
+lines.append("op\nlet gm2 = @n.x1.xcore.xout.xm2.nsg13_lv_nmos[gm]\necho \"gm2 $&gm2\"\n")
 for code in CODES:
     lines.append(code_alters(code, vdd) + "\n")
     lines.append("sp lin 61 2.3e9 2.6e9\nlet Rbase = 50\n")
