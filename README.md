@@ -16,7 +16,9 @@ IREF --> bias (replicas, EN) --> VG1 VC1 VG2 VC2 VDB          ^ RST SA SB      ^
 
 The circuit is hand-written SPICE on sg13_lv MOS, cap_cmim and rppd (ip/, one block a file). The coils are lumped models with a Q of 8 (ip/coil.sp) and stay outside the drawn blocks. The output match is a capacitive tap: Cs in series and Cp from RFOUT to VSS set the load at T near 110 ohm, and because both are cmims their ratio holds that load within about 5% over the cmim corners. Every digital line into the analog blocks passes through a kit sg13g2_buf_2. The search logic (rtl/cal_search.sv) runs inside ngspice through d_cosim and Icarus.
 
-Every analog block is drawn, from the kit's PCells by one short KLayout script a block (layout/bias.py, instage.py, core.py for the output stage and the bank, peakdet.py, comparator.py), with the matching each needs: the comparator's input pair in common centroid with dummies and its latch mirrored about one axis, the sampling capacitors interleaved between dummies and shields, the mirrors interdigitated, and every long resistor folded. signoff/core.toml judges their DRC, LVS and extraction and holds one row of the project's own on each block alone. signoff/parlo.toml simulates every row on the extracted blocks, wired by ip/parlo.sp with the kit buffers, the coils and estimates of the straps between the blocks, which the top cell will draw.
+Every analog block is drawn, from the kit's PCells by one short KLayout script a block (layout/bias.py, instage.py, core.py for the output stage and the bank, peakdet.py, comparator.py), with the matching each needs: the comparator's input pair in common centroid with dummies and its latch mirrored about one axis, the sampling capacitors interleaved between dummies and shields, the mirrors interdigitated, and every long resistor folded. signoff/core.toml judges their DRC, LVS and extraction and holds one row of the project's own on each block alone. signoff/parlo.toml simulates every row on the extracted blocks, wired by ip/parlo.sp with the kit buffers, the coils and the straps between the blocks as capacitors.
+
+layout/top.py assembles the six blocks and the nine kit buffers into one top cell, parlo_core (ip/parlo_core.sp), of 488.7 x 165.6 um, with straight straps and a pin on the cell's edge for every port and coil terminal. T is one wide TopMetal2 strap from Cs across the bank to the right edge, with a short branch to the detector. signoff/top.toml judges the top cell's DRC, LVS, extraction and LEF abstract (Magic's, `make lef`, not committed), and holds S21 and the best code on the whole extracted top cell with its coils. ip/parlo.sp wraps the top cell with the coils, and with the straps as capacitors (straps=1) where the blocks are simulated apart.
 
 The extracted netlist that the benches simulate is Magic's, with the gate fingers of each transistor joined into one device (layout/join_fingers.py), because Magic's own, with one device a finger, costs about nine times the CPU time (doc/verification.md, Run time). Magic writes pre_layout=0 on every MOS, which drops the kit's own estimate of the capacitance between the gate and the source and drain contacts (lov and dlq in the model card), while its extraction supplies about a twentieth of it (0.006 fF per um of width against the model's 0.13 fF per um on each side). The joined netlist therefore carries pre_layout=1 on every device, so that the kit's estimate stands and Magic's wiring comes on top. The schematic keeps the kit's default, and the two views differ only by wiring.
 
@@ -28,70 +30,97 @@ The extracted netlist that the benches simulate is Magic's, with the gate finger
 | capbank | 118.5 x 95.9 | ![capbank](doc/layout_capbank.png) |
 | peakdet | 137.8 x 54.1 | ![peakdet](doc/layout_peakdet.png) |
 | comparator | 69.5 x 52.3 | ![comparator](doc/layout_comparator.png) |
+| parlo_core (top cell) | 488.7 x 165.6 | doc/layout_parlo_core.png, in the datasheet |
 
 The comparator's inner nets carry the same wiring on both sides (Magic's extraction, sum of every capacitor on the net): X and Y 19.995 and 19.963 fF, OA and OB 18.556 and 18.557 fF. The offset bench prints both differences, and core's rows hold them under 0.18 fF and 0.4 fF, the unbalances that cost 0.25 mV of offset.
 
 ## Results
 
-The extracted (ext) figures come from the whole `signoff run` that `.ci/run` made on a clean clone of commit f649552 with an empty HOME on 2026-12-20 (run f649552), with every block extracted (capacitance only, joined fingers, pre_layout=1) and the straps between the blocks estimated in ip/parlo.sp. The schematic (sch) figures are `signoff sim signoff/parlo.toml ... --schematic --samples 0`, which simulates every block as schematic with the same estimated straps. For the rows that the comparator can move, marked (c), they come from commit 95b3e86, and for the others from commit 9a5c079, whose circuits differ from these only in the comparator. The comparator sits behind the open sampling switches and is idle in the two-port, compression, span, stability and supply benches (SA, SB and CCLK held low), and the extracted figures of those rows are the same in runs 9a5c079 and f649552. Rows marked "own" belong to the project's configuration.
+The extracted (ext) figures come from the whole `signoff run` that `.ci/run` made on a clean clone of commit a5cb5af with an empty HOME on 2026-12-21 (run a5cb5af), with every block extracted (capacitance only, joined fingers, pre_layout=1). The straps between the blocks are capacitors in ip/parlo.sp. For T, VC1, VC2, VA and VB they take the top cell's extraction (21.8, 19.8, 23.5, 7.9 and 7.9 fF, Top cell below), and D1, VG1, VG2 and VDB keep estimates of 10 fF. The schematic (sch) figures are `signoff sim signoff/parlo.toml ... --schematic --samples 0`, which simulates every block as schematic with the straps at their first estimates, 10 fF each and 5 fF on VA and VB. For the rows that the comparator can move, marked (c), they come from commit 95b3e86, and for the others from commit 9a5c079, whose circuits differ from these only in the comparator and in the straps' capacitors. The comparator sits behind the open sampling switches and is idle in the two-port, compression, span, stability and supply benches (SA, SB and CCLK held low), and the extracted figures of those rows were the same in runs 9a5c079 and f649552. Rows marked "own" belong to the project's configuration.
 
 | figure | unit | tt sch | tt ext | ss_cold sch | ss_cold ext | ss_hot sch | ss_hot ext | ff_cold sch | ff_cold ext | limit |
 |---|---|---|---|---|---|---|---|---|---|---|
-| S21 at 2.44 GHz, best code | dB | 15.18 | 14.52 | 15.95 | 15.28 | 14.57 | 13.93 | 16.18 | 15.55 | >= 12 |
+| S21 at 2.44 GHz, best code | dB | 15.18 | 14.54 | 15.95 | 15.30 | 14.57 | 13.94 | 16.18 | 15.56 | >= 12 |
 | S11, worst 2.40 to 2.48 GHz | dB | -13.28 | -13.72 | -11.79 | -10.69 | -11.87 | -10.78 | -9.23 | -9.88 | <= -8 |
-| S22, worst 2.40 to 2.48 GHz | dB | -18.50 | -19.08 | -15.41 | -16.67 | -16.06 | -17.45 | -19.02 | -19.47 | <= -8 |
-| S22 at best code +/- 1 (R1) | dB | -12.75 | -13.65 | -11.07 | -11.45 | -11.42 | -11.82 | -13.75 | -14.59 |  |
+| S22, worst 2.40 to 2.48 GHz | dB | -18.50 | -19.85 | -15.41 | -17.16 | -16.06 | -18.02 | -19.02 | -20.23 | <= -8 |
+| S22 at best code +/- 1 (R1) | dB | -12.75 | -14.04 | -11.07 | -11.73 | -11.42 | -12.12 | -13.75 | -15.03 |  |
 | best code (P3) |  | 8 | 7 | 5 | 4 | 5 | 4 | 12 | 11 | 4 to 11 (own) |
-| S21, worst over codes within 0.5 dB | dB | 14.68 | 14.04 | 15.47 | 14.80 | 14.27 | 13.69 | 15.81 | 15.19 | >= 12 (own) |
-| S11, worst over codes within 0.5 dB | dB | -13.27 | -13.70 | -11.79 | -10.68 | -11.86 | -10.78 | -9.22 | -9.87 | <= -8 (own) |
-| S22, worst over codes within 0.5 dB | dB | -7.56 | -8.11 | -8.24 | -8.71 | -8.48 | -8.96 | -8.55 | -9.01 | <= -8 (own) |
+| S21, worst over codes within 0.5 dB | dB | 14.68 | 14.14 | 15.47 | 15.03 | 14.27 | 13.68 | 15.81 | 15.18 | >= 12 (own) |
+| S11, worst over codes within 0.5 dB | dB | -13.27 | -13.71 | -11.79 | -10.68 | -11.86 | -10.78 | -9.22 | -9.87 | <= -8 (own) |
+| S22, worst over codes within 0.5 dB | dB | -7.56 | -8.28 | -8.24 | -8.89 | -8.48 | -9.15 | -8.55 | -9.21 | <= -8 (own) |
 | compression at 0 dBm out | dB | 0.26 | 0.27 | 0.46 | 0.46 | 0.51 | 0.50 | 0.22 | 0.22 | <= 1 |
-| compression, worst over codes within 0.5 dB | dB | 0.30 | 0.30 | 0.52 | 0.52 | 0.54 | 0.53 | 0.23 | 0.24 | <= 1 (own) |
-| OP1dB | dBm | 4.54 | 4.52 | 2.66 | 2.66 | 2.35 | 2.38 | 5.67 | 5.66 |  |
+| compression, worst over codes within 0.5 dB | dB | 0.30 | 0.29 | 0.52 | 0.49 | 0.54 | 0.54 | 0.23 | 0.24 | <= 1 (own) |
+| OP1dB | dBm | 4.54 | 4.53 | 2.66 | 2.67 | 2.35 | 2.39 | 5.67 | 5.66 |  |
 | compression at 0 dBm, res and cap at bcs (N3) | dB |  |  | 0.61 | 0.60 | 0.69 | 0.67 |  |  | <= 1 (own) |
-| OP1dB, res and cap at bcs (N3) | dBm |  |  | 1.64 | 1.70 | 1.34 | 1.37 |  |  | >= 1.2 (own) |
+| OP1dB, res and cap at bcs (N3) | dBm |  |  | 1.64 | 1.72 | 1.34 | 1.39 |  |  | >= 1.2 (own) |
 | compression at the -12 dBm tone (R2) | dB | 0.52 | 0.44 | 1.06 | 0.89 | 0.81 | 0.69 | 0.50 | 0.44 |  |
 | peak Vds with the tone (R8) | V | 1.13 | 1.10 | 1.17 | 1.15 | 1.08 | 1.06 | 1.22 | 1.18 |  |
 | pick pairs right (c) |  | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | >= 2 |
-| pick margin (P1) (c) | mV | 10.79 | 8.40 | 13.90 | 11.19 | 11.81 | 9.45 | 8.32 | 6.48 | >= 5.5 (own) |
-| decision offset, no mismatch (c) | mV | 0.009 | 0.077 | 0.011 | 0.055 | 0.010 | 0.070 | 0.005 | 0.099 | <= 3.5 (own) |
+| pick margin (P1) (c) | mV | 10.79 | 8.10 | 13.90 | 11.50 | 11.81 | 9.70 | 8.32 | 6.16 | >= 5.5 (own) |
+| decision offset, no mismatch (c) | mV | 0.009 | 0.077 | 0.011 | 0.056 | 0.010 | 0.070 | 0.005 | 0.098 | <= 3.5 (own) |
 | decision offset, worst of 10 seeds (c) | mV |  | 1.03 |  |  |  |  |  |  | <= 3.5 (own) |
 | mu, 0.1 to 20 GHz, every code |  | 1.0005 | 1.0005 | 1.0006 | 1.0006 | 1.0006 | 1.0006 | 1.0003 | 1.0003 | >= 1 |
-| bank span | % | 39.7 | 35.5 | 40.8 | 36.8 | 40.6 | 36.6 | 38.4 | 34.0 | >= 20 |
-| smallest step between codes | % | 4.11 | 3.63 | 4.20 | 3.76 | 4.19 | 3.74 | 4.00 | 3.50 | >= 0 (own) |
+| bank span | % | 39.7 | 35.3 | 40.8 | 36.7 | 40.6 | 36.5 | 38.4 | 33.8 | >= 20 |
+| smallest step between codes | % | 4.11 | 3.62 | 4.20 | 3.74 | 4.19 | 3.73 | 4.00 | 3.48 | >= 0 (own) |
 | first search step right (c) |  | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | >= 1 |
 | supply current, tone applied | mA | 18.85 | 18.46 |  |  |  |  |  |  | <= 26 at tt (13 estimate) |
 | enable to DONE (c) | us | 1.6004 | 1.6004 |  |  |  |  |  |  | <= 2 |
-| calibrated code (c) |  | 8 | 7 |  |  |  |  |  |  |  |
-| calibration loss (c) | dB | 0.0000 | 0.0000 |  |  |  |  |  |  | <= 0.5 |
+| calibrated code (c) |  | 8 | 6 |  |  |  |  |  |  |  |
+| calibration loss (c) | dB | 0.0000 | 0.0382 |  |  |  |  |  |  | <= 0.5 |
 
 Notes on the figures:
-- Counting the gate-to-contact capacitance (pre_layout=1) took about 1.7 dB from the extracted gain of the core (16.28 to 14.61 dB at tt on commit 640aa28). The bank, the detector, Cc and Lt were then resized. The extracted gain now reads 0.63 to 0.66 dB below the schematic's, which is the drawn wiring's share.
-- The best code lies from 4 to 11 at every corner (the row best_code, P3 of doc/design_review.rst). The bank's unit cmim is 0.147 pF and Lt 1.60 nH, which puts the optimum half a code inside each end (code 4.0 at ss_hot and 11.0 at ff_cold on the sweep). The trim counts the drawn wiring at T (about 180 fF), which the schematic lacks, so on the schematic the best code is one higher, 12 at ff_cold, and S22 over the calibrated codes misses at tt (-7.56 dB). We sign off on the extracted figures.
-- S22 over the codes within 0.5 dB of the best is met at every corner, at -8.11 dB at tt the nearest. It had stood in signoff/pending since the first extraction. Its three attempt records stay in doc/attempts/.
-- The pick margin is 6.48 to 11.19 mV (row pick_margin, at least 5.5 mV, P1), and must also reach twice the worst of the 10 seeds plus the corner's offset without mismatch less tt's, 2.07 to 2.09 mV. The detector's coupling capacitor is 100 fF, its bleed 42 kohm and its gate bias 0.32 V, so it passes about 0.6 of a change of T's amplitude to VA, where it passed 0.53.
-- OP1dB with ss devices at 1.08 V and bcs passives is 1.37 dBm at 85 C and 1.70 dBm at -20 C (row op1db_slow_bcs), with VC2 raised (XK2r 14 kohm) and Cc at 1.55 pF.
-- The tone at -12 dBm sits 0.44 to 0.89 dB into compression.
-- The decision offset is 1.03 mV at worst over the 10 seeds at tt (row decision_offset_mismatch, at most 3.5 mV), from a comparator resized at the largest terms of a table of every device's one-sigma mismatch. The table predicts a sigma of 0.755 mV, and 40 seeds give 0.636 mV (doc/verification.md, Decision offset).
+- Counting the gate-to-contact capacitance (pre_layout=1) took about 1.7 dB from the extracted gain of the core (16.28 to 14.61 dB at tt on commit 640aa28). The bank, the detector, Cc and Lt were then resized. The extracted gain of run a5cb5af reads 0.62 to 0.65 dB below the schematic's, which is the share of the wiring drawn in the blocks and of the straps above their first estimates.
+- The best code lies from 4 to 11 at every corner (the row best_code, P3 of doc/design_review.rst). The bank's unit cmim is 0.147 pF and Lt 1.60 nH, which puts the optimum at code 3.9 at ss_hot and 10.8 at ff_cold in run a5cb5af (the peak of a parabola through the S21 at 2.44 GHz of the best code and its two neighbours), where the best codes are 4 and 11. The trim counts the drawn wiring at T, 179.0 fF inside the blocks and 21.8 fF of strap. The schematic lacks the first and carries 10 fF for the second, so on the schematic the best code is one higher, 12 at ff_cold, and S22 over the calibrated codes misses at tt (-7.56 dB). We sign off on the extracted figures.
+- S22 over the codes within 0.5 dB of the best is met at every corner in run a5cb5af, at -8.28 dB at tt the nearest. It had stood in signoff/pending since the first extraction. Its three attempt records stay in doc/attempts/.
+- The pick margin is 6.16 to 11.50 mV in run a5cb5af (row pick_margin, at least 5.5 mV, P1), and must also reach twice the worst of the 10 seeds plus the corner's offset without mismatch less tt's, 2.05 to 2.09 mV in the same run. The detector's coupling capacitor is 100 fF, its bleed 42 kohm and its gate bias 0.32 V, so it passes about 0.6 of a change of T's amplitude to VA, where it passed 0.53.
+- OP1dB with ss devices at 1.08 V and bcs passives is 1.39 dBm at 85 C and 1.72 dBm at -20 C in run a5cb5af (row op1db_slow_bcs), with VC2 raised (XK2r 14 kohm) and Cc at 1.55 pF.
+- The tone at -12 dBm sits 0.44 to 0.89 dB into compression (run a5cb5af).
+- The decision offset is 1.03 mV at worst over the 10 seeds at tt in run a5cb5af (seed 9, row decision_offset_mismatch, at most 3.5 mV), from a comparator resized at the largest terms of a table of every device's one-sigma mismatch. The table predicts a sigma of 0.755 mV, and 40 seeds give 0.636 mV (doc/verification.md, Decision offset).
 - The installed signoff writes "configured" in the netlist column of spec/values.csv for every figure of parlo.toml, and a `signoff sim` run closes with "Not a sign-off. Configured netlists; runs in" followed by its run folder. The row messages name no netlist. The cells file of each bench run (build/signoff/parlo/spec/BENCH/CORNER/cells.spice) holds the joined extraction of every block, each headed "extracted by the project". The ext column is taken from those runs.
 - supply runs at tt alone in the whole run, because its rows are held at typical.
-- The supply current of 18.5 mA misses the estimate of 13 mA (a stretch row, which gates nothing). M2 runs near 11 mA at tt, which linearity at 1.08 V needs.
+- With the logic acting on the whole circuit at tt (selftune), the search held code 6, one under the best code 7, at 14.50 dB against 14.54 dB (row selftune_loss, 0.0382 dB, at most 0.5 dB, run a5cb5af). In run f649552 it held code 7. The model with the logic acting held code 7 at tt and on each of the 10 seeds in run a5cb5af (rows cal_loss and cal_loss_mismatch, 0 dB).
+- The supply current of 18.5 mA in run a5cb5af misses the estimate of 13 mA (a stretch row, which gates nothing). M2 runs near 11 mA at tt, which linearity at 1.08 V needs.
 
 ### Drawn blocks alone
 
-signoff/core.toml holds rows of the project's own on the drawn blocks alone, simulated on the joined extraction (pre_layout=1) at the four corners, from the same `.ci/run` (run f649552):
+signoff/core.toml holds rows of the project's own on the drawn blocks alone, simulated on the joined extraction (pre_layout=1) at the four corners, from the same `.ci/run` (run a5cb5af):
 
 | row | unit | tt | ss_cold | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
 | tank_span | % | 35.0 | 36.3 | 36.2 | 33.5 | >= 20 |
 | bias_settle | % | 0.033 | 0.076 | 0.097 | 0.008 | <= 1 |
 | instage_s11 | dB | -13.74 | -10.68 | -10.78 | -9.91 | <= -8 |
-| systematic_offset | mV | 0.077 | 0.055 | 0.070 | 0.099 | <= 0.5 |
+| systematic_offset | mV | 0.077 | 0.056 | 0.070 | 0.098 | <= 0.5 |
 | decision_time | ns | 7.7 | 9.4 | 11.4 | 5.5 | <= 31 |
-| decision_kickback | mV | 0.027 | 0.012 | 0.214 | 0.030 | <= 0.5 |
+| decision_kickback | mV | 0.016 | 0.012 | 0.214 | 0.017 | <= 0.5 |
 | xy_unbalance | fF | 0.032 | 0.032 | 0.032 | 0.032 | <= 0.18 |
 | oab_unbalance | fF | 0.0006 | 0.0006 | 0.0006 | 0.0006 | <= 0.4 |
 | detector_gain | mV/% | 4.54 | 4.27 | 4.02 | 4.58 | >= 3.5 |
+
+### Top cell
+
+signoff/top.toml holds two rows of the project's own on the whole top cell, extracted (capacitance only, joined fingers, pre_layout=1), with its coils and without the strap estimates (straps=0), from the same `.ci/run` (run a5cb5af):
+
+| row | unit | tt | ss_cold | ss_hot | ff_cold | limit |
+|---|---|---|---|---|---|---|
+| top_s21 | dB | 14.50 | 15.26 | 13.91 | 15.52 | >= 12 |
+| top_best_code |  | 7 | 4 | 4 | 11 | 4 to 11 |
+
+The extracted top cell reads about 0.04 dB under the blocks with the straps as capacitors (S21 above), at the same best codes. Its S21 peaks at code 3.9 at ss_hot and 10.8 at ff_cold, 0.1 to 0.2 code lower than with 10 fF on T, so Lt stays at 1.60 nH (P3 of doc/design_review.rst).
+
+The straps' share of each net between the blocks is the net's capacitance in the top cell less what the blocks' own extractions hold on it, counting every capacitor on the net, to ground and to other nets (`python3 layout/wire_loads.py`). T, VC1, VC2, VA and VB were off their estimates by more than half, so ip/parlo.sp now carries the top cell's figure for them. D1, VG1, VG2 and VDB keep 10 fF.
+
+| net | first estimate (fF) | in ip/parlo.sp (fF) | top cell (fF) | in the blocks (fF) | straps (fF) |
+|---|---|---|---|---|---|
+| T | 10 | 21.8 | 200.7 | 179.0 | 21.8 |
+| D1 | 10 | 10 | 86.6 | 74.6 | 11.9 |
+| VG1 | 10 | 10 | 41.1 | 31.7 | 9.4 |
+| VG2 | 10 | 10 | 51.5 | 39.1 | 12.4 |
+| VC1 | 10 | 19.8 | 85.3 | 65.5 | 19.8 |
+| VC2 | 10 | 23.5 | 137.9 | 114.4 | 23.5 |
+| VDB | 10 | 10 | 41.7 | 28.0 | 13.8 |
+| VA | 5 | 7.9 | 63.9 | 56.0 | 7.9 |
+| VB | 5 | 7.9 | 63.8 | 55.9 | 7.9 |
 
 Benches, run times and the model's details are in doc/verification.md.
 
@@ -113,11 +142,14 @@ The project needs ngspice 45, OpenVAF, Icarus Verilog, Yosys, OpenROAD with the 
 | command | what it does |
 |---|---|
 | `make selftune` | installs the packages of requirements.txt, then the main job: the whole driver on transistors at typical, tone applied, cal_search acting; prints DONE time, code and calibration loss |
-| `make test` | installs the packages of requirements.txt, then unit tests (meas/, model/, layout/, the flow reports and the logic testbench), the build of everything from source (logic, model, layout, joined extraction), then `signoff run` whole on each configuration in signoff/ |
+| `make test` | installs the packages of requirements.txt, then unit tests (meas/, model/, layout/, the flow reports and the logic testbench), the build of everything from source (logic, model, layout, joined extraction, the top cell's extraction and LEF abstract), then `signoff run` whole on each configuration in signoff/ |
 | `make crossed JOBS=n` | each block's short bench at the crossed corners of benches/crossed.toml, n at a time (not part of CI) |
 | `make offset-budget JOBS=n` | the decision offset's one-sigma term of every device of the detector and comparator, then 40 seeds, at typical, n at a time (not part of CI) |
 | `make flow` | the logic's routed layout by the stock OpenROAD flow, its DRC and its timing at the slow and fast corners, in build/flow (the flow bench runs the same script) |
 | `make timing-shift` | pick at typical with RST and CCLK moved by -200 ps and +200 ps (the R4 check of doc/design_review.rst) |
+| `make layout` | the GDS of every block and of the top cell, in build/gds |
+| `make top-extract`, `make lef` | the top cell's joined extraction and Magic's LEF abstract of it, in build/joined and build/lef |
+| `python3 layout/wire_loads.py` | the straps' share of each net between the blocks, from the top cell's extraction against the blocks' own |
 | `make plots` | the layout pictures in doc/ |
 | `make model` | the envelope model, compiled by OpenVAF for every simulation ([spice] osdi) |
 | `make curves RUN=commit` | the datasheet's curves (doc/curve_*.png) from the bench outputs of the last whole run in build/signoff/parlo |
@@ -128,13 +160,13 @@ What is not met yet, and every part not built yet, is listed in signoff/pending,
 
 | folder | holds |
 |---|---|
-| ip/ | one block a file, parlo.sp (top wiring with the kit buffers, the coils, the detector and comparator wired as sense, and estimated loads of the straps between the blocks) and coil.sp |
+| ip/ | one block a file, parlo_core.sp (the top cell: the blocks and the kit buffers, with the detector and comparator wired as sense), parlo.sp (the top cell with the coils, and the straps between the blocks as capacitors) and coil.sp |
 | rtl/ | cal_search.sv |
 | model/ | parlo_env.va (envelope model), run.py (its decks: S21 against code, calibration with cal_search, two tones) and fit.py (its parameters from the transistor runs of the model bench) |
 | flow/ | the OpenROAD flow's configuration for cal_search, its SDC and hooks, run.sh and the timing session of one corner |
-| layout/ | one drawing script a block (bias.py, instage.py, core.py for the output stage and the bank, peakdet.py, comparator.py) on the primitives of draw.py, join_fingers.py (joined extraction, pre_layout=1), extract.toml (Magic's own extraction for it), plot.py, and the decks of core's rows (tank.sp, bias_enable.sp, instage_s11.sp, peakdet_gain.sp) |
-| benches/ | one command bench for each transistor row, common.py with the fixture they share, crossed.toml |
+| layout/ | one drawing script a block (bias.py, instage.py, core.py for the output stage and the bank, peakdet.py, comparator.py) on the primitives of draw.py, top.py (the top cell), join_fingers.py (joined extraction, pre_layout=1), extract.toml and extract_top.toml (Magic's own extraction for it), lef.tcl (Magic's LEF abstract), wire_loads.py, plot.py, and the decks of core's rows (tank.sp, bias_enable.sp, instage_s11.sp, peakdet_gain.sp) |
+| benches/ | one command bench for each transistor row, common.py with the fixture they share, top_s21.sp (the top cell's S21 against code), crossed.toml |
 | meas/ | measurement scripts: wrdata, Touchstone and mu, tone amplitude, compression, tank, offset, two-tone intercept, wiring capacitance of an extracted net |
 | tests/ | pytest, rtl/ (logic testbench), cases/ (own inputs), faults/ (planted patches) |
-| signoff/ | parlo.toml, the locked parlo.limits.toml, core.toml, pending |
+| signoff/ | parlo.toml, the locked parlo.limits.toml, core.toml, top.toml, pending |
 | doc/ | datasheet.md, plots.py (its curves), design_review.rst, verification.md (benches, model, logic, faults, run time), failures.md, attempts/ (the records of the rows out of reach), layout and curve plots |

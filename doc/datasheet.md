@@ -205,7 +205,36 @@ The kit's stock OpenROAD flow takes it to a routed block, timed at each corner a
 
 ## Layout
 
-Every analog block is drawn from the kit's PCells by a short script a block, and signoff/core.toml finds each DRC clean and LVS matched. The extracted netlists that every row simulates keep the kit's estimate of the gate-to-contact capacitance (pre_layout=1), which Magic's extraction barely holds.
+The analog IP is one cell, parlo_core, of 488.7 x 165.6 um (80,922 um2). layout/top.py places the six drawn blocks and nine kit sg13g2_buf_2 cells and joins them with straight straps. signoff/top.toml finds it DRC clean and LVS matched, and signoff's lef check passes Magic's LEF abstract of it (`make lef`, not committed). The search logic is not part of this cell. Its routed block comes from the OpenROAD flow (Calibration logic, above).
+
+![parlo_core](layout_parlo_core.png)
+
+- The output stage sits in the middle of the bottom edge. T is one TopMetal2 strap, 10 um wide, from the top plate of Cs across the bank's top plates to the right edge, with a 12 um wide branch up to the detector's coupling capacitor, which sits over Cs. The straps add 21.8 fF to the 179.0 fF of wiring that the three blocks hold on T.
+- The comparator meets the detector's VA and VB tracks at their left ends. The two straps are mirrored about the middle of the tracks and hold 7.9 fF each.
+- The kit buffers sit on one row along the top edge, each over its block's input, with the logic's pins above them. Metal3 rails over the row carry VDD and VSS, and two Metal4 trunks beside the bank join them to the supply pins on the bottom edge.
+- Every coil terminal is a pin on the cell's edge.
+
+| pin | edge | layer | from the lower left corner (um) | connects |
+|---|---|---|---|---|
+| RFIN | left | TopMetal1 | y 8.6 to 28.6 | RF input |
+| LGA, G | bottom | Metal5, TopMetal1 | x 3.6 to 37.6, 45.6 to 55.6 | gate coil Lg |
+| S | bottom | TopMetal2 | x 113.0 to 119.0 | source coil Ls, to VSS |
+| D1 | bottom | TopMetal2 | x 175.6 to 191.6 | stage 1 load coil L1, to VDD |
+| VSS, VDD | bottom | Metal3, Metal4 | x 208.6 to 228.6, 233.6 to 243.6 | supply |
+| RFOUT | bottom | TopMetal2 | x 245.6 to 257.6 | RF output |
+| T | right | TopMetal2 | y 53.6 to 63.6 | tank coil Lt, to VDD |
+| IREF, CMP | top | Metal4 | x 95.9, 193.6 | bias reference, comparator output |
+| ENI, CCLKI, SAI, RSTI, SBI | top | Metal2 | x 120.1, 170.4, 285.7, 288.1, 290.5 | kit buffer inputs from the logic |
+| B3I, B2I, B1I, B0I | top | Metal2 | x 405.5, 424.7, 436.3, 447.4 | kit buffer inputs from the logic |
+
+The extracted top cell (capacitance only, gate fingers joined, pre_layout=1) with its coils gives, on the same AC sweep of the 16 codes as sparam (run a5cb5af):
+
+| figure | tt | ss_cold | ss_hot | ff_cold | limit |
+|---|---|---|---|---|---|
+| S21 at 2.44 GHz, best code (dB) | 14.50 | 15.26 | 13.91 | 15.52 | >= 12 |
+| best code | 7 | 4 | 4 | 11 | 4 to 11 |
+
+The blocks, each drawn by its own script and judged alone by signoff/core.toml:
 
 | block | size (um) | what the layout holds |
 |---|---|---|
@@ -216,7 +245,7 @@ Every analog block is drawn from the kit's PCells by a short script a block, and
 | peakdet | 137.8 x 54.1 | CA and CB as A B B A halves between dummies and grounded shields, SA and SB mirrored, CC at the T pin |
 | comparator | 69.5 x 52.3 | input pair A B B A with dummies, latch and precharge mirrored about one axis |
 
-The comparator's X and Y carry 19.995 and 19.963 fF of wiring, and OA and OB 18.556 and 18.557 fF (Magic's extraction of the resized comparator, commit 95b3e86). The blocks are not yet assembled into one top cell, so the straps between them (T, D1, VA and VB, the bias lines) are estimated in ip/parlo.sp.
+The extracted netlists that every row simulates keep the kit's estimate of the gate-to-contact capacitance (pre_layout=1), which Magic's extraction barely holds. The comparator's X and Y carry 19.995 and 19.963 fF of wiring, and OA and OB 18.556 and 18.557 fF (Magic's extraction of the resized comparator, commit 95b3e86). The rows of signoff/parlo.toml simulate the blocks' own extractions, joined by ip/parlo.sp with the straps between them as capacitors, at the top cell's figures for T, VC1, VC2, VA and VB (README, Top cell).
 
 | bias | instage | outstage |
 |---|---|---|
@@ -231,4 +260,4 @@ The comparator's X and Y carry 19.995 and 19.963 fF of wiring, and OA and OB 18.
 - The supply current of 18.46 mA misses the specification's estimate of 13 mA (a stretch row).
 - S21 sits above the 12.5 to 14.5 dB that the plan set to keep the calibration tone out of compression at three corners. The tone is 0.44 to 0.89 dB into compression.
 - Noise is not simulated. ngspice has no periodic noise analysis, and no row of the specification asks for it.
-- The blocks are drawn one by one. The top cell that assembles them, and its extraction of the straps between them, are not built yet.
+- The locked rows are simulated on the blocks' own extractions with the straps between them as capacitors. The whole extracted top cell runs S21 and the best code only.

@@ -141,3 +141,15 @@ With the weaker tail, XM3 and XM4 at 0.4 um in place of 0.2 um cut their own thr
 
 ## Decision offset set by lengths and the latch, not by the pair's threshold
 The three recorded attempts (doc/attempts/) raised the held level and enlarged the comparator's pairs. The contribution table showed why they could not work: the input pair's length term (0.86 mV a device) and the pMOS latch's threshold term (0.61 mV) led, and the pair's threshold term was only 0.29 mV. The 24 um tail switch let the pair integrate at about 0.4 V of overdrive, which turned the kit's fixed 2 nm length sigma into a large current error and left the latch little gain to hide behind. A 4u/0.7u tail, a 1.5 um pair and larger latch and output devices took the predicted sigma from 1.82 to 0.755 mV, and the worst of the 10 seeds from 3.97 to 1.03 mV.
+
+## EN strap shorted to a bias line
+The first top cell took EN down from its kit buffer on Metal2, straight onto the bias block's EN pin at its top edge. LVS found EN merged with the bias's inner net P, because a Metal2 line of P runs along that edge 0.4 um above the pin. EN now arrives on Metal4 and drops to the pin through its own via stack.
+
+## CCLK landed on the comparator's CKB riser
+The Metal3 pad over the comparator's CCLK pin belongs to CKB, whose riser passes there, so the top cell's via stack shorted CCLK to CKB and LVS failed. The stack now lands at the far end of the CCLK line, where Metal3 is free.
+
+## T vias over the gaps of the bank's array
+The bank's inner top plates are 9.9 um squares joined by narrow TopMetal1 bridges. One TopVia2 array across them left vias over the 2 um gaps without their TopMetal1 enclosure (TV2.c). Each unit under the T strap now gets an array of its own.
+
+## LEF pin T past its own TopMetal1
+The TopVia2 array that joins the T strap to the top plate of Cs ran 0.3 um past the plate's right edge. The kit's DRC deck passed it, but Magic's LEF abstract drew the via array's area as TopMetal1 of T, and signoff's lef check found the pin off its net's metal. The array was pulled inside the plate.

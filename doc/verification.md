@@ -1,6 +1,6 @@
 # Verification
 
-Parlo is judged by two signoff configurations. signoff/parlo.toml simulates every row on the extracted blocks, wired by ip/parlo.sp with the kit buffers, the coils and the estimated straps, and signoff/core.toml judges the DRC, LVS and extraction of each drawn block and holds one row of the project's own on each block alone. The sign-off figures are in the results table of the README.
+Parlo is judged by three signoff configurations. signoff/parlo.toml simulates every row on the extracted blocks, wired by ip/parlo.sp with the kit buffers, the coils and the straps between the blocks as capacitors. signoff/core.toml judges the DRC, LVS and extraction of each drawn block and holds one row of the project's own on each block alone. signoff/top.toml judges the top cell's DRC, LVS, extraction and LEF abstract, and holds S21 and the best code on the whole extracted top cell. The sign-off figures are in the results table of the README.
 
 ## Benches
 
@@ -21,10 +21,16 @@ The pick margin moved by 0.33 mV at tt, which we accept for the halved run time.
 
 ### Drawn blocks alone
 
-The rows of core.toml run on the joined extraction of each block (pre_layout=1), and their table is in the README. Two of them are read as follows (run f649552):
+The rows of core.toml run on the joined extraction of each block (pre_layout=1), and their table is in the README. Two of them are read as follows.
 
 - The detector's gain is the held difference at VB - VA for a tone 1% larger at T, with the drawn bias and comparator around it. The pick pairs differ by 1 to 2% of T's amplitude.
-- The systematic offset is the offset bench's F - S on the drawn detector and comparator without mismatch, so it is the layout's own share. X and Y differ by 0.032 fF and OA and OB by 0.0006 fF.
+- The systematic offset is the offset bench's F - S on the drawn detector and comparator without mismatch, so it is the layout's own share. X and Y differ by 0.032 fF and OA and OB by 0.0006 fF (Magic's extraction, run a5cb5af).
+
+### Top cell
+
+benches/top_s21.sp is a plain deck on the extracted top cell (signoff/top.toml, `extracted` = the joined netlist of `make top-extract`) inside ip/parlo.sp with straps=0, so the coils are added and the drawn straps are not counted twice. It sweeps the 16 codes with `alter` on DC code sources and one `sp` at 2.44 GHz each, and prints the largest S21 and its code, the first on a tie, as sparam does. With the blocks' own extractions and straps=1 in place of the top cell, it gave sparam's figures at all four corners to the digits printed. It is an AC sweep only and takes 5 to 6 CPU s a corner, so no transient was timed on the top cell's netlist.
+
+The top cell's planted fault (tests/faults/top_detector_t_strap.patch) shortens the strap from Cs to the detector, so the detector's coupling capacitor is left apart from T, and LVS of parlo_core must fail.
 
 ## Decision offset
 
@@ -216,10 +222,11 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 
 | fault | slip | row | figure with the fault |
 |---|---|---|---|
-| bias_replica_mirror | the mirror branch of the M2 replica loses its four units (bias.sp and bias.py) | s21 | S21 of 4.24, 3.87, 2.35 and 6.30 dB at tt, ss_cold, ss_hot and ff_cold (run f649552) |
-| detector_coupling_vdb | the detector's tank input wired to VDB in the top wiring (parlo.sp, sense) | cal_loss | cal_loss of 2.01, 1.01, 0.92 and 3.25 dB at tt, ss_cold, ss_hot and ff_cold, the model holding code 0 (run f649552) |
-| search_lo_mid | the search sets lo = m in place of m + 1 (cal_search.sv) | logic_bench | 121 failures, all of them testbench cases (run f649552; 123 in run 9a5c079 with offsets of 3 mV) |
-| bank_unit_to_bit3 (core) | one unit of bank bit 2 drawn into bit 3 (core.py) | lvs:capbank | LVS mismatch (run f649552) |
+| bias_replica_mirror | the mirror branch of the M2 replica loses its four units (bias.sp and bias.py) | s21 | S21 of 4.25, 3.88, 2.36 and 6.31 dB at tt, ss_cold, ss_hot and ff_cold (run a5cb5af) |
+| detector_coupling_vdb | the detector's tank input wired to VDB in the top wiring (parlo_core.sp, sense) | cal_loss | cal_loss of 1.97, 0.98, 0.89 and 3.21 dB at tt, ss_cold, ss_hot and ff_cold, the model holding code 0 (run a5cb5af) |
+| search_lo_mid | the search sets lo = m in place of m + 1 (cal_search.sv) | logic_bench | 121 failures, all of them testbench cases (run a5cb5af; 123 in run 9a5c079 with offsets of 3 mV) |
+| bank_unit_to_bit3 (core) | one unit of bank bit 2 drawn into bit 3 (core.py) | lvs:capbank | LVS mismatch, the cmim areas of XC2u0 and XC3u0 differing between schematic and layout (run a5cb5af) |
+| top_detector_t_strap (top) | the strap from Cs to the detector stops short of Cs (top.py) | lvs:parlo_core | LVS mismatch, 84 nets in the layout against 83 in the schematic, with one cmim top plate missing from port T and left on a net of its own (run a5cb5af) |
 
 ## Crossed corners
 
@@ -248,24 +255,28 @@ The worst setup path runs from CMP into the search bounds, and the worst hold pa
 
 ## Run time
 
-Every bench runs one ngspice process at a time on one thread. The seconds below are the CPU seconds that each bench prints (`# cpu_s`, ngspice's for the simulation benches, OpenROAD's and KLayout's for flow), from the whole `.ci/run` on a clean clone of commit f649552 with an empty HOME (run f649552), with up to eight benches sharing the 8 cores of this machine. That run took 19.8 minutes and 102.4 CPU minutes in all (`time`, user and system). The benches of parlo.toml take 91.1 CPU minutes, its three planted faults 114 s of wall time (the bias fault redraws and re-extracts the cells and reruns sparam, the detector fault reruns the model bench at four corners), and signoff/core.toml (DRC, LVS, extraction, nine rows and the layout fault) about 75 s, of which its offset bench takes 178 CPU s. A 2-core machine therefore needs about 55 minutes. The longest bench run is selftune at 627 CPU s.
+Every bench runs one ngspice process at a time on one thread. The seconds below are the CPU seconds that each bench prints (`# cpu_s`, ngspice's for the simulation benches, OpenROAD's and KLayout's for flow), from the whole `.ci/run` on a clean clone of commit a5cb5af with an empty HOME (run a5cb5af), with up to eight benches sharing the 8 cores of this machine. That run took 20.3 minutes of wall time and 97.5 CPU minutes in all (`time`, 95.6 minutes user and 1.9 minutes system).
+
+The benches of parlo.toml take 82.9 CPU minutes. This is the sum of the unrounded `# cpu_s` lines of all 56 bench runs in build/signoff/parlo/spec, seeds included (4971 s), and the table below rounds each figure to the second. The three planted faults of parlo.toml take 154 s of wall time (the bias fault redraws and re-extracts the cells and reruns sparam, the detector fault reruns the model bench at four corners). signoff/core.toml (DRC, LVS, extraction, nine rows and the layout fault) takes about 75 s of wall time, of which its offset bench takes 211 CPU s (the sum of its four `# cpu_s` lines). signoff/top.toml (DRC, LVS, extraction and LEF abstract of the top cell, top_s21 at four corners and the strap fault) takes about 19 s of wall time, from the time stamps of build/signoff/top. Its top_s21 deck prints no CPU seconds. Run by hand under ngspice on the same extracted netlist, it took 5 to 6 CPU s a corner.
+
+A 2-core machine therefore needs about 50 minutes, the run's 97.5 CPU minutes shared by two cores (48.7 minutes) and rounded up. The longest bench run is selftune at 608 CPU s.
 
 | bench | tt | ss_cold | ss_hot | ff_cold | 10 seeds at tt | total |
 |---|---|---|---|---|---|---|
-| sparam | 8 | 5 | 6 | 6 |  | 24 |
-| stab | 8 | 6 | 7 | 8 |  | 29 |
-| span | 6 | 7 | 8 | 8 |  | 29 |
-| supply | 17 |  |  |  |  | 17 |
-| comp | 174 | 223 | 196 | 160 |  | 752 |
-| pick | 214 | 202 | 226 | 219 |  | 861 |
-| offset | 50 | 50 | 52 | 60 | 478 | 690 |
-| step | 301 | 291 | 307 | 298 |  | 1198 |
-| selftune | 627 |  |  |  |  | 627 |
-| model | 90 | 85 | 81 | 86 | 737 | 1079 |
-| logic | 10 |  |  |  |  | 10 |
-| flow | 148 |  |  |  |  | 148 |
+| sparam | 8 | 7 | 7 | 8 |  | 30 |
+| stab | 5 | 5 | 6 | 5 |  | 20 |
+| span | 7 | 8 | 8 | 8 |  | 30 |
+| supply | 18 |  |  |  |  | 18 |
+| comp | 168 | 205 | 204 | 182 |  | 758 |
+| pick | 216 | 204 | 218 | 212 |  | 849 |
+| offset | 38 | 40 | 40 | 46 | 511 | 675 |
+| step | 264 | 262 | 267 | 281 |  | 1074 |
+| selftune | 608 |  |  |  |  | 608 |
+| model | 57 | 55 | 55 | 50 | 556 | 772 |
+| logic | 8 |  |  |  |  | 8 |
+| flow | 130 |  |  |  |  | 130 |
 
-The offset bench's trials now run for 34 ns in place of 6 ns, but with the tone off and a 100 ps largest step, so its run time did not grow (52 CPU s at tt in run 9a5c079, 50 CPU s here). Outside CI, `make offset-budget` took 3157 CPU s for the table (134 runs) and about 28 CPU minutes for the 40 seeds, 14.5 minutes of wall time on six workers.
+The offset bench's trials now run for 34 ns in place of 6 ns, but with the tone off and a 100 ps largest step, so its run time did not grow (52 CPU s at tt in run 9a5c079, 38 CPU s in run a5cb5af). Outside CI, `make offset-budget` took 3157 CPU s for the table (134 runs) and about 28 CPU minutes for the 40 seeds, 14.5 minutes of wall time on six workers.
 
 Against the run of commit 84b5651 (76 CPU minutes, extracted output stage and bank, the rest as schematic), step grew from about 205 to 330 CPU s a corner and selftune from 552 to 824 CPU s. The cause was not isolated. A 100 ns transient of the whole circuit with the tone at tt (supply deck stretched to 100 ns, best code), the three netlists run side by side, on the circuits of commit ae4ad3f, which are those of this commit except the comparator, resized since with the same devices:
 
