@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -29,7 +31,7 @@ IDLE_LOGIC = "Vrst rst 0 0\nVsa sa 0 0\nVsb sb 0 0\nVcclk cclk 0 0\n"
 # matrix met during gmin stepping is not among them, because the stepping recovers.
 FAILURES = re.compile(r"^\s*(error|.*\berror:|.*timestep too small|.*no such vector|"
                       r".*measurement .* failed|.*transient op|.*gmin stepping failed|"
-                      r".*source stepping failed)", re.IGNORECASE)
+                      r".*source stepping failed|.*mismatched xspice/co-simulator)", re.IGNORECASE)
 
 
 def corner():
@@ -94,15 +96,37 @@ def pwl(name, node, points, vdd):
     return f"V{name} {node} 0 pwl({' '.join(values)})\n"
 
 
-DUT = "X1 vdd 0 iref rfin rfout en b0 b1 b2 b3 rst sa sb cclk cmp parlo\n"
+# OUTPUT LEVELS
+# Level k turns on slices 0 to k - 1 of the output stage, so level 7 is every slice.
+LEVELS = range(8)
+SLICES = range(7)
+
+
+def level_bits(level):
+    return [1 if slice < level else 0 for slice in SLICES]
+
+
+def level_sources(level, vdd, points=None):
+    """Slice lines of one level, or stepped at (time, level) points, 100 ps edges."""
+    if points is None:
+        return "".join(f"Vsl{slice} sl{slice} 0 {bit * vdd}\n" for slice, bit in enumerate(level_bits(level)))
+    return "".join(pwl(f"sl{slice}", f"sl{slice}", [(time, level_bits(step)[slice]) for time, step in points], vdd)
+                   for slice in SLICES)
+
+
+def level_alters(level, vdd):
+    return "\n".join(f"alter vsl{slice} dc = {bit * vdd}" for slice, bit in enumerate(level_bits(level)))
+
+
+DUT = "X1 vdd 0 iref rfin rfout en b0 b1 b2 b3 rst sa sb cclk cmp sl0 sl1 sl2 sl3 sl4 sl5 sl6 parlo\n"
 PORTS = "V1 rfin 0 dc 0 ac 1 portnum 1 z0 50\nV2 rfout 0 dc 0 ac 1 portnum 2 z0 50\n"
 
 
-def fixture(title, setting, ports, code=0, reltol=None):
-    """Whole circuit enabled at a fixed code, detector logic idle, behind the given ports."""
+def fixture(title, setting, ports, code=0, reltol=None, level=7, levels=None):
+    """Whole circuit enabled at a fixed code and level, detector logic idle, behind the given ports."""
     vdd = setting["vdd"]
     return "".join([preamble(title, setting, reltol), supplies(vdd), code_sources(code, vdd),
-                    f"Ven en 0 {vdd}\n", IDLE_LOGIC, ports, DUT])
+                    level_sources(level, vdd, levels), f"Ven en 0 {vdd}\n", IDLE_LOGIC, ports, DUT])
 
 
 def source_emf(dbm, impedance=50.0):
@@ -158,6 +182,22 @@ def ac_gain_sweep(setting, name, vdd, codes=CODES, frequency=F0):
     return gains
 
 
+def level_gain_sweep(setting, name, vdd, code, frequency=F0):
+    """S21 in dB at one frequency and code for each output level, from one ngspice run."""
+    ports = "V1 rfin 0 dc 0 ac 1 portnum 1 z0 50\nV2 rfout 0 dc 0 ac 0 portnum 2 z0 50\n"
+    lines = [fixture(f"parlo {name}: S21 against output level", setting, ports, code), ".control\n"]
+    for level in LEVELS:
+        lines.append(level_alters(level, vdd) + "\n")
+        lines.append(f"sp lin 1 {frequency} {frequency}\n")
+        lines.append(f"let gain = db(s_2_1)\necho \"level {level} s21 $&gain\"\n")
+    lines.append(".endc\n.end\n")
+    log = run(setting, name, "".join(lines))
+    gains = {int(level): float(value) for level, value in re.findall(r"^level (\d) s21 (\S+)", log, re.MULTILINE)}
+    if sorted(gains) != list(LEVELS):
+        sys.exit(f"S21 sweep gave levels {sorted(gains)}, expected {list(LEVELS)}")
+    return gains
+
+
 def tank_resonances(setting, name, points):
     """Resonance of the tank at T at every code, ports terminated, from one ngspice run."""
     from meas import tank, wrdata
@@ -195,6 +235,10 @@ def logic_image(folder):
     vvp = ROOT / "build" / "rtl" / "cal_search.vvp"
     if not vvp.is_file():
         sys.exit(f"{vvp} is missing: run 'make rtl' first")
+    # d_cosim runs an image with other ports than the deck's after a warning alone
+    source = ROOT / "rtl" / "cal_search.sv"
+    if vvp.stat().st_mtime < source.stat().st_mtime:
+        sys.exit(f"{vvp} is older than {source.name}: run 'make rtl' first")
     link = Path(folder) / "cal_search.vvp"
     if link.is_symlink() or link.exists():
         link.unlink()
@@ -202,25 +246,51 @@ def logic_image(folder):
     return link.name
 
 
-def logic(vdd, folder):
-    """cal_search in d_cosim, fed and read through kit buffers and bridges."""
+def logic(vdd, folder, load=0, code_in=0, pwr=7):
+    """cal_search in d_cosim, fed and read through kit buffers and bridges.
+
+    load and code_in are held from time 0. pwr is a level held from time 0, or
+    (time, level) pairs from time 0 on. The slices reach nodes sl0 to sl6 alone.
+    """
     vvp = logic_image(folder)
+    steps = [(0.0, pwr)] if isinstance(pwr, int) else list(pwr)
+    if not steps or steps[0][0] != 0:
+        raise ValueError(f"pwr must give its level from time 0, got {pwr!r}")
+    if any(not 0 <= level <= 7 for _, level in steps):
+        raise ValueError(f"pwr levels run from 0 to 7, got {pwr!r}")
+    if load not in (0, 1) or not 0 <= code_in <= 15:
+        raise ValueError(f"load {load!r} or code_in {code_in!r} out of range")
+
+    # HOST INPUTS
+    # They reach the logic alone, not the analog blocks, so they need no kit buffer.
+    host = ["load"] + [f"code_in{bit}" for bit in (3, 2, 1, 0)] + [f"pwr{bit}" for bit in (2, 1, 0)]
+    sources = [f"Vload load_in 0 {load * vdd}"]
+    sources += [f"Vcode_in{bit} code_in{bit}_in 0 {((code_in >> bit) & 1) * vdd}" for bit in range(4)]
+    sources += [pwl(f"pwr{bit}", f"pwr{bit}_in", [(time, (level >> bit) & 1) for time, level in steps],
+                    vdd).strip() for bit in range(3)]
+
+    # BRIDGED PORTS, VECTORS FROM THE TOP BIT
+    analog_in = " ".join(["clk_buf rstn_buf en_buf cmp"] + [f"{name}_in" for name in host])
+    digital_in = " ".join(["d_clk d_rstn d_en d_cmp"] + [f"d_{name}" for name in host])
+    slices = range(6, -1, -1)
+    digital_out = " ".join(["d_code3 d_code2 d_code1 d_code0 d_rst d_sa d_sb d_cclk d_done"]
+                           + [f"d_slice{bit}" for bit in slices])
+    analog_out = " ".join(["b3 b2 b1 b0 rst sa sb cclk done"] + [f"sl{bit}" for bit in slices])
     return "\n".join([
         # CLK rises 6.25 ns after EN, so the search takes 25.5 cycles from EN
         f"Vclk clk_src 0 pulse(0 {vdd} 43.75n {EDGE} {EDGE} 31.15n {CLOCK_PERIOD})",
         f"Vrstn rstn_src 0 pwl(0 0 80n 0 {80e-9 + EDGE:.6e} {vdd})",
         f"Ven en 0 pwl(0 0 100n 0 {100e-9 + EDGE:.6e} {vdd})",
+        *sources,
         "Xbclk clk_buf clk_src vdd 0 sg13g2_buf_2",
         "Xbrstn rstn_buf rstn_src vdd 0 sg13g2_buf_2",
         "Xben en_buf en vdd 0 sg13g2_buf_2",
-        "Ain [clk_buf rstn_buf en_buf cmp] [d_clk d_rstn d_en d_cmp] to_digital",
+        f"Ain [{analog_in}] [{digital_in}] to_digital",
         f".model to_digital adc_bridge in_low={vdd / 2} in_high={vdd / 2} "
         "rise_delay=100p fall_delay=100p",
-        "Alogic [d_clk d_rstn d_en d_cmp] "
-        "[d_code3 d_code2 d_code1 d_code0 d_rst d_sa d_sb d_cclk d_done] cal_logic",
+        f"Alogic [{digital_in}] [{digital_out}] cal_logic",
         f".model cal_logic d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=100p",
-        "Aout [d_code3 d_code2 d_code1 d_code0 d_rst d_sa d_sb d_cclk d_done] "
-        "[b3 b2 b1 b0 rst sa sb cclk done] to_analog",
+        f"Aout [{digital_out}] [{analog_out}] to_analog",
         f".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
         "",
     ])
@@ -235,14 +305,30 @@ def code_at(data, index, vdd):
 CODE_NODES = ["v(b0)", "v(b1)", "v(b2)", "v(b3)"]
 
 
-def search_run(setting, name, stop, nodes):
-    """Whole circuit with cal_search acting, tone applied, EN at 100 ns."""
+def done_and_code(data, vdd, stop):
+    """Time DONE first rose, and the code held at the end of a search run."""
+    time, done = data["time"], data["v(done)"]
+    rising = np.nonzero((done[:-1] < vdd / 2) & (done[1:] >= vdd / 2))[0]
+    if rising.size == 0:
+        sys.exit(f"DONE never rose within {stop * 1e6:.3f} us")
+    first = rising[0] + 1
+    code = code_at(data, len(time) - 1, vdd)
+
+    # the code and DONE move on the same edge, so the code is read 1 ns later
+    settled = np.searchsorted(time, time[first] + 1e-9)
+    if code_at(data, settled, vdd) != code:
+        sys.exit("the code moved after DONE rose")
+    return time[first], code
+
+
+def search_run(setting, name, stop, nodes, **host):
+    """Whole circuit with cal_search acting, tone applied, EN at 100 ns; host sets LOAD, CODE_IN, PWR."""
     from meas import wrdata
     vdd = setting["vdd"]
     # The XSPICE devices would lower trtol to 1 for the whole circuit and halve
     # the analog step. xtrtol keeps the default of 7, .options trtol does not.
     deck = [preamble(f"parlo {name}: self-tuning with the logic acting", setting, LOOSE_RELTOL),
-            supplies(vdd), tone_source(), logic(vdd, setting["dir"]), DUT,
+            supplies(vdd), tone_source(), logic(vdd, setting["dir"], **host), DUT,
             ".control\nsave " + " ".join(nodes) + "\nset xtrtol=7\n",
             f"tran 10p {stop:.6e} 0 10p\nset wr_singlescale\nset wr_vecnames\n",
             f"wrdata {name}.txt " + " ".join(nodes) + "\n.endc\n.end\n"]

@@ -28,7 +28,7 @@ print(f"# best code {best}")
 
 # POWER SWEEP
 # saved at the tone's level on the best code alone
-stress_nodes = ["v(x1.t)", "v(x1.xcore.xout.d)", "v(x1.d1)", "v(x1.xcore.xin.x)",
+stress_nodes = ["v(x1.t)", "v(x1.xcore.xout.df)", "v(x1.d1)", "v(x1.xcore.xin.x)",
                 "v(x1.xcore.xbank.n0)", "v(x1.xcore.xbank.n1)", "v(x1.xcore.xbank.n2)", "v(x1.xcore.xbank.n3)"]
 
 
@@ -58,7 +58,7 @@ for level in INPUTS_DBM:
     # drain-source swing of the devices that see the tank
     if level == TONE_DBM:
         time = data["time"]
-        t, d, d1, x = data["v(x1.t)"], data["v(x1.xcore.xout.d)"], data["v(x1.d1)"], data["v(x1.xcore.xin.x)"]
+        t, d, d1, x = data["v(x1.t)"], data["v(x1.xcore.xout.df)"], data["v(x1.d1)"], data["v(x1.xcore.xin.x)"]
         window = time >= STOP - WINDOW
         stress = {"M2c": np.max((t - d)[window]), "M2": np.max(d[window]),
                   "M1c": np.max((d1 - x)[window]), "M1": np.max(x[window])}

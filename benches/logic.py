@@ -2,7 +2,9 @@ import math
 import re
 import subprocess
 
-from common import ROOT, TONE_DBM, corner, figure
+import numpy as np
+
+from common import CLOCK_PERIOD, EDGE, ROOT, TONE_DBM, corner, figure
 from model import run as model
 from model.fit import capacitance
 
@@ -11,7 +13,8 @@ from model.fit import capacitance
 # bench's fit at tt, `signoff sim signoff/parlo.toml model --corner tt` on commit 2df2509,
 # rounded to four digits. They are equal within 0.5% to the values that CI run 9a5c079
 # recorded at tt for q0, c0, the bank step, asat, prapp, kdet and taudet, and within 4%
-# for gsw and taurst, which that run recorded to two digits only.
+# for gsw and taurst, which that run recorded to two digits only. The level gains gl0 to
+# gl6 are the same bench's fit at tt on the seven-slice output stage, to four digits.
 TYPICAL = {
     "vdd": 1.2,
     "g0": 4.958,
@@ -27,6 +30,13 @@ TYPICAL = {
     "prapp": 1.580,
     "ktank": 1.478,
     "tauenv": 0.2247e-9,  # q0 / (pi f0)
+    "gl0": -13.69,
+    "gl1": -11.62,
+    "gl2": -9.714,
+    "gl3": -7.757,
+    "gl4": -5.720,
+    "gl5": -3.864,
+    "gl6": -1.823,
     "vdet0": -0.03441,
     "kdet": 0.4909,
     "kdet2": 0.09551,
@@ -52,6 +62,43 @@ COMPRESSED_OFFSETS = (-2e-3, 2e-3)
 # the search may leave any code this close to the peak
 CODE_LIMIT = 2
 DONE_LIMIT_US = 2.0
+
+# RELOAD
+ENABLE = 100e-9
+# DONE of a search has risen by then at any clock phase
+SEARCHED = ENABLE + 27 * CLOCK_PERIOD
+RELOAD_CODES = (0, 5, 15)
+# DONE comes 5.5 to 6.5 cycles after EN as EN falls against the clock
+RELOAD_LIMIT_US = 0.41
+RELOAD_HOLD = 0.6e-6
+# moved between the second and third edges after EN, where a reload that bypasses
+# the synchroniser would take them
+MOVED_AT = ENABLE + 1.5 * CLOCK_PERIOD
+
+# OUTPUT LEVELS
+# The search runs at level 7 whatever PWR holds, so PWR holds a lower level from time 0.
+LEVEL_PEAK = 11
+FIRST_LEVEL = 3
+# (level, time from a rising edge): half a cycle before one, and just after one
+LEVEL_CHANGES = ((6, -CLOCK_PERIOD / 2), (0, 10e-9))
+LEVEL_SPACING = 8 * CLOCK_PERIOD
+APPLY_CYCLES = (2.5, 3.5)
+SETTLE = 100e-9
+SETTLE_LIMIT_DB = 1.0
+LEVEL_GAIN_LIMIT_DB = 0.05
+# The new value moves every bit: bit 0 before the edge, bit 1 on it, bit 2 after it.
+# Written again the other way 8 cycles later.
+STRADDLE = (3, 4)
+STRADDLE_SKEW = {0: -2e-9, 2: 2e-9}
+
+# EN LOW IN THE MIDDLE OF A SEARCH
+PAUSE_PEAK = 4
+PAUSE_LEVEL = 2
+PAUSE_FALL = ENABLE + 0.8e-6
+PAUSE_LOW = 0.5e-6
+# two synchroniser edges and the falling edge that sets the idle code
+IDLE_LAG = 3 * CLOCK_PERIOD
+PAUSE_DONE_CYCLES = (25.5, 26.5)
 
 
 def tuned(params, peak):
@@ -93,6 +140,143 @@ def search(setting, params, peak, tone_dbm, label):
     shown = "none" if done is None else f"{done:.4f} us"
     print(f"# {label}: code {code}, DONE {shown}{'  FAIL' if failed else ''}")
     return int(failed)
+
+
+def report(label, problems, details):
+    print(f"# {label}: {details}" + "".join(f"; {problem}" for problem in problems)
+          + ("  FAIL" if problems else ""))
+    return int(bool(problems))
+
+
+def levels_shown(trace):
+    """(time, level) of every slice level the model saw from the reset's release on."""
+    shown = model.changes(trace["time"], trace["level"])
+    start = ENABLE - model.RESET_LEAD
+    return [(max(time, start), level) for k, (time, level) in enumerate(shown)
+            if k + 1 == len(shown) or shown[k + 1][0] > start]
+
+
+def amplitude(trace, time):
+    return float(np.interp(time, trace["time"], trace["aout"]))
+
+
+def reload(setting, params, code_in, label, moved=False):
+    """LOAD high before EN: CODE_IN held, DONE within its limit, no search pulse."""
+    load, codes = 1, code_in
+    if moved:
+        load, codes = [(0, 1), (MOVED_AT, 0)], [(0, code_in), (MOVED_AT, 15 - code_in)]
+    result = model.calibrate(setting, params, tone_dbm=TONE_DBM, enable=ENABLE, hold=RELOAD_HOLD,
+                             name="model_reload", load=load, code_in=codes, trace=True)
+    trace, done = result["trace"], result["done_us"]
+    after = trace["time"] >= ENABLE - model.RESET_LEAD
+    problems = []
+    if result["code"] != code_in:
+        problems.append(f"code {result['code']}, not {code_in}")
+    if done is None or done > RELOAD_LIMIT_US:
+        problems.append(f"DONE not within {RELOAD_LIMIT_US} us")
+    elif np.any(trace["code"][trace["time"] > ENABLE + done * 1e-6 + 1e-9] != code_in):
+        problems.append("the code moved after DONE")
+    if trace["pulse"][after].any():
+        problems.append(f"a search pulse at {trace['time'][after][trace['pulse'][after]][0] * 1e6:.4f} us")
+    shown = "none" if done is None else f"{done:.4f} us"
+    return report(label, problems, f"code {result['code']}, DONE {shown}")
+
+
+def level_change(setting, params):
+    """Slices all on until DONE, then each PWR value 2.5 to 3.5 cycles after it is written."""
+    writes = [(model.clock_edge(ENABLE, SEARCHED + index * LEVEL_SPACING) + offset, level)
+              for index, (level, offset) in enumerate(LEVEL_CHANGES, start=1)]
+    stop = writes[-1][0] + LEVEL_SPACING
+    result = model.calibrate(setting, params, tone_dbm=TONE_DBM, enable=ENABLE, hold=stop - ENABLE,
+                             name="model_levels", pwr=[(0, FIRST_LEVEL)] + writes, trace=True)
+    trace, done = result["trace"], result["done_us"]
+    problems = []
+    if done is None:
+        return report("level change", ["no DONE"], f"code {result['code']}")
+    finished = ENABLE + done * 1e-6
+    if abs(result["code"] - LEVEL_PEAK) > CODE_LIMIT:
+        problems.append(f"code {result['code']} away from the peak {LEVEL_PEAK}")
+    if np.any(trace["code"][trace["time"] > finished + 1e-9] != result["code"]):
+        problems.append("the code moved after DONE")
+    if writes[0][0] < finished + 2 * CLOCK_PERIOD:
+        problems.append("the first write came before DONE")
+
+    shown = levels_shown(trace)
+    wanted = [7, FIRST_LEVEL] + [level for _, level in writes]
+    if [level for _, level in shown] != wanted:
+        problems.append(f"levels shown {[level for _, level in shown]}, not {wanted}")
+        return report("level change", problems, f"code {result['code']}, DONE {done:.4f} us")
+    if shown[1][0] < finished:
+        problems.append(f"level {FIRST_LEVEL} applied {(finished - shown[1][0]) * 1e9:.1f} ns before DONE")
+
+    # TIMING, SETTLING AND GAIN OF EACH LEVEL
+    full = amplitude(trace, shown[1][0] - 1e-9)
+    ends = [time for time, _ in shown[2:]] + [trace["time"][-1]]
+    details = [f"code {result['code']}, DONE {done:.4f} us, level {FIRST_LEVEL} at"
+               f" {(shown[1][0] - finished) / CLOCK_PERIOD:.2f} cycles after DONE"]
+    for index, ((applied, level), end) in enumerate(zip(shown[1:], ends)):
+        if index > 0:
+            written = writes[index - 1][0] + EDGE / 2
+            cycles = (applied - written) / CLOCK_PERIOD
+            details.append(f"level {level} at {cycles:.2f} cycles after PWR")
+            if not APPLY_CYCLES[0] <= cycles <= APPLY_CYCLES[1]:
+                problems.append(f"level {level} applied {cycles:.2f} cycles after PWR")
+        final = amplitude(trace, end - 1e-9)
+        settled = 20 * math.log10(amplitude(trace, applied + SETTLE) / final)
+        gain = 20 * math.log10(final / full)
+        if abs(settled) > SETTLE_LIMIT_DB:
+            problems.append(f"level {level} {settled:+.2f} dB from its final amplitude after 100 ns")
+        if abs(gain - params[f"gl{level}"]) > LEVEL_GAIN_LIMIT_DB:
+            problems.append(f"level {level} at {gain:+.3f} dB, fitted {params[f'gl{level}']:+.3f} dB")
+    return report("level change", problems, ", ".join(details))
+
+
+def straddle(setting, params):
+    """PWR bits moving around a rising edge show the old level or the new one alone."""
+    first = model.clock_edge(ENABLE, SEARCHED + LEVEL_SPACING)
+    second = first + LEVEL_SPACING
+    old, new = STRADDLE
+    result = model.calibrate(setting, params, tone_dbm=TONE_DBM, enable=ENABLE,
+                             hold=second + LEVEL_SPACING - ENABLE, name="model_straddle",
+                             pwr=[(0, old), (first, new), (second, old)], skew=STRADDLE_SKEW, trace=True)
+    shown = [level for _, level in levels_shown(result["trace"])]
+    problems = [] if shown == [7, old, new, old] else [f"levels shown {shown}, not {[7, old, new, old]}"]
+    return report(f"PWR {old} to {new} and back across rising edges", problems,
+                  f"levels shown {', '.join(str(level) for level in shown)}")
+
+
+def pause(setting, params):
+    """EN low in the middle of a search: idle while low, then a fresh search."""
+    rise = model.clock_edge(ENABLE, PAUSE_FALL + PAUSE_LOW) - CLOCK_PERIOD / 2
+    stop = rise + (PAUSE_DONE_CYCLES[1] + 2) * CLOCK_PERIOD
+    result = model.calibrate(setting, params, tone_dbm=TONE_DBM, enable=ENABLE, hold=stop - ENABLE,
+                             name="model_pause", pwr=PAUSE_LEVEL, pause=(PAUSE_FALL, rise), trace=True)
+    trace, done = result["trace"], result["done_us"]
+    time = trace["time"]
+    problems = []
+    idle = (time >= PAUSE_FALL + IDLE_LAG) & (time <= rise)
+    if np.any(trace["code"][idle] != 8):
+        problems.append("code not 8 while EN low")
+    if trace["done"][time <= rise].any():
+        problems.append("DONE high before the second search ended")
+    if np.any(trace["level"][idle] != 7) or trace["pulse"][idle].any():
+        problems.append("slices not all on or a pulse while EN low")
+    if done is None:
+        problems.append("no DONE after EN rose again")
+        return report("EN low mid-search", problems, f"code {result['code']}")
+    cycles = done * 1e-6 / CLOCK_PERIOD
+    finished = rise + done * 1e-6
+    if not PAUSE_DONE_CYCLES[0] <= cycles <= PAUSE_DONE_CYCLES[1]:
+        problems.append(f"DONE {cycles:.2f} cycles after EN rose again")
+    if abs(result["code"] - PAUSE_PEAK) > CODE_LIMIT:
+        problems.append(f"code {result['code']} away from the peak {PAUSE_PEAK}")
+    after = time >= ENABLE - model.RESET_LEAD
+    if np.any(trace["level"][after & (time < finished)] != 7):
+        problems.append("slices not all on before DONE")
+    if trace["level"][-1] != PAUSE_LEVEL:
+        problems.append(f"level {trace['level'][-1]} at the end, not {PAUSE_LEVEL}")
+    return report("EN low mid-search", problems,
+                  f"code {result['code']}, DONE {cycles:.2f} cycles after EN rose again")
 
 
 def reset_test():
@@ -138,6 +322,20 @@ print(f"# compressed: tone {tone:.2f} dBm, output at 1 dB compression")
 for offset in COMPRESSED_OFFSETS:
     failures += search(setting, dict(params, voff=offset), COMPRESSED_PEAK, tone,
                        f"compressed, peak {COMPRESSED_PEAK}, offset {offset * 1e3:+.0f} mV")
+
+# RELOAD
+params = tuned(TYPICAL, 8)
+for code_in in RELOAD_CODES:
+    failures += reload(setting, params, code_in, f"reload of code {code_in}")
+failures += reload(setting, params, RELOAD_CODES[1], f"reload of code {RELOAD_CODES[1]}, LOAD and"
+                   f" CODE_IN moved {(MOVED_AT - ENABLE) * 1e9:.2f} ns after EN", moved=True)
+
+# OUTPUT LEVELS AFTER DONE
+failures += level_change(setting, tuned(TYPICAL, LEVEL_PEAK))
+failures += straddle(setting, tuned(TYPICAL, LEVEL_PEAK))
+
+# EN LOW IN THE MIDDLE OF A SEARCH
+failures += pause(setting, tuned(TYPICAL, PAUSE_PEAK))
 
 failures += reset_test()
 figure("failures", failures)

@@ -7,9 +7,9 @@ import sys
 
 import numpy as np
 
-from common import (BAND, CLOCK_PERIOD, CODES, F0, LOOSE_RELTOL, PORTS, ROOT, TONE_DBM, code_alters,
-                    corner, decision_offset, detector_fixture, figure, fixture, run, source_emf,
-                    tank_resonances, tone_source)
+from common import (BAND, CLOCK_PERIOD, CODES, F0, LEVELS, LOOSE_RELTOL, PORTS, ROOT, TONE_DBM, code_alters,
+                    corner, decision_offset, detector_fixture, figure, fixture, level_gain_sweep, run,
+                    source_emf, tank_resonances, tone_source)
 from meas import sparam, tone, wrdata
 from model import fit
 from model import run as envelope
@@ -58,6 +58,11 @@ OFFSET_TRIALS = 9
 # CALIBRATION ON THE MODEL
 ENABLE = 100e-9
 HOLD = 2e-6
+# The tone's level at the driver input is a bench value, so the search is run again 6 dB
+# either side of it. The detector is fitted only around T at the bench tone, so at these
+# levels it runs on the fit's extrapolation.
+TONE_LOW_DBM = -18.0
+TONE_HIGH_DBM = -6.0
 
 
 def timed(part, function, *args, **kwargs):
@@ -66,6 +71,23 @@ def timed(part, function, *args, **kwargs):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     print(f"# part {part}: {seconds:.1f} CPU s")
+    return result
+
+
+def tank_amplitude(parameters, s21_db, dbm):
+    """T amplitude of the model at a code of small-signal S21 s21_db, tone of dbm incident."""
+    linear = 10 ** (s21_db / 20) * source_emf(dbm) / 2
+    smoothness = parameters["prapp"]
+    output = linear / (1 + (linear / parameters["asat"]) ** (2 * smoothness)) ** (0.5 / smoothness)
+    return parameters["ktank"] * output
+
+
+def model_levels(setting, parameters, code):
+    """Small-signal S21 of the model in dB at one code and every output level."""
+    result = {}
+    for level in LEVELS:
+        gains = envelope.gains(setting, parameters, [code], level, name=f"model_gains_level{level}")
+        result[level] = float(gains[code]["s21"])
     return result
 
 
@@ -219,6 +241,7 @@ def main():
     network = timed("sparam", s_parameters, setting)
     transistor = {code: 20 * math.log10(abs(network[code]["s21"])) for code in CODES}
     best = sparam.best([transistor[code] for code in CODES])
+    level_s21 = timed("levels", level_gain_sweep, setting, "model_levels", vdd, best)
     resonance = timed("tank", tank_resonances, setting, "model_tank", TANK_POINTS)
     power = timed("power", power_sweep, setting, best)
     at_tone = next(point for point in power if point["level"] == TONE_DBM)
@@ -246,8 +269,9 @@ def main():
                        for key in ("s11", "s22")}
         matching = fit.match(CODES, reflections["s11"], reflections["s22"], capacitance,
                              s22={code: network[code]["s22"] for code in CODES})
+        output_levels = fit.levels(level_s21)
         parameters = fit.params(vdd, bank, gain, compression, ktank, detector, sampling, comparator,
-                                matching)
+                                matching, output_levels)
     except ValueError as error:
         sys.exit(f"fit failed: {error}")
     (setting["dir"] / "params.json").write_text(json.dumps(parameters, indent=1) + "\n")
@@ -286,6 +310,10 @@ def main():
     print(f"# match: s11a {matching['s11a']:.3f} dB, s11b {matching['s11b']:.4f} dB a code,"
           f" r22 {matching['r22']:.4f}, q22 {matching['q22']:.4f}, c22 {matching['c22'] * 1e12:.4f} pF,"
           f" residuals {matching['s11_residual_db']:.3f} and {matching['s22_residual_db']:.3f} dB")
+    print(f"# levels at code {best}: " + ", ".join(f"{level} {level_s21[level]:.3f}" for level in LEVELS)
+          + f" dB; level 7 of the two-port sweep {transistor[best]:.3f} dB")
+    print("# level gains " + ", ".join(f"gl{level} {output_levels[f'gl{level}']:+.3f}" for level in LEVELS[:-1])
+          + " dB")
 
     # MODEL AGAINST TRANSISTORS
     own = fit.s21_db(parameters)
@@ -309,6 +337,14 @@ def main():
     print(f"# model S21 less transistors, largest {error:+.4f} dB at code {error_code}")
     model_best = sparam.best([model_s21[code] for code in CODES])
 
+    # OUTPUT LEVELS AT THE TRANSISTORS' BEST CODE
+    model_level_s21 = timed("model levels", model_levels, setting, parameters, best)
+    for level in LEVELS:
+        print(f"# level {level}  model against transistors at code {best}:"
+              f" S21 {model_level_s21[level]:6.2f} / {level_s21[level]:6.2f} dB")
+    level_error_at, level_error = fit.disagreement(model_level_s21, level_s21)
+    print(f"# model S21 less transistors over the levels, largest {level_error:+.4f} dB at level {level_error_at}")
+
     calibrated = timed("model calibration", envelope.calibrate, setting, parameters, tone_dbm=TONE_DBM,
                        enable=ENABLE, hold=HOLD)
     code = calibrated["code"]
@@ -319,11 +355,37 @@ def main():
           f" loss {transistor[best] - transistor[code]:.4f} dB")
     oip3 = timed("model two-tone", envelope.oip3_dbm, setting, parameters, model_best)
 
+    # OTHER TONE LEVELS AND NO TONE
+    # gains() is small-signal and the model compresses after the code's gain, so the best
+    # code is the same at every level and each loss is read as loss_db is.
+    held = {}
+    for label, level in (("low", TONE_LOW_DBM), ("high", TONE_HIGH_DBM), ("silent", None)):
+        part = "no tone" if level is None else f"tone {level:.0f} dBm"
+        result = timed(f"model calibration, {part}", envelope.calibrate, setting, parameters,
+                       tone_dbm=level, enable=ENABLE, hold=HOLD, name=f"model_calibrate_{label}")
+        if result["code"] not in model_s21:
+            sys.exit(f"the model's calibration with {part} held code {result['code']!r}")
+        held[label] = result
+        done = "none" if result["done_us"] is None else f"{result['done_us']:.4f} us"
+        if level is None:
+            print(f"# no tone (source at 0 V): held code {result['code']}, DONE {done},"
+                  f" comparator offset {1e3 * parameters['voff']:+.4f} mV")
+            continue
+        peak = tank_amplitude(parameters, model_s21[model_best], level)
+        print(f"# tone {level:.0f} dBm: held code {result['code']}, DONE {done},"
+              f" loss {model_s21[model_best] - model_s21[result['code']]:.4f} dB;"
+              f" model T at the best code {peak:.4f} V, detector fitted from"
+              f" {min(window['tank'] for window in windows):.4f} to"
+              f" {max(window['tank'] for window in windows):.4f} V")
+
     figure("loss_db", model_s21[model_best] - model_s21[code])
     figure("err_db", abs(error))
+    figure("level_err_db", abs(level_error))
     figure("oip3_dbm", oip3)
     figure("code", code)
     figure("offset_mv", 1e3 * decision["signed"])
+    figure("loss_low_db", model_s21[model_best] - model_s21[held["low"]["code"]])
+    figure("loss_high_db", model_s21[model_best] - model_s21[held["high"]["code"]])
     # printed last, so that a calibration without DONE still shows the rest
     figure("done_us", calibrated["done_us"])
 

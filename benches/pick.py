@@ -2,8 +2,8 @@ import os
 
 import numpy as np
 
-from common import (CLOCK_PERIOD, DUT, LOOSE_RELTOL, ac_gain_sweep, corner, figure, preamble, pwl,
-                    run, supplies, tone_source)
+from common import (CLOCK_PERIOD, DUT, LOOSE_RELTOL, ac_gain_sweep, corner, figure, level_sources, preamble,
+                    pwl, run, supplies, tone_source)
 from meas import sparam, wrdata
 
 START = 20e-9
@@ -58,7 +58,7 @@ for column, name in enumerate(["rst", "sa", "sb", "cclk"], start=2):
     lines.append(pwl(name, name, [(max(0.0, event[0] + shift), event[column]) for event in events],
                      vdd))
 names = ["v(cmp)", "v(x1.xcore.va)", "v(x1.xcore.vb)"]
-lines += [DUT, ".control\nsave " + " ".join(names) + "\n",
+lines += [level_sources(7, vdd), DUT, ".control\nsave " + " ".join(names) + "\n",
           f"tran 10p {stop:.6e} 0 10p\nset wr_singlescale\nset wr_vecnames\n",
           "wrdata pick.txt " + " ".join(names) + "\n.endc\n.end\n"]
 run(setting, "pick", "".join(lines))

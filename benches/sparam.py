@@ -9,8 +9,10 @@ vdd = setting["vdd"]
 # SWEEP EVERY CODE
 lines = [fixture("parlo sparam: two-port at every bank code", setting, PORTS), ".control\n"]
 
-# gm of M2 at the operating point, for the record of the gain budget
-lines.append("op\nlet gm2 = @n.x1.xcore.xout.xm2.nsg13_lv_nmos[gm]\necho \"gm2 $&gm2\"\n")
+# gm of M2 at the operating point, every slice on, for the record of the gain budget
+slices = ["xm2f"] + [f"xm2_{k}" for k in range(7)]
+gm = " + ".join(f"@n.x1.xcore.xout.{name}.nsg13_lv_nmos[gm]" for name in slices)
+lines.append(f"op\nlet gm2 = {gm}\necho \"gm2 $&gm2\"\n")
 for code in CODES:
     lines.append(code_alters(code, vdd) + "\n")
     lines.append("sp lin 61 2.3e9 2.6e9\nlet Rbase = 50\n")

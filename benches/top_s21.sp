@@ -21,11 +21,20 @@ Vsa sa 0 0
 Vsb sb 0 0
 Vcclk cclk 0 0
 
+* LEVEL 7, EVERY SLICE ON
+Vs0 s0 0 {vdd}
+Vs1 s1 0 {vdd}
+Vs2 s2 0 {vdd}
+Vs3 s3 0 {vdd}
+Vs4 s4 0 {vdd}
+Vs5 s5 0 {vdd}
+Vs6 s6 0 {vdd}
+
 * PORTS
 V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
-X1 vdd 0 iref rfin rfout en b0 b1 b2 b3 rst sa sb cclk cmp parlo straps={straps}
+X1 vdd 0 iref rfin rfout en b0 b1 b2 b3 rst sa sb cclk cmp s0 s1 s2 s3 s4 s5 s6 parlo straps={straps}
 
 * EVERY CODE, THE FIRST ON A TIE
 .control

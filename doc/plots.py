@@ -110,6 +110,28 @@ def power(spec, run):
     save(fig, "power", run)
 
 
+# OUTPUT LEVELS
+def levels(spec, run):
+    fig, axis = plt.subplots(figsize=SIZE)
+    current_axis = axis.twinx()
+    for corner in CORNERS:
+        log = log_of(spec / "levels" / corner)
+        current = dict(re.findall(r"^# level (\d): S21 .* supply (\S+) mA", log, re.MULTILINE))
+        output = dict(re.findall(r"^# level (\d): outputs \S+, \S+, (\S+) dBm", log, re.MULTILINE))
+        if len(current) != 8 or len(output) != 8:
+            raise SystemExit(f"levels at {corner} printed {len(current)} currents and {len(output)} outputs")
+        level = list(range(8))
+        axis.plot(level, [float(output[str(k)]) for k in level], "o-", color=STYLE[corner], ms=3, label=corner)
+        current_axis.plot(level, [float(current[str(k)]) for k in level], ":", color=STYLE[corner])
+    axis.set_xlabel("output level")
+    axis.set_ylabel("output power at a -12 dBm input (dBm), solid")
+    current_axis.set_ylabel("supply current, no tone (mA), dotted")
+    axis.set_title(f"Output levels at 2.44 GHz, level 7's best code ({SOURCE})", fontsize=9)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, loc="upper left")
+    save(fig, "levels", run)
+
+
 # CALIBRATION TRACE
 def calibration(spec, run):
     folder = spec / "selftune" / "tt"
@@ -189,7 +211,7 @@ def main():
     if options.table:
         table(spec, options.run)
         return
-    for plot in (s21_codes, match, power, calibration):
+    for plot in (s21_codes, match, power, calibration, levels):
         plot(spec, options.run)
 
 

@@ -1,6 +1,6 @@
 set clk_period 62.5
-set inputs [get_ports {en rst_n}]
-set outputs [get_ports {code[*] det_rst samp_a samp_b cmp_clk done}]
+set inputs [get_ports {en rst_n load code_in[*] pwr[*]}]
+set outputs [get_ports {code[*] det_rst samp_a samp_b cmp_clk done slice[*]}]
 
 # CLOCK
 create_clock -name clk -period $clk_period [get_ports clk]
@@ -10,7 +10,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # PORT LOADS
-set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk en rst_n cmp}]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk en rst_n cmp load code_in[*] pwr[*]}]
 set_load 0.01 $outputs
 
 # PORT BUDGETS

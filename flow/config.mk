@@ -21,9 +21,10 @@ export PLACE_DENSITY = 0.6
 export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
 
 # CLOCK TREE
-# Liberty's fanout limit of 8 holds on the clock nets too.
+# Liberty's fanout limit of 8 holds on the clock nets too. Buffers 50 um apart put the
+# H-tree's branch points on buffers; at 100 um the 16 leaf buffers of 61 registers all hung on the root.
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+export CTS_BUF_DISTANCE = 50
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export CAL_SEARCH_SDC = $(SDC_FILE)

@@ -2,14 +2,16 @@
 * The core cell with its coils. straps = 1 adds the estimated loads of the straps between
 * the blocks, for a core built from the blocks' own netlists; the extracted top cell draws
 * them, and is simulated with straps = 0.
-.subckt parlo VDD VSS IREF RFIN RFOUT ENI B0I B1I B2I B3I RSTI SAI SBI CCLKI CMP straps=1
-Xcore VDD VSS IREF RFIN RFOUT ENI B0I B1I B2I B3I RSTI SAI SBI CCLKI CMP LGA G S D1 T parlo_core
+.subckt parlo VDD VSS IREF RFIN RFOUT ENI B0I B1I B2I B3I RSTI SAI SBI CCLKI CMP S0I S1I S2I S3I S4I S5I S6I
++ straps=1
+Xcore VDD VSS IREF RFIN RFOUT ENI B0I B1I B2I B3I RSTI SAI SBI CCLKI CMP S0I S1I S2I S3I S4I S5I S6I
++ LGA G S D1 T parlo_core
 
 * COILS
 XLg LGA G VSS coil l=7.5n
 XLs S VSS VSS coil l=0.3n
 XL1 VDD D1 VSS coil l=3.3n
-XLt VDD T VSS coil l=1.60n   ; S21 peaks at code 3.9 at ss_hot and 10.8 at ff_cold on the extracted top cell
+XLt VDD T VSS coil l=1.54n   ; S21 peaks at code 3.9 at ss_hot and 10.9 at ff_cold on the extracted top cell
 
 * WIRE LOADS
 * Nets inside the core are reached by their instance path. T, VC1, VC2, VA and VB carry the

@@ -13,22 +13,23 @@ from draw import Canvas, Mos, drop, gate_bar  # noqa: E402
 BIAS = {
     "reference": (4.0, 4, 1.0),        # N0 and N1, each split in two pairs
     "unit": (8.0, 2, 1.0),             # one pMOS mirror unit
-    "units": {"P0": 1, "P1": 1, "P2": 4, "P4": 1, "P5": 1},
+    "units": {"P0": 1, "P1": 1, "P2": 4, "P4": 1, "P5": 1, "P6": 1},
     "replica1": (3.0, 1),              # R1c and R1
     "replica2": (24.0, 6),             # R2c and R2
     "degeneration": (2.2, 1),          # R2d
     "diode1": (2.0, 1),                # K1
-    "diode2": (1.0, 1),                # K2
+    "diode2": (1.0, 1),                # K2 and K3
     "enable_n": (0.5, 1),              # Ei
     "enable_p": (1.0, 1),              # Ep
-    "off": (1.0, 1),                   # O1 to O7
+    "off": (1.0, 1),                   # O1 to O8
     # rppd: width, length of each stripe and bends, as written in ip/bias.sp
     "K1a": (0.5, 2.0, 0),
     "K1r": (0.5, 7.64, 1),
     "K2r": (0.5, 13.14, 1),
+    "K3r": (0.5, 13.14, 1),
     "Dr": (0.5, 5.64, 1),
 }
-DRAINS = {"P0": "P", "P1": "VG1", "P2": "VG2", "P4": "VC2", "P5": "VDB"}
+DRAINS = {"P0": "P", "P1": "VG1", "P2": "VG2", "P4": "VC2", "P5": "VDB", "P6": "VC2R"}
 
 PITCH = 0.8   # track pitch
 GAP = 0.8     # space between devices in a row
@@ -36,14 +37,21 @@ GAP = 0.8     # space between devices in a row
 # CHANNELS, TRACK ORDER FROM THE BOTTOM
 CHANNELS = {
     "ptop": ["EN", "P"],
-    "pmid": ["ENB", "VDB", "VC2", "VG2", "VG1", "P", "VDD"],
-    "nmid": ["VSS", "IREF", "P", "VG1", "Y1", "VG2", "Y2", "Q2", "K1", "K2", "ENB", "VC1", "VC2",
-             "VDB"],
-    "nbot": ["ENB", "EN", "K2", "K1", "VC2", "VG2", "VC1", "VG1", "IREF"],
-    "res": ["VSS", "VDB", "K2", "VC2", "K1", "VC1", "VDD"],
+    "pmid": ["ENB", "VDB", "VC2", "VG2", "VG1", "P", "VDD", "VC2R"],
+    "nmid": ["K3", "VSS", "IREF", "P", "VG1", "Y1", "VG2", "Y2", "Q2", "K1", "K2", "ENB", "VC1",
+             "VC2", "VDB", "VC2R"],
+    "nbot": ["ENB", "EN", "K3", "K2", "K1", "VC2R", "VG2", "VC1", "VG1", "IREF"],
+    "res": ["VSS", "VDB", "K3", "VC2R", "K2", "VC2", "K1", "VC1", "VDD"],
 }
-PORTS = {"VDD": "pmid", "VSS": "nmid", "IREF": "nmid", "EN": "ptop", "VG1": "nmid", "VC1": "nmid",
-         "VG2": "nmid", "VC2": "nmid", "VDB": "nmid"}
+
+# PINS
+# Channel and centre in um of each port, where layout/top.py reaches it. The net's track is
+# drawn out to the pin, so devices may move along their row without moving it.
+PINS = {
+    "VDD": ("pmid", 0.5, 53.74), "VSS": ("nmid", 0.5, 36.54), "IREF": ("nmid", 4.51, 37.34),
+    "EN": ("ptop", 27.945, 60.54), "VG1": ("nmid", 16.65, 38.94), "VC1": ("nmid", 36.75, 45.34),
+    "VG2": ("nmid", 20.38, 40.54), "VC2": ("nmid", 37.77, 46.14), "VDB": ("nmid", 38.87, 46.94),
+}
 
 
 class Channel:
@@ -60,13 +68,14 @@ class Channel:
 
 
 def mirror_order():
-    """Pairs of the pMOS mirror: P2 split about the centre, P1 and P0 in the middle."""
+    """Pairs of the pMOS mirror: P2 split about the centre, P1 and P0 in the middle, and the
+    two cascode gate sources P6 and P4 side by side."""
     units = BIAS["units"]
-    if units["P0"] != 1 or units["P1"] != 1 or units["P4"] != 1 or units["P5"] != 1:
-        raise SystemExit("the mirror order holds one unit of P0, P1, P4 and P5")
+    if any(units[name] != 1 for name in ("P0", "P1", "P4", "P5", "P6")):
+        raise SystemExit("the mirror order holds one unit of P0, P1, P4, P5 and P6")
     left = units["P2"] // 2
     right = units["P2"] - left
-    return ["P4"] + ["P2"] * left + ["P1", "P0"] + ["P2"] * right + ["P5"]
+    return ["P6", "P4"] + ["P2"] * left + ["P1", "P0"] + ["P2"] * right + ["P5"]
 
 
 def alternate(first, second, fingers):
@@ -80,16 +89,18 @@ def switches():
     return [
         (BIAS["replica1"], alternate("VG1", "Y1", BIAS["replica1"][1]), "VC1"),           # R1c
         (BIAS["replica1"], alternate("VSS", "Y1", BIAS["replica1"][1]), "VG1"),           # R1
-        (BIAS["replica2"], alternate("Y2", "VG2", BIAS["replica2"][1]), "VC2"),           # R2c
+        (BIAS["replica2"], alternate("Y2", "VG2", BIAS["replica2"][1]), "VC2R"),          # R2c
         (BIAS["replica2"], alternate("Q2", "Y2", BIAS["replica2"][1]), "VG2"),            # R2
-        (BIAS["degeneration"], alternate("VSS", "Q2", BIAS["degeneration"][1]), "VC2"),   # R2d
+        (BIAS["degeneration"], alternate("VSS", "Q2", BIAS["degeneration"][1]), "VC2R"),  # R2d
         (BIAS["diode1"], alternate("VSS", "K1", BIAS["diode1"][1]), "K1"),
         (BIAS["diode2"], alternate("VSS", "K2", BIAS["diode2"][1]), "K2"),
+        (BIAS["diode2"], alternate("VSS", "K3", BIAS["diode2"][1]), "K3"),
         (BIAS["enable_n"], alternate("VSS", "ENB", BIAS["enable_n"][1]), "EN"),
-        # O1 to O6 in pairs on a shared VSS stripe
+        # O1 to O6 in pairs on a shared VSS stripe, O8 alone
         ((2 * off_width, 2), ["VG1", "VSS", "VG2"], "ENB"),
         ((2 * off_width, 2), ["VC1", "VSS", "VC2"], "ENB"),
         ((2 * off_width, 2), ["VDB", "VSS", "IREF"], "ENB"),
+        ((off_width, 1), ["VSS", "VC2R"], "ENB"),
     ]
 
 
@@ -180,15 +191,18 @@ def draw_bias():
         raise SystemExit("a mirror unit is one pair of fingers, and N0 and N1 whole pairs")
 
     # VERTICAL PLAN
+    # The first track of nmid and the last of pmid run 0.2 um clear of the device edges, so that
+    # both channels fit between the rows with the pins at the heights the top cell reaches.
     res_channel = Channel(CHANNELS["res"], 0.0)
-    resistor_top = res_channel.top + 1.5 + max(BIAS[name][1] for name in ("K1r", "K2r", "Dr")) + 1.6
-    nbot = Channel(CHANNELS["nbot"], resistor_top + 1.5)
+    resistor_base = res_channel.top + 1.0
+    longest = max(BIAS[name][1] for name in ("K1r", "K2r", "K3r", "Dr"))
+    nbot = Channel(CHANNELS["nbot"], resistor_base + longest + 2.0)
     tallest_n = max([ref_finger] + [size[0] / size[1] for size, _, _ in switches()])
     tallest_p = max(unit_finger, BIAS["off"][0], BIAS["enable_p"][0] / BIAS["enable_p"][1], 3.0)
-    n_edge = nbot.top + 1.6 + tallest_n + 0.8
-    nmid = Channel(CHANNELS["nmid"], n_edge + 1.2)
-    pmid = Channel(CHANNELS["pmid"], nmid.top + 2.0)
-    p_edge = pmid.top + 1.2
+    n_edge = nbot.top + 0.8 + tallest_n + 0.8
+    nmid = Channel(CHANNELS["nmid"], n_edge + 0.4)
+    pmid = Channel(CHANNELS["pmid"], nmid.top + 1.2)
+    p_edge = pmid.top + 0.4
     ptop = Channel(CHANNELS["ptop"], p_edge + tallest_p + 1.6)
 
     # PMOS ROW: MIRROR BETWEEN DUMMIES, THEN THE OFF SWITCH AND THE ENABLE INVERTER
@@ -238,8 +252,8 @@ def draw_bias():
 
     # RESISTORS, FOLDED WITH THEIR TERMINALS DOWN
     x = 2.0
-    resistor_base = res_channel.top + 1.5
-    for name, nets in (("K1r", ("VC1", "K1")), ("K2r", ("VC2", "K2")), ("Dr", ("VDB", "VSS"))):
+    for name, nets in (("K1r", ("VC1", "K1")), ("K2r", ("VC2", "K2")), ("K3r", ("VC2R", "K3")),
+                       ("Dr", ("VDB", "VSS"))):
         terminals, outline = place_resistor(canvas, name, x, resistor_base + 0.43, False)
         for box, net in zip(terminals, nets):
             centre = box.center().x
@@ -255,8 +269,16 @@ def draw_bias():
     tie = outline.right + 2.0
     drop(canvas, tie, resistor_base + 0.2, res_channel.land("VSS", tie))
 
+    # PINS ON THEIR TRACKS
+    named = {"nmid": nmid, "pmid": pmid, "ptop": ptop}
+    for net, (name, x, y) in PINS.items():
+        if abs(named[name].rows[net] - y) > 0.001:
+            raise SystemExit(f"{net} track at y {named[name].rows[net]:.3f}, its pin at {y}")
+        named[name].land(net, x)
+
     # TRACKS AND RISERS
-    # Every net that sits in two channels meets at its own Metal3 riser right of the rows.
+    # Every net that sits in two channels meets at its own Metal3 riser beside the rows, on
+    # the side that leaves its tracks shorter.
     channels = [res_channel, nbot, nmid, pmid, ptop]
     nets = []
     for channel in channels:
@@ -264,12 +286,19 @@ def draw_bias():
             if points and net not in nets:
                 nets.append(net)
     riser_x = {}
-    column = row_right
+    left_column, right_column = well_left - GAP, row_right
     for net in nets:
         held = [channel for channel in channels if channel.points.get(net)]
-        if len(held) > 1:
-            riser_x[net] = column
-            column += PITCH
+        if len(held) < 2:
+            continue
+        to_left = sum(max(channel.points[net]) - left_column for channel in held)
+        to_right = sum(right_column - min(channel.points[net]) for channel in held)
+        if to_left < to_right:
+            riser_x[net] = left_column
+            left_column -= PITCH
+        else:
+            riser_x[net] = right_column
+            right_column += PITCH
     for channel in channels:
         for net, points in channel.points.items():
             if not points:
@@ -277,7 +306,7 @@ def draw_bias():
             y = channel.rows[net]
             left, right = min(points) - 0.3, max(points) + 0.3
             if net in riser_x:
-                right = riser_x[net] + 0.2
+                left, right = min(left, riser_x[net] - 0.2), max(right, riser_x[net] + 0.2)
                 canvas.via_array("Via2", riser_x[net] - 0.2, y - 0.2, riser_x[net] + 0.2, y + 0.2)
             canvas.box("Metal2", left, y - 0.2, right, y + 0.2)
     for net, x in riser_x.items():
@@ -285,10 +314,7 @@ def draw_bias():
         canvas.box("Metal3", x - 0.2, min(levels) - 0.2, x + 0.2, max(levels) + 0.2)
 
     # PORTS
-    for net, name in PORTS.items():
-        channel = {"pmid": pmid, "nmid": nmid, "ptop": ptop}[name]
-        y = channel.rows[net]
-        x = min(channel.points[net])
+    for net, (_, x, y) in PINS.items():
         canvas.label("Metal2", net, x, y, x - 0.3, y - 0.2, x + 0.3, y + 0.2)
     return canvas
 

@@ -7,12 +7,12 @@ Xbias vdd 0 iref en vg1 vc1 vg2 vc2 vdb bias
 
 * LOADS: THE DRAWN BLOCKS THAT THE OUTPUTS FEED
 Xin vdd 0 rfin lga g s d1 vg1 vc1 vc2 instage
-Xout vdd 0 d1 vg2 vc2 t rfout outstage
+Xout vdd 0 d1 vg2 vc2 t rfout vdd vdd vdd vdd vdd vdd vdd outstage
 Xdet vdd 0 t vdb 0 0 0 va vb peakdet
 XLg lga g 0 coil l=7.5n
 XLs s 0 0 coil l=0.3n
 XL1 vdd d1 0 coil l=3.3n
-XLt vdd t 0 coil l=1.60n
+XLt vdd t 0 coil l=1.54n
 Rin rfin 0 50
 Rl rfout 0 50
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from draw import Canvas, Mos, cascode_pair, drop, place_cmim, track  # noqa: E402
+from draw import Canvas, Mos, cascode_pair, cascode_pattern, drop, place_cmim, track  # noqa: E402
 
 # DEVICE SIZES
 # Transistors: total width and fingers in um, as in ip/capbank.sp and ip/outstage.sp.
@@ -23,8 +23,16 @@ OUTSTAGE = {
     "series": 36.0,                    # Cs side
     "shunt": 20.0,                     # Cp side
     "gate_resistor": (6.18, 2),        # Rg: strip and bends, 20 um unfolded
-    "gain": (456, 114),                # M2
-    "cascode": (684, 171),             # M2c
+    # M2 and M2c fingers of 4 um by slice, f the fixed one
+    "slices": {"f": (22, 33), 0: (6, 9), 1: (7, 11), 2: (9, 14), 3: (12, 18), 4: (14, 21),
+               5: (20, 30), 6: (24, 36)},
+    "slice_decoupling": [7.94, 8.57, 9.72, 11.22, 12.12, 14.49, 15.87],   # Cd_k sides
+    # Ck_k side, Rk_k strip and Sw_k width by slice
+    "compensation": [(3.71, 6.21, 2.4), (4.01, 5.3, 2.8), (4.54, 4.09, 3.6), (5.25, 3.03, 4.8),
+                     (5.67, 2.57, 5.6), (6.77, 1.76, 8.0), (7.42, 1.44, 9.6)],
+    "switch_fingers": [1, 2, 2, 2, 4, 4, 4],   # Sw_k, 2.4 um a finger at most
+    "inverter": ((0.5, 1), (1.0, 1)),      # In_k, Ip_k
+    "gate_driver": ((0.5, 1), (2.0, 1)),   # Gn_k, Gp_k
 }
 
 # CAPACITOR BANK
@@ -283,25 +291,191 @@ def draw_bank_bias(canvas, strap_x, rows):
 
 
 # OUTPUT STAGE
+# Slices left to right, the largest in the middle, with equal sums of fingers either side of
+# the gap between slices 6 and f.
+SLICE_ORDER = [1, 3, 4, 6, "f", 5, 2, 0]
+SLICE_GAP = 0.6
+# Channel above the slices: Metal2 tracks, then the drivers hanging from DEVICE_TOP
+TRACKS = {"C": 5.3, "VSS": 6.1, "VDD": 6.9, "VC2": 7.7, "N": 8.5, "Y": 9.3}
+DEVICE_TOP = 12.4
+S_TRACK = DEVICE_TOP + 1.2
+JOG = 10.6                  # Metal4 from Ck_k's bottom plate across to Rk_k
+BUS = 17.0                  # lowest Metal2 line of the slice controls
+BUS_ORDER = [5, 2, 0, 6, 4, 3, 1]
+PINS = (106.0, 1.6)         # S0 and the pitch on the top edge, right of Cs
+COMPENSATION_TOP = 1.5      # MIM top of each Ck_k, whose T tab sits over the T band
+GROUND = -13.0              # lower edge of the Metal3 ground strap
+STACK_GAP = 1.9             # MIM gap from Ck_k down to Cd_k, for 1.64 um of TopMetal1
+
+
+def draw_slices(canvas):
+    """The slices side by side, with their VSS and T bands joined along the row."""
+    slices = {}
+    x = 0.0
+    for key in SLICE_ORDER:
+        gain, cascode = OUTSTAGE["slices"][key]
+        names = {"VSS": "VSS", "D": "DF" if key == "f" else f"D{key}", "T": "T", "G": "G",
+                 "VC2": "VC2" if key == "f" else f"C{key}"}
+        pair, bands, (gate_y, _), cascode_y = cascode_pair(
+            canvas, (4.0 * gain, gain), (4.0 * cascode, cascode), names, x)
+        _, gates = cascode_pattern(gain, cascode)
+        bar = [pair.gate_centre(index) for index, net in enumerate(gates) if net == "VC2"]
+        slices[key] = {"left": pair.left, "right": pair.right, "bar": (bar[0] - 0.13, bar[-1] + 0.13)}
+        x = pair.right + SLICE_GAP
+    left, right = slices[SLICE_ORDER[0]]["left"], slices[SLICE_ORDER[-1]]["right"]
+    for net in ("VSS", "T"):
+        low, high = bands[net]
+        canvas.box("Metal2", left, low, right, high)
+        canvas.box("Metal3", left, low, right, high)
+    return slices, bands, gate_y, cascode_y
+
+
+def plate_inset(canvas, side):
+    """Inset of a cmim's TopMetal1 plate from its MIM, negative where the plate is larger."""
+    cell = canvas.layout.create_cell("cmim", "SG13_dev", {"w": f"{side}u", "l": f"{side}u"})
+    return canvas.shapes_of(cell, "TopMetal1")[0][0]
+
+
+def draw_column(canvas, index, left, bar, cascode_y, strap_right):
+    """Ck_k over the T band and Cd_k under it, over slice k from its left end.
+
+    Cd_k's top plate runs up the left of the column to a via stack on the cascode gate bar.
+    Returns the x of that stack, of the Xk riser and the right end of the column.
+    """
+    side = OUTSTAGE["slice_decoupling"][index]
+    compensation = OUTSTAGE["compensation"][index][0]
+    tab = round(left + 0.6 + plate_inset(canvas, side), 3)
+    island = tab + 0.82
+    if not bar[0] + 0.3 <= island <= bar[1] - 0.3:
+        raise SystemExit(f"slice {index}: Ck stack at {island:.2f} misses the bar {bar}")
+
+    # Ck_k, its top plate 1.64 um right of the Ck tab
+    inset = plate_inset(canvas, compensation)
+    compensation_x = round(tab + 3.3 - inset, 2)
+    compensation_y = COMPENSATION_TOP - compensation
+    place_cmim(canvas, compensation, compensation_x, compensation_y)
+    decoupling_top = compensation_y - STACK_GAP
+    plate = place_cmim(canvas, side, left + 0.6, decoupling_top - side)
+    if compensation_x + compensation > left + side + 0.6:
+        raise SystemExit(f"slice {index}: Ck_{index} overhangs Cd_{index}")
+
+    # T tab over the T band
+    t_tab = compensation_x + inset + 0.82
+    canvas.stack("Metal3", "Metal4", t_tab - 0.3, 2.8, t_tab + 0.3, 3.7)
+    canvas.box("Metal5", t_tab - 0.4, 2.75, t_tab + 0.4, 3.75)
+    canvas.via_array("Via4", t_tab - 0.3, 2.8, t_tab + 0.3, 3.7)
+    canvas.box("TopVia1", t_tab - 0.21, 3.04, t_tab + 0.21, 3.46)
+    canvas.box("TopMetal1", t_tab - 0.82, compensation_y + compensation / 2, t_tab + 0.82, 3.88)
+
+    # Ck tab down onto the cascode gate bar, and Metal2 up to the C track
+    canvas.stack("Metal1", "Metal4", island - 0.3, cascode_y - 0.3, island + 0.3, cascode_y + 0.3)
+    canvas.box("Metal2", island - 0.3, cascode_y, island + 0.3, TRACKS["C"] + 0.2)
+    canvas.box("Metal5", island - 0.4, cascode_y - 0.48, island + 0.4, cascode_y + 0.72)
+    canvas.via_array("Via4", island - 0.3, cascode_y - 0.3, island + 0.3, cascode_y + 0.3)
+    canvas.box("TopVia1", island - 0.21, cascode_y - 0.09, island + 0.21, cascode_y + 0.33)
+    canvas.box("TopMetal1", tab, plate[3] - 1.0, tab + 1.64, cascode_y + 0.75)
+
+    # Xk riser from the bottom plate of Ck_k
+    xk_riser = compensation_x + compensation - 0.9
+    canvas.via_array("Via4", xk_riser - 0.3, COMPENSATION_TOP - 0.4, xk_riser + 0.3, COMPENSATION_TOP + 0.4)
+    canvas.box("Metal4", xk_riser - 0.3, COMPENSATION_TOP - 0.4, xk_riser + 0.3, JOG + 0.2)
+
+    # Cd_k bottom plate to the ground strap, below the vias that the top cell puts on the
+    # strap at y = -10 to -4
+    low = max(decoupling_top - side - 0.3, GROUND + 0.2)
+    high = low + 1.2
+    stack_right = min(left + side + 0.2, strap_right)
+    canvas.via_array("Via4", left + 1.0, low, stack_right, high)
+    canvas.box("Metal4", left + 1.0, low, stack_right, high)
+    canvas.via_array("Via3", left + 1.0, low, stack_right, high)
+    return island, xk_riser, left + side + 1.2
+
+
+def draw_driver(canvas, index, x0):
+    """Both inverters, Sw_k and Rk_k of slice k, on the channel tracks, from x0 rightwards.
+
+    Returns the S input's x, the Ck drains' x, the upper terminal of Rk_k and the right end.
+    """
+    (inverter_n, inverter_p), (gate_n, gate_p) = OUTSTAGE["inverter"], OUTSTAGE["gate_driver"]
+    _, strip, switch_width = OUTSTAGE["compensation"][index]
+    x = x0
+    tap = DEVICE_TOP - 1.0
+    canvas.place("ptap1", {"w": "1u", "l": "1u"}, x, tap)
+    drop(canvas, x + 0.5, tap + 0.2, TRACKS["VSS"])
+    x += 1.6
+
+    devices = {}
+    for name, kind, (width, fingers), source, drain in [
+            ("In", "nmos", inverter_n, "VSS", "N"),
+            ("Gn", "nmos", gate_n, "VSS", "C"),
+            ("Sw", "nmos", (switch_width, OUTSTAGE["switch_fingers"][index]), "VSS", "Y"),
+            ("Gp", "pmos", gate_p, "VC2", "C"),
+            ("Ip", "pmos", inverter_p, "VDD", "N")]:
+        if name == "Gp":
+            x += 0.4
+            well_left = x - 0.5
+        mos = Mos(canvas, kind, width, fingers, x, DEVICE_TOP - round(width / fingers, 3))
+        mos.widen()
+        for centre in mos.sources():
+            drop(canvas, centre, mos.bottom, TRACKS[source])
+        for centre in mos.drains():
+            drop(canvas, centre, mos.bottom, TRACKS[drain])
+        devices[name] = (mos, mos.gate_strap(above=True))
+        x = mos.right + 0.8
+
+    # N: gates of Gn, Sw and Gp on one bar, down to the drains of In and Ip by Metal3
+    (gn, (bar_left, bar_bottom, _, bar_top)), (gp, (_, _, bar_right, _)) = devices["Gn"], devices["Gp"]
+    canvas.box("Metal1", bar_left, bar_bottom, bar_right, bar_top)
+    bar_y = (bar_bottom + bar_top) / 2
+    link = devices["Sw"][0].gate_centre(0)
+    canvas.box("Via1", link - 0.095, bar_y - 0.095, link + 0.095, bar_y + 0.095)
+    canvas.box("Metal2", link - 0.2, bar_y - 0.2, link + 0.2, bar_y + 0.2)
+    canvas.box("Via2", link - 0.095, bar_y - 0.095, link + 0.095, bar_y + 0.095)
+    canvas.box("Metal3", link - 0.2, TRACKS["N"] - 0.2, link + 0.2, bar_y + 0.2)
+    canvas.box("Via2", link - 0.095, TRACKS["N"] - 0.095, link + 0.095, TRACKS["N"] + 0.095)
+    first, last = devices["In"][0], devices["Ip"][0]
+    track(canvas, TRACKS["N"], first.drains()[0] - 0.2, last.drains()[0] + 0.2)
+
+    # S: gates of In and Ip
+    for name in ("In", "Ip"):
+        mos, strap = devices[name]
+        drop(canvas, mos.gate_centre(0), (strap[1] + strap[3]) / 2, S_TRACK)
+    s_input = first.gate_centre(0)
+    track(canvas, S_TRACK, s_input - 0.2, last.gate_centre(0) + 0.2)
+
+    # NWELL AND ITS TIE
+    x += 0.4
+    canvas.place("ntap1", {"w": "1u", "l": "3u"}, x, DEVICE_TOP - 3.0)
+    drop(canvas, x + 0.5, DEVICE_TOP - 2.8, TRACKS["VDD"])
+    well_bottom = min(devices[name][0].bottom for name in ("Gp", "Ip")) - 0.31
+    canvas.box("NWell", well_left, well_bottom, x + 1.24, DEVICE_TOP + 0.7)
+
+    # Rk_k: Yk below on the Y track, Xk above
+    lower, upper, _ = place_folded(canvas, strip, 0, x + 3.14, TRACKS["Y"])
+    canvas.stack("Metal1", "Metal2", lower[0] - 0.2, lower[1] - 0.15, lower[0] + 0.2, lower[1] + 0.15)
+    switch = devices["Sw"][0]
+    track(canvas, TRACKS["Y"], switch.drains()[0] - 0.2, lower[0] + 0.2)
+    canvas.stack("Metal1", "Metal4", upper[0] - 0.2, upper[1] - 0.2, upper[0] + 0.2, upper[1] + 0.2)
+    drains = [gn.drains()[0], gp.drains()[0]]
+    return s_input, drains, upper, x + 3.14
+
+
 def draw_outstage():
     canvas = Canvas("outstage")
-    # GAIN PAIR ON ONE DIFFUSION
-    names = {"VSS": "VSS", "D": "D", "T": "T", "G": "G", "VC2": "VC2"}
-    pair, bands, (gate_y, gate_start), cascode_y = cascode_pair(canvas, OUTSTAGE["gain"],
-                                                                OUTSTAGE["cascode"], names)
+    slices, bands, gate_y, cascode_y = draw_slices(canvas)
+    left, right = slices[SLICE_ORDER[0]]["left"], slices[SLICE_ORDER[-1]]["right"]
 
     # GROUND STRAP AND SUBSTRATE TIES
     # Metal3 carries 2 mA/um and Via2 0.4 mA a cut (the kit's technology LEF), so the strap
-    # takes the drain current straight down across the whole width of the pair.
-    ground = -13.0
-    canvas.box("Metal3", pair.left, ground, pair.right, bands["VSS"][1])
-    tie = pair.bottom - 2.6
-    canvas.place("ptap1", {"w": f"{round(pair.right - pair.left, 2)}u", "l": "1u"}, pair.left, tie)
-    canvas.stack("Metal1", "Metal3", pair.left + 0.08, tie + 0.1, pair.right - 0.08, tie + 0.9)
-    canvas.label("Metal3", "VSS", pair.left + 2.0, ground + 2.0, pair.left + 1.0, ground + 1.0,
-                 pair.left + 3.0, ground + 3.0)
+    # takes the drain current straight down across the whole width of the row.
+    canvas.box("Metal3", left, GROUND, right, bands["VSS"][1])
+    tie = -2.6
+    canvas.place("ptap1", {"w": f"{round(right - left, 2)}u", "l": "1u"}, left, tie)
+    canvas.stack("Metal1", "Metal3", left + 0.08, tie + 0.1, right - 0.08, tie + 0.9)
+    canvas.label("Metal3", "VSS", left + 2.0, GROUND + 2.0, left + 1.0, GROUND + 1.0,
+                 left + 3.0, GROUND + 3.0)
 
-    # CAPACITORS ABOVE THE PAIR: Cd, Cp, Cs
+    # CAPACITORS ABOVE THE ROW: Cd, Cp, Cs
     row = 10.0
     decoupling, shunt, series = OUTSTAGE["decoupling"], OUTSTAGE["shunt"], OUTSTAGE["series"]
     decoupling_x = 0.0
@@ -322,9 +496,10 @@ def draw_outstage():
     canvas.label("Metal5", "RFOUT", series_x + series / 2, row - 0.3, series_x, row - 0.6,
                  series_x + series, row)
 
-    # T: pair to the top plate of Cs, on its right
+    # T: row to the top plate of Cs, on its right. The Metal3 up from the band stops short
+    # of the Ck stack of the next slice.
     strap_left, strap_right = series_x + series + 0.6, series_x + series + 3.2
-    canvas.box("Metal3", strap_left - 6.0, bands["T"][0], strap_right + 6.0, 8.0)
+    canvas.box("Metal3", strap_left - 4.0, bands["T"][0], strap_right + 4.0, 8.0)
     pad = (strap_left - 1.8, 5.0, strap_right + 1.8, 8.0)
     canvas.stack("Metal3", "Metal5", *pad)
     canvas.box("TopMetal1", *pad)
@@ -333,26 +508,108 @@ def draw_outstage():
     canvas.box("TopMetal1", series_plate[2] - 0.5, series_plate[1], strap_right, series_plate[3])
     canvas.label("TopMetal1", "T", (strap_left + strap_right) / 2, 6.5, strap_left, 5.5, strap_right, 7.5)
 
-    # VC2: cascode gates to the top plate of Cd
+    # VC2: top plate of Cd down to the VC2 track
     riser = 20.0
-    canvas.stack("Metal1", "Metal4", riser - 0.2, cascode_y - 0.2, riser + 0.2, cascode_y + 0.2)
-    canvas.box("Metal4", riser - 0.2, cascode_y, riser + 0.2, 7.4)
+    canvas.stack("Metal2", "Metal4", riser - 0.2, TRACKS["VC2"] - 0.2, riser + 0.2, TRACKS["VC2"] + 0.2)
+    canvas.box("Metal4", riser - 0.35, 6.7, riser + 0.35, TRACKS["VC2"] + 0.2)
     canvas.stack("Metal4", "Metal5", riser - 0.35, 6.7, riser + 0.35, 7.4)
     canvas.box("TopMetal1", riser - 0.9, 6.2, riser + 0.9, row + 1.0)
     canvas.box("TopVia1", riser - 0.21, 6.84, riser + 0.21, 7.26)
     canvas.label("TopMetal1", "VC2", riser, 8.0, riser - 0.9, 7.5, riser + 0.9, 8.5)
 
-    # Cd and Cp bottom plates down to the ground strap
-    for x in (5.0, 10.0, 30.0, shunt_x + shunt / 2):
-        canvas.box("Metal4", x - 0.3, bands["VSS"][0], x + 0.3, row - 0.1)
-        canvas.via_array("Via4", x - 0.3, row - 0.55, x + 0.3, row - 0.1)
-        canvas.via_array("Via3", x - 0.3, bands["VSS"][0], x + 0.3, bands["VSS"][1])
+    # fixed slice: cascode gate bar up to the VC2 track
+    bar_left, bar_right = slices["f"]["bar"]
+    x = bar_left + 1.0
+    while x < bar_right - 0.5:
+        drop(canvas, x, cascode_y, TRACKS["VC2"])
+        x += 3.0
 
-    # INPUT: Cc and Rg left of the pair, on the gate bar
+    # COLUMNS OF CMIMS OVER THE SWITCHED SLICES
+    switched = [key for key in SLICE_ORDER if key != "f"]
+    columns = {key: draw_column(canvas, key, slices[key]["left"], slices[key]["bar"], cascode_y, right)
+               for key in switched}
+
+    # DRIVERS IN THE CHANNEL
+    # Packed rightwards from the first slice of each side of the fixed one, so that the
+    # right side ends before the top cell's supply trunks at x = 155.5.
+    drivers = {}
+    x = left
+    for key in switched:
+        if key == SLICE_ORDER[SLICE_ORDER.index("f") + 1]:
+            x = slices[key]["left"]
+        drivers[key] = draw_driver(canvas, key, x)
+        x = drivers[key][3] + 1.0
+    end = x
+
+    # Ck tracks and Xk jogs, each within its own slice's reach
+    spans = []
+    for key in switched:
+        island, xk_riser, _ = columns[key]
+        _, drains, (upper_x, upper_y), _ = drivers[key]
+        low, high = min([island] + drains) - 0.3, max([island] + drains) + 0.3
+        track(canvas, TRACKS["C"], low, high)
+        spans.append((low, high))
+        canvas.box("Metal4", min(xk_riser, upper_x) - 0.3, JOG - 0.2, max(xk_riser, upper_x) + 0.3, JOG + 0.2)
+        canvas.box("Metal4", upper_x - 0.2, JOG - 0.2, upper_x + 0.2, upper_y + 0.2)
+        others = [columns[other][1] for other in switched if other != key]
+        if any(min(xk_riser, upper_x) - 0.9 < other < max(xk_riser, upper_x) + 0.9 for other in others):
+            raise SystemExit(f"slice {key}: Xk jog crosses another Xk riser")
+    spans.sort()
+    if any(a[1] + 0.21 > b[0] for a, b in zip(spans, spans[1:])):
+        raise SystemExit(f"Ck tracks overlap: {spans}")
+
+    # SUPPLY TRACKS
+    # VDD comes up past the right end of the row, so VSS and VC2 stop short of it.
+    supply = max(right, end) + 0.6
+    track(canvas, TRACKS["VSS"], left, supply - 0.8)
+    track(canvas, TRACKS["VC2"], left, supply - 0.8)
+    track(canvas, TRACKS["VDD"], left, supply + 0.3)
+    canvas.box("Metal2", supply - 0.3, GROUND - 3.0, supply + 0.3, TRACKS["VDD"] + 0.2)
+
+    # VSS risers between neighbouring columns to the strap and the VSS track, and under Cd
+    # and Cp on up to their bottom plate
+    split = SLICE_ORDER.index("f")
+    lanes = []
+    for side in (SLICE_ORDER[:split], SLICE_ORDER[split + 1:]):
+        for first, second in zip(side, side[1:]):
+            lanes.append(round((columns[first][1] + columns[second][0]) / 2, 2))
+    lanes.append(round(min(columns[SLICE_ORDER[split - 1]][1] + 1.2, shunt_x + shunt + 0.2), 2))
+    for lane in lanes:
+        under_plate = lane + 0.35 <= shunt_x + shunt + 0.6
+        top = row - 0.1 if under_plate else TRACKS["VSS"] + 0.2
+        canvas.box("Metal4", lane - 0.3, bands["VSS"][0], lane + 0.3, top)
+        canvas.via_array("Via3", lane - 0.3, bands["VSS"][0], lane + 0.3, bands["VSS"][1])
+        canvas.stack("Metal2", "Metal4", lane - 0.3, TRACKS["VSS"] - 0.2, lane + 0.3, TRACKS["VSS"] + 0.2)
+        if under_plate:
+            canvas.via_array("Via4", lane - 0.3, row - 0.55, lane + 0.3, row - 0.1)
+
+    # SLICE CONTROLS
+    # Metal2 lines above the drivers and Metal3 down to each driver and up to the pins. The
+    # lines pass under Cs, whose bottom plate is RFOUT, and Metal2 couples to it about half
+    # as much as Metal3 would. Slice 5's driver lies under the pins, so its line is the lowest.
+    top_edge = row + series + 0.6
+    lines = {key: BUS + 0.8 * BUS_ORDER.index(key) for key in switched}
+    for key in switched:
+        pin = PINS[0] + PINS[1] * key
+        s_input = drivers[key][0]
+        y = lines[key]
+        for other in switched:
+            other_pin = PINS[0] + PINS[1] * other
+            if abs(s_input - other_pin) < 0.61 and lines[other] < y:
+                raise SystemExit(f"S{key} meets the riser of S{other}")
+        canvas.box("Metal3", s_input - 0.2, S_TRACK - 0.2, s_input + 0.2, y + 0.2)
+        canvas.box("Metal2", min(s_input, pin) - 0.2, y - 0.2, max(s_input, pin) + 0.2, y + 0.2)
+        for x, y_via in ((s_input, S_TRACK), (s_input, y), (pin, y), (pin, top_edge - 0.6)):
+            canvas.via_array("Via2", x - 0.2, y_via - 0.2, x + 0.2, y_via + 0.2)
+        canvas.box("Metal3", pin - 0.2, y - 0.2, pin + 0.2, top_edge - 0.4)
+        canvas.box("Metal2", pin - 0.2, top_edge - 1.0, pin + 0.2, top_edge)
+        canvas.label("Metal2", f"S{key}", pin, top_edge - 0.5, pin - 0.2, top_edge - 1.0, pin + 0.2, top_edge)
+
+    # INPUT: Cc and Rg left of the row, on the gate line
     coupling = OUTSTAGE["coupling"]
     coupling_x, coupling_y = -4.0 - coupling, -1.0 - coupling
     place_cmim(canvas, coupling, coupling_x, coupling_y)
-    canvas.box("Metal1", -4.4, gate_y - 0.13, gate_start, gate_y + 0.13)
+    canvas.box("Metal1", -4.4, gate_y - 0.13, right, gate_y + 0.13)
     canvas.stack("Metal1", "Metal5", -4.4, gate_y - 0.4, -3.6, gate_y + 0.4)
     canvas.label("TopMetal1", "IN", coupling_x + coupling / 2, coupling_y + coupling / 2,
                  coupling_x + 1.0, coupling_y + 1.0, coupling_x + coupling - 1.0,
@@ -363,10 +620,10 @@ def draw_outstage():
     canvas.label("Metal1", "VG2", lower[0], lower[1], lower[0] - 0.23, lower[1] - 0.15,
                  lower[0] + 0.23, lower[1] + 0.15)
 
-    # VDD passes the stage unused
-    canvas.box("Metal2", pair.left, ground - 3.0, pair.right, ground - 1.0)
-    canvas.label("Metal2", "VDD", pair.left + 2.0, ground - 2.0, pair.left + 1.0, ground - 3.0,
-                 pair.left + 3.0, ground - 1.0)
+    # VDD band below the strap, fed up past the right end of the row
+    canvas.box("Metal2", left, GROUND - 3.0, supply + 0.3, GROUND - 1.0)
+    canvas.label("Metal2", "VDD", left + 2.0, GROUND - 2.0, left + 1.0, GROUND - 3.0,
+                 left + 3.0, GROUND - 1.0)
     return canvas
 
 

@@ -205,12 +205,13 @@ def cascode_pattern(gain_fingers, cascode_fingers):
     return stripes, gates
 
 
-def cascode_pair(canvas, gain, cascode, names):
+def cascode_pair(canvas, gain, cascode, names, x=0.0):
     """A gain device and its cascode on one diffusion, strapped by net, with both gate bars.
 
-    gain and cascode are (total width, fingers). names maps cascode_pattern's nets (VSS, D,
-    T, G, VC2) to the stage's own. Returns the device, the strap bands by net and the
-    middles of the gain and cascode gate bars, with the first gain gate's centre.
+    gain and cascode are (total width, fingers), and x is the left end of the diffusion.
+    names maps cascode_pattern's nets (VSS, D, T, G, VC2) to the stage's own. Returns the
+    device, the strap bands by net and the middles of the gain and cascode gate bars, with
+    the first gain gate's centre.
     """
     (gain_width, gain_fingers), (cascode_width, cascode_fingers) = gain, cascode
     finger = gain_width / gain_fingers
@@ -221,7 +222,7 @@ def cascode_pair(canvas, gain, cascode, names):
     gates = [names[net] for net in gate_pattern]
     source, middle_net, drain = names["VSS"], names["D"], names["T"]
 
-    pair = Mos(canvas, "nmos", finger * len(gates), len(gates), 0.0, 0.0)
+    pair = Mos(canvas, "nmos", finger * len(gates), len(gates), x, 0.0)
     # The middle net carries no current along the pair, so its strap is one via high and
     # kept away from the drain.
     middle = finger / 2

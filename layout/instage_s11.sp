@@ -9,13 +9,13 @@ V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 * BLOCKS
 Xbias vdd 0 iref en vg1 vc1 vg2 vc2 vdb bias
 Xin vdd 0 rfin lga g s d1 vg1 vc1 vc2 instage
-Xout vdd 0 d1 vg2 vc2 t rfout outstage
+Xout vdd 0 d1 vg2 vc2 t rfout vdd vdd vdd vdd vdd vdd vdd outstage
 
 * COILS, AS IN THE TOP LEVEL
 XLg lga g 0 coil l=7.5n
 XLs s 0 0 coil l=0.3n
 XL1 vdd d1 0 coil l=3.3n
-XLt vdd t 0 coil l=1.60n
+XLt vdd t 0 coil l=1.54n
 
 * WORST S11 IN BAND
 .control

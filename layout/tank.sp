@@ -9,9 +9,9 @@ Rin in 0 50
 Rl rfout 0 50
 
 * CORE AND TANK COIL
-Xout vdd 0 in vg2 vc2 t rfout outstage
+Xout vdd 0 in vg2 vc2 t rfout vdd vdd vdd vdd vdd vdd vdd outstage
 Xbank vdd 0 t b0 b1 b2 b3 capbank
-XLt vdd t 0 coil l=1.60n
+XLt vdd t 0 coil l=1.54n
 Iprobe 0 t dc 0 ac 1
 Vb0 b0 0 {bit0*vdd}
 Vb1 b1 0 {bit1*vdd}

@@ -191,8 +191,7 @@ def draw_detector_lines(canvas):
     pin(canvas, "Metal4", "CMP", -10.25, TOP - 1.0, -9.85, TOP)
 
 
-def draw_buffers(canvas):
-    cell = copy_cell(canvas, STDCELLS, BUFFER)
+def draw_buffers(canvas, cell):
     targets = {
         "ENI": (-84.29, 97.34, "Metal2"), "CCLKI": (-32.2, 57.4, "Metal2"), "SAI": (81.1, 92.81, "Metal2"),
         "RSTI": (84.0, 87.31, "Metal2"), "SBI": (88.1, 92.81, "Metal2"),
@@ -220,6 +219,55 @@ def draw_buffers(canvas):
         path(canvas, "Metal4", [(xx, xy), (xx, ty + 3.0), (tx, ty + 3.0), (tx, ty)])
         drop(canvas, layer, "Metal4", tx, ty, 0.2)
 
+
+
+# SLICE BUFFERS
+# One abutted row in the gap above the output stage, left of its S pins' row. Each output
+# drops on Metal2, jogs left on Metal3 and lands on its pin; the jogs step down with the
+# slice, so no output crosses a pin line it could touch. The inputs leave on Metal3 for
+# Metal2 lanes up the gap between the detector and the bank to the top edge.
+SLICE_ROW = (104.895, 53.0)
+S_PINS = [106.0 + 1.6 * slice for slice in range(7)]
+S_LANES = [154.5 + 0.8 * slice for slice in range(7)]
+
+
+def draw_slice_buffers(canvas, cell):
+    x0, y0 = SLICE_ROW
+    for slice in range(7):
+        left = x0 + 2.4 * slice
+        canvas.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(left, y0)))
+
+        # output to the slice's pin
+        xx, xy = left + PIN_X[0], y0 + PIN_X[1]
+        jog = 51.7 - 0.7 * slice
+        canvas.box("Via1", xx - 0.095, xy - 0.095, xx + 0.095, xy + 0.095)
+        wire(canvas, "Metal2", xx, xy, xx, jog)
+        drop(canvas, "Metal2", "Metal3", xx, jog, 0.2)
+        wire(canvas, "Metal3", xx, jog, S_PINS[slice], jog)
+        drop(canvas, "Metal2", "Metal3", S_PINS[slice], jog, 0.2)
+        wire(canvas, "Metal2", S_PINS[slice], jog, S_PINS[slice], 46.4)
+
+        # input from the top edge
+        ax, ay = left + PIN_A[0], y0 + PIN_A[1]
+        rise = 58.0 + 0.7 * slice
+        lane = S_LANES[slice]
+        canvas.box("Via1", ax - 0.095, ay - 0.095, ax + 0.095, ay + 0.095)
+        wire(canvas, "Metal2", ax, ay, ax, rise)
+        drop(canvas, "Metal2", "Metal3", ax, rise, 0.2)
+        wire(canvas, "Metal3", ax, rise, lane, rise)
+        drop(canvas, "Metal2", "Metal3", lane, rise, 0.2)
+        wire(canvas, "Metal2", lane, rise, lane, TOP - 0.2)
+        pin(canvas, "Metal2", f"S{slice}I", lane - 0.2, TOP - 1.0, lane + 0.2, TOP)
+
+        # rails
+        canvas.stack("Metal1", "Metal3", left + 1.6, y0 - 0.2, left + 2.3, y0 + 0.2)
+        canvas.stack("Metal1", "Metal3", left + 0.2, y0 + 3.58, left + 0.9, y0 + 3.98)
+
+    # rails to the trunks beside the bank
+    canvas.box("Metal3", x0, y0 - 0.7, 158.5, y0 + 0.2)
+    canvas.via_array("Via3", 155.5, y0 - 0.7, 158.5, y0 + 0.2)
+    canvas.box("Metal3", x0, y0 + 3.56, 163.0, y0 + 4.4)
+    canvas.via_array("Via3", 160.0, y0 + 3.56, 163.0, y0 + 4.4)
 
 
 def draw_supplies(canvas):
@@ -289,7 +337,9 @@ def main():
     draw_rf(canvas)
     draw_bias_lines(canvas)
     draw_detector_lines(canvas)
-    draw_buffers(canvas)
+    buffer = copy_cell(canvas, STDCELLS, BUFFER)
+    draw_buffers(canvas, buffer)
+    draw_slice_buffers(canvas, buffer)
     draw_supplies(canvas)
     canvas.write()
 

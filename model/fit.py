@@ -7,11 +7,15 @@ from scipy import optimize
 CARRIER = 2.44e9
 CODES = tuple(range(16))
 BITS = 4
+# output levels; level 7 has every slice on and is the reference of the others
+LEVELS = tuple(range(8))
+FULL = 7
 
 # every parameter of parlo_env, in the order of its card
 NAMES = ("vdd", "g0", "q0", "c0", "cfix", "cb0", "cb1", "cb2", "cb3", "gsw", "asat", "prapp",
-         "ktank", "tauenv", "vdet0", "kdet", "kdet2", "taudet", "vrst", "taurst", "csamp", "ron",
-         "roff", "voff", "vwidth", "s11a", "s11b", "r22", "q22", "c22")
+         "ktank", "tauenv", "gl0", "gl1", "gl2", "gl3", "gl4", "gl5", "gl6", "vdet0", "kdet", "kdet2",
+         "taudet", "vrst", "taurst", "csamp", "ron", "roff", "voff", "vwidth", "s11a", "s11b", "r22",
+         "q22", "c22")
 
 
 def _real(name, values, minimum=1, count=None):
@@ -207,13 +211,14 @@ def _gain_fit(codes, measured, capacitances, scale, with_phase):
     return result
 
 
-def s21_db(parameters, codes=CODES):
-    """|S21| of the model in dB at each code."""
+def s21_db(parameters, codes=CODES, level=FULL):
+    """|S21| of the model in dB at each code and one output level."""
+    relative = level_gain(parameters, level)
     result = {}
     for code in _codes(codes):
         value = _tank(parameters["g0"], parameters["q0"], parameters["c0"], parameters["gsw"],
                       code, capacitance(parameters, code))
-        result[int(code)] = float(20 * np.log10(abs(value)))
+        result[int(code)] = float(20 * np.log10(abs(value)) + relative)
     return result
 
 
@@ -228,6 +233,28 @@ def disagreement(model, transistor):
                   - _real("transistor values", [transistor[code] for code in codes]))
     worst = int(np.argmax(np.abs(difference)))
     return codes[worst], float(difference[worst])
+
+
+# OUTPUT LEVELS
+
+def levels(s21_db):
+    """Gain of each level relative to level 7 in dB, gl0 to gl6, from S21 in dB at every level.
+
+    The levels share the tank and the best code, so S21 at one code gives them all.
+    """
+    if not isinstance(s21_db, Mapping):
+        raise ValueError("S21 must map each output level to its value in dB")
+    if sorted(s21_db) != list(LEVELS):
+        raise ValueError(f"S21 is given at levels {sorted(s21_db)}, all 8 are needed")
+    values = _real("S21 values", [s21_db[level] for level in LEVELS], count=len(LEVELS))
+    return {f"gl{level}": float(values[level] - values[FULL]) for level in LEVELS[:-1]}
+
+
+def level_gain(parameters, level):
+    """Gain of the model at an output level relative to level 7, dB."""
+    if level not in LEVELS or int(level) != level:
+        raise ValueError(f"output level must be an integer from 0 to 7, got {level!r}")
+    return 0.0 if level == FULL else float(parameters[f"gl{int(level)}"])
 
 
 # COMPRESSION
@@ -445,17 +472,18 @@ def match(codes, s11_db, s22_db, capacitance, s22=None):
 
 # ALL PARAMETERS
 
-def params(vdd, bank, gain, rapp, ktank, detector, sampling, comparator, match, carrier=CARRIER):
+def params(vdd, bank, gain, rapp, ktank, detector, sampling, comparator, match, levels,
+           carrier=CARRIER):
     """Every parameter of the model, from the results of the fits above.
 
-    comparator holds voff and vwidth. The tank's envelope settles with
-    2 Q / omega at the carrier.
+    comparator holds voff and vwidth, levels gl0 to gl6. The tank's envelope
+    settles with 2 Q / omega at the carrier.
     """
     carrier = _positive("carrier", carrier)
     result = {"vdd": _positive("vdd", vdd),
               "ktank": _positive("ktank", ktank),
               "tauenv": _positive("tauenv", gain["q0"] / (math.pi * carrier))}
-    for source in (bank, gain, rapp, detector, sampling, comparator, match):
+    for source in (bank, gain, rapp, detector, sampling, comparator, match, levels):
         for name in NAMES:
             if name in source and name not in result:
                 result[name] = float(source[name])

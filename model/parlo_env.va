@@ -1,13 +1,16 @@
-// Envelope model of Parlo at 2.44 GHz: gain against bank code, compression, detector and comparator.
+// Envelope model of Parlo at 2.44 GHz: gain against bank code and output level, compression,
+// detector and comparator.
 
 `include "constants.vams"
 `include "disciplines.vams"
 
-module parlo_env(ain, b0, b1, b2, b3, rst, sa, sb, cclk, aout, tamp, va, vb, cmp, s11, s22, vss);
-    input ain, b0, b1, b2, b3, rst, sa, sb, cclk;
+module parlo_env(ain, b0, b1, b2, b3, sl0, sl1, sl2, sl3, sl4, sl5, sl6, rst, sa, sb, cclk,
+                 aout, tamp, va, vb, cmp, s11, s22, vss);
+    input ain, b0, b1, b2, b3, sl0, sl1, sl2, sl3, sl4, sl5, sl6, rst, sa, sb, cclk;
     output aout, tamp, va, vb, cmp, s11, s22;
     inout vss;
-    electrical ain, b0, b1, b2, b3, rst, sa, sb, cclk, aout, tamp, va, vb, cmp, s11, s22, vss;
+    electrical ain, b0, b1, b2, b3, sl0, sl1, sl2, sl3, sl4, sl5, sl6, rst, sa, sb, cclk;
+    electrical aout, tamp, va, vb, cmp, s11, s22, vss;
     electrical env, det;
 
     // SUPPLY
@@ -29,6 +32,15 @@ module parlo_env(ain, b0, b1, b2, b3, rst, sa, sb, cclk, aout, tamp, va, vb, cmp
     parameter real prapp = 1.5 from (0:inf);          // 1, Rapp smoothness
     parameter real ktank = 1.5;                       // V/V, T amplitude per RFOUT amplitude
     parameter real tauenv = 0.4e-9 from (0:inf);      // s, envelope time constant
+
+    // OUTPUT LEVEL, GAIN RELATIVE TO LEVEL 7
+    parameter real gl0 = -14.0;                       // dB, level 0
+    parameter real gl1 = -12.0;                       // dB, level 1
+    parameter real gl2 = -10.0;                       // dB, level 2
+    parameter real gl3 = -8.0;                        // dB, level 3
+    parameter real gl4 = -6.0;                        // dB, level 4
+    parameter real gl5 = -4.0;                        // dB, level 5
+    parameter real gl6 = -2.0;                        // dB, level 6
 
     // DETECTOR
     parameter real vdet0 = 0.12;                      // V, held level with no signal
@@ -53,7 +65,14 @@ module parlo_env(ain, b0, b1, b2, b3, rst, sa, sb, cclk, aout, tamp, va, vb, cmp
     parameter real c22 = 2.3e-12 from (0:inf);        // F, capacitance of best S22
 
     real width, bit0, bit1, bit2, bit3, code, cap, detune, loss, gain;
+    real on0, on1, on2, on3, on4, on5, on6, slices, spread, relative, scale;
     real alin, target, a, level, reset, on_a, on_b, x;
+
+    analog function real rise;                        // smooth step from 0 to 1 at x = 0
+        input x;
+        real x;
+        rise = 0.5 * (1 + tanh(x));
+    endfunction
 
     analog begin
         // BANK CODE
@@ -70,14 +89,36 @@ module parlo_env(ain, b0, b1, b2, b3, rst, sa, sb, cclk, aout, tamp, va, vb, cmp
         loss = 1 + gsw * code;
         gain = g0 / sqrt(loss * loss + detune * detune);
 
+        // OUTPUT LEVEL
+        // The level is the number of slices on. Its gain steps at each half level, so a
+        // count between two whole levels takes the nearer one's gain.
+        on0 = rise((V(sl0, vss) - vdd / 2) / width);
+        on1 = rise((V(sl1, vss) - vdd / 2) / width);
+        on2 = rise((V(sl2, vss) - vdd / 2) / width);
+        on3 = rise((V(sl3, vss) - vdd / 2) / width);
+        on4 = rise((V(sl4, vss) - vdd / 2) / width);
+        on5 = rise((V(sl5, vss) - vdd / 2) / width);
+        on6 = rise((V(sl6, vss) - vdd / 2) / width);
+        slices = on0 + on1 + on2 + on3 + on4 + on5 + on6;
+        spread = 0.05;
+        relative = gl0 + (gl1 - gl0) * rise((slices - 0.5) / spread)
+                       + (gl2 - gl1) * rise((slices - 1.5) / spread)
+                       + (gl3 - gl2) * rise((slices - 2.5) / spread)
+                       + (gl4 - gl3) * rise((slices - 3.5) / spread)
+                       + (gl5 - gl4) * rise((slices - 4.5) / spread)
+                       + (gl6 - gl5) * rise((slices - 5.5) / spread)
+                       - gl6 * rise((slices - 6.5) / spread);
+        scale = pow(10, relative / 20);
+
         // INPUT, 50 OHM
         I(ain, vss) <+ V(ain, vss) / 50;
 
-        // RAPP COMPRESSION AND ENVELOPE LAG
-        // The tiny floor keeps the derivative of pow finite at zero input. The lag and
-        // the detector are written on internal nodes with a 1 S scale.
+        // RAPP COMPRESSION, OUTPUT LEVEL AND ENVELOPE LAG
+        // The tiny floor keeps the derivative of pow finite at zero input. The level scales
+        // the gain and the saturation alike, so each level compresses at the same input.
+        // The lag and the detector are written on internal nodes with a 1 S scale.
         alin = gain * V(ain, vss);
-        target = alin / pow(1 + pow(alin * alin / (asat * asat) + 1e-30, prapp), 0.5 / prapp);
+        target = scale * alin / pow(1 + pow(alin * alin / (asat * asat) + 1e-30, prapp), 0.5 / prapp);
         I(env, vss) <+ V(env, vss) - target;
         I(env, vss) <+ ddt(tauenv * V(env, vss));
         V(aout, vss) <+ V(env, vss);

@@ -387,6 +387,48 @@ def test_match_rejects_garbled_input(change):
         fit.match(codes, s11, s22, CAPACITANCE)
 
 
+# OUTPUT LEVELS
+# about 2 dB a level under level 7's 17 dB, unevenly
+LEVEL_S21 = {0: 3.3, 1: 5.1, 2: 7.2, 3: 9.0, 4: 11.1, 5: 13.0, 6: 15.1, 7: 17.0}
+
+
+def test_levels_are_relative_to_level_7():
+    found = fit.levels(LEVEL_S21)
+    assert list(found) == [f"gl{level}" for level in range(7)]
+    for level in range(7):
+        assert found[f"gl{level}"] == pytest.approx(LEVEL_S21[level] - 17.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("change", [
+    {8: 1.0},
+    {3: float("nan")},
+    {5: "13 dB"},
+])
+def test_levels_reject_garbled_sweep(change):
+    with pytest.raises(ValueError):
+        fit.levels({**LEVEL_S21, **change})
+
+
+def test_levels_need_every_level():
+    sweep = dict(LEVEL_S21)
+    del sweep[0]
+    with pytest.raises(ValueError, match="all 8"):
+        fit.levels(sweep)
+    with pytest.raises(ValueError):
+        fit.levels([LEVEL_S21[level] for level in range(8)])
+
+
+def test_model_s21_moves_by_the_level_gain():
+    parameters = fit.params(*parts())
+    full = fit.s21_db(parameters)
+    for level in range(8):
+        shifted = fit.s21_db(parameters, level=level)
+        for code in fit.CODES:
+            assert shifted[code] - full[code] == pytest.approx(LEVEL_S21[level] - 17.0, abs=1e-9)
+    with pytest.raises(ValueError, match="output level"):
+        fit.s21_db(parameters, level=8)
+
+
 # ALL PARAMETERS
 
 def parts():
@@ -399,7 +441,8 @@ def parts():
     comparator = {"voff": -0.6e-3, "vwidth": 0.08e-3}
     s22 = {code: 20 * math.log10(abs(value)) for code, value in reflection(0.79, 1.9, 2.2e-12, 0).items()}
     matching = fit.match(fit.CODES, {code: s11_line(code) for code in fit.CODES}, s22, CAPACITANCE)
-    return [1.08, bank, gain, compression, 1.48, detector, sampling, comparator, matching]
+    levels = fit.levels(LEVEL_S21)
+    return [1.08, bank, gain, compression, 1.48, detector, sampling, comparator, matching, levels]
 
 
 def test_params_holds_every_parameter():
@@ -410,6 +453,7 @@ def test_params_holds_every_parameter():
     assert found["tauenv"] == pytest.approx(LOADED_Q / (math.pi * fit.CARRIER), rel=1e-7)
     assert found["q0"] == pytest.approx(LOADED_Q, rel=1e-7)
     assert found["cb2"] == pytest.approx(WEIGHTS[2], rel=1e-8)
+    assert found["gl3"] == pytest.approx(-8.0, abs=1e-12)
 
 
 def test_params_make_a_card_of_the_model():
@@ -424,6 +468,8 @@ def test_params_make_a_card_of_the_model():
     (6, "ron", float("nan")),
     (6, "csamp", -1e-12),
     (3, "asat", 0.0),
+    (9, "gl0", None),
+    (9, "gl6", float("inf")),
 ])
 def test_params_rejects_missing_or_bad_values(index, key, value):
     arguments = parts()

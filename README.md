@@ -134,6 +134,8 @@ Benches, run times and the model's details are in doc/verification.md.
 | CLK | in | 16 MHz clock |
 | RSTN, EN | in | reset, and enable (EN high powers the driver and starts the calibration) |
 | DONE, CODE[3:0] | out | calibration finished, and the bank code it holds |
+| LOAD, CODE_IN[3:0] | in | code reload: with LOAD high when EN rises, CODE_IN is applied in place of a search |
+| PWR[2:0] | in | output level, 7 the full gain and each level 2 dB under the next |
 
 ## Use
 

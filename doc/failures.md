@@ -153,3 +153,12 @@ The bank's inner top plates are 9.9 um squares joined by narrow TopMetal1 bridge
 
 ## LEF pin T past its own TopMetal1
 The TopVia2 array that joins the T strap to the top plate of Cs ran 0.3 um past the plate's right edge. The kit's DRC deck passed it, but Magic's LEF abstract drew the via array's area as TopMetal1 of T, and signoff's lef check found the pin off its net's metal. The array was pulled inside the plate.
+
+## Slices alone left S22 off at the lower levels
+With the output stage split into slices that turn off at their cascode gates, S22 at level 7's calibrated codes fell to -5.8 dB at level 0 (tt, schematic stage, code 4), and the best code moved up by one. An on slice loads T with a conductance and less capacitance than an off one, so the tank's loaded Q rose as slices turned off. Each switched slice now switches a series R and C from T to VSS in while it is off, and S22 at the window holds within 0.3 dB of level 7's.
+
+## Level change held the gain high for over 100 ns
+Going from level 0 to 7, the seven slices' cascode gates charged their decoupling from VC2, which fell from 1.07 to 0.65 V. The M2 replica's cascode shared VC2, so the replica starved and VG2 rose to 1.08 V, and the output sat 1.5 dB above its final amplitude 100 ns after the edge. The replica now takes its cascode gate from a copy of VC2 in the bias, and the output settles within 0.2 dB.
+
+## The sliced stage moved the best code down by one
+The drawn output stage with its slices and compensation added about 23 fF at T, and the extracted top cell's best codes fell to 6, 3, 3 and 10. Lt went from 1.60 to 1.53 nH, which puts the optimum back at code 4.0 at ss_hot and 11.0 at ff_cold.
