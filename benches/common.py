@@ -139,12 +139,13 @@ def run(setting, name, text):
     deck = setting["dir"] / f"{name}.sp"
     log = setting["dir"] / f"{name}.log"
     deck.write_text(text)
+    # ngspice writes its notes to stderr unbuffered, which can land inside a line of stdout
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=setting["dir"],
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log.write_text(result.stdout)
-    bad = [line for line in result.stdout.splitlines() if FAILURES.match(line)]
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    log.write_text(result.stdout + result.stderr)
+    bad = [line for line in (result.stdout + result.stderr).splitlines() if FAILURES.match(line)]
     if result.returncode != 0 or bad:
-        print(result.stdout[-3000:], file=sys.stderr)
+        print((result.stdout + result.stderr)[-3000:], file=sys.stderr)
         sys.exit(f"ngspice failed on {deck.name} (exit {result.returncode}): {bad[:3]}")
     return result.stdout
 
