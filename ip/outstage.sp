@@ -32,37 +32,37 @@ XCd VC2 VSS cap_cmim w=35u l=35u                    ; cascode gate decoupling of
 XIn_0 N0 S0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XIp_0 N0 S0 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XGn_0 C0 N0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XGp_0 C0 N0 VC2 VDD sg13_lv_pmos w=2u l=0.13u
+XGp_0 C0 N0 VC2 VDD sg13_lv_pmos w=6u l=0.13u   ; 1 um a finger of M2, as Ck sagged under the tone behind 2 um and cost 0.6 dB of OP1dB (ss_hot, bcs)
 XCd_0 C0 VSS cap_cmim w=7.94u l=7.94u
 XIn_1 N1 S1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XIp_1 N1 S1 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XGn_1 C1 N1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XGp_1 C1 N1 VC2 VDD sg13_lv_pmos w=2u l=0.13u
+XGp_1 C1 N1 VC2 VDD sg13_lv_pmos w=7u l=0.13u
 XCd_1 C1 VSS cap_cmim w=8.57u l=8.57u
 XIn_2 N2 S2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XIp_2 N2 S2 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XGn_2 C2 N2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XGp_2 C2 N2 VC2 VDD sg13_lv_pmos w=2u l=0.13u
+XGp_2 C2 N2 VC2 VDD sg13_lv_pmos w=9u l=0.13u
 XCd_2 C2 VSS cap_cmim w=9.72u l=9.72u
 XIn_3 N3 S3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XIp_3 N3 S3 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XGn_3 C3 N3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XGp_3 C3 N3 VC2 VDD sg13_lv_pmos w=2u l=0.13u
+XGp_3 C3 N3 VC2 VDD sg13_lv_pmos w=12u l=0.13u
 XCd_3 C3 VSS cap_cmim w=11.22u l=11.22u
 XIn_4 N4 S4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XIp_4 N4 S4 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XGn_4 C4 N4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XGp_4 C4 N4 VC2 VDD sg13_lv_pmos w=2u l=0.13u
+XGp_4 C4 N4 VC2 VDD sg13_lv_pmos w=14u l=0.13u
 XCd_4 C4 VSS cap_cmim w=12.12u l=12.12u
 XIn_5 N5 S5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XIp_5 N5 S5 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XGn_5 C5 N5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XGp_5 C5 N5 VC2 VDD sg13_lv_pmos w=2u l=0.13u
+XGp_5 C5 N5 VC2 VDD sg13_lv_pmos w=20u l=0.13u
 XCd_5 C5 VSS cap_cmim w=14.49u l=14.49u
 XIn_6 N6 S6 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XIp_6 N6 S6 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XGn_6 C6 N6 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XGp_6 C6 N6 VC2 VDD sg13_lv_pmos w=2u l=0.13u
+XGp_6 C6 N6 VC2 VDD sg13_lv_pmos w=24u l=0.13u
 XCd_6 C6 VSS cap_cmim w=15.87u l=15.87u
 
 * LOSS COMPENSATION

@@ -32,7 +32,9 @@ OUTSTAGE = {
                      (5.67, 2.57, 5.6), (6.77, 1.76, 8.0), (7.42, 1.44, 9.6)],
     "switch_fingers": [1, 2, 2, 2, 4, 4, 4],   # Sw_k, 2.4 um a finger at most
     "inverter": ((0.5, 1), (1.0, 1)),      # In_k, Ip_k
-    "gate_driver": ((0.5, 1), (2.0, 1)),   # Gn_k, Gp_k
+    # Gn_k, then Gp_k by slice. The fingers of Gp_k, 5 um at most, hang down over the
+    # channel tracks, so that the drivers still fit beside each other.
+    "gate_driver": ((0.5, 1), [(6, 2), (7, 2), (9, 2), (12, 3), (14, 4), (20, 4), (24, 5)]),
 }
 
 # CAPACITOR BANK
@@ -394,9 +396,11 @@ def draw_column(canvas, index, left, bar, cascode_y, strap_right):
 def draw_driver(canvas, index, x0):
     """Both inverters, Sw_k and Rk_k of slice k, on the channel tracks, from x0 rightwards.
 
-    Returns the S input's x, the Ck drains' x, the upper terminal of Rk_k and the right end.
+    Returns the S input's x, the Ck drains' x, the upper terminal of Rk_k, the right end and
+    the right end of the supply ties.
     """
     (inverter_n, inverter_p), (gate_n, gate_p) = OUTSTAGE["inverter"], OUTSTAGE["gate_driver"]
+    gate_p = gate_p[index]
     _, strip, switch_width = OUTSTAGE["compensation"][index]
     x = x0
     tap = DEVICE_TOP - 1.0
@@ -456,8 +460,8 @@ def draw_driver(canvas, index, x0):
     switch = devices["Sw"][0]
     track(canvas, TRACKS["Y"], switch.drains()[0] - 0.2, lower[0] + 0.2)
     canvas.stack("Metal1", "Metal4", upper[0] - 0.2, upper[1] - 0.2, upper[0] + 0.2, upper[1] + 0.2)
-    drains = [gn.drains()[0], gp.drains()[0]]
-    return s_input, drains, upper, x + 3.14
+    drains = gn.drains() + gp.drains()
+    return s_input, drains, upper, x + 3.14, x + 1.0
 
 
 def draw_outstage():
@@ -539,13 +543,13 @@ def draw_outstage():
             x = slices[key]["left"]
         drivers[key] = draw_driver(canvas, key, x)
         x = drivers[key][3] + 1.0
-    end = x
+    ties = max(driver[4] for driver in drivers.values())
 
     # Ck tracks and Xk jogs, each within its own slice's reach
     spans = []
     for key in switched:
         island, xk_riser, _ = columns[key]
-        _, drains, (upper_x, upper_y), _ = drivers[key]
+        _, drains, (upper_x, upper_y), _, _ = drivers[key]
         low, high = min([island] + drains) - 0.3, max([island] + drains) + 0.3
         track(canvas, TRACKS["C"], low, high)
         spans.append((low, high))
@@ -559,8 +563,9 @@ def draw_outstage():
         raise SystemExit(f"Ck tracks overlap: {spans}")
 
     # SUPPLY TRACKS
-    # VDD comes up past the right end of the row, so VSS and VC2 stop short of it.
-    supply = max(right, end) + 0.6
+    # VDD comes up past the right end of the row, so VSS and VC2 stop short of it. It passes
+    # under the last Rk_k, which may reach further right than the row.
+    supply = max(right, ties) + 0.6
     track(canvas, TRACKS["VSS"], left, supply - 0.8)
     track(canvas, TRACKS["VC2"], left, supply - 0.8)
     track(canvas, TRACKS["VDD"], left, supply + 0.3)

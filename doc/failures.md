@@ -158,7 +158,10 @@ The TopVia2 array that joins the T strap to the top plate of Cs ran 0.3 um past 
 With the output stage split into slices that turn off at their cascode gates, S22 at level 7's calibrated codes fell to -5.8 dB at level 0 (tt, schematic stage, code 4), and the best code moved up by one. An on slice loads T with a conductance and less capacitance than an off one, so the tank's loaded Q rose as slices turned off. Each switched slice now switches a series R and C from T to VSS in while it is off, and S22 at the window holds within 0.3 dB of level 7's.
 
 ## Level change held the gain high for over 100 ns
-Going from level 0 to 7, the seven slices' cascode gates charged their decoupling from VC2, which fell from 1.07 to 0.65 V. The M2 replica's cascode shared VC2, so the replica starved and VG2 rose to 1.08 V, and the output sat 1.5 dB above its final amplitude 100 ns after the edge. The replica now takes its cascode gate from a copy of VC2 in the bias, and the output settles within 0.2 dB.
+Going from level 0 to 7, the seven slices' cascode gates charged their decoupling from VC2, which fell from 1.07 to 0.65 V. The M2 replica's cascode shared VC2, so the replica starved and VG2 rose to 1.08 V, and the output sat 1.5 dB above its final amplitude 100 ns after the edge. The replica now takes its cascode gate from a copy of VC2 in the bias, and the output is within 0.14 dB of its final amplitude 100 ns after the edge (levels bench at tt on the drawn IP, 420 ns run).
 
 ## The sliced stage moved the best code down by one
-The drawn output stage with its slices and compensation added about 23 fF at T, and the extracted top cell's best codes fell to 6, 3, 3 and 10. Lt went from 1.60 to 1.53 nH, which puts the optimum back at code 4.0 at ss_hot and 11.0 at ff_cold.
+The drawn output stage with its slices and compensation added about 23 fF at T, and the extracted top cell's best codes fell to 6, 3, 3 and 10. Lt at 1.53 nH centred the optimum (code 4.0 at ss_hot and 11.0 at ff_cold) but left S22 over the calibrated codes at tt at -7.99 dB. Lt went to 1.54 nH, which puts the optimum at code 3.9 at ss_hot and 10.9 at ff_cold with S22 there at -8.24 dB.
+
+## A weak cascode-gate driver cost OP1dB and pick margin
+Each switched slice first held its cascode gate at VC2 through a 2 um pMOS. Under a large tone the gate sagged behind it, so OP1dB with ss devices and bcs passives fell to 1.05 dBm at ss_hot, under its 1.2 dBm row, and the pick margin at ff_cold to 5.46 mV, under 5.5 mV (run 44a17a6). With the pMOS shorted in the extracted netlist OP1dB read 1.77 dBm. The pMOS is now 1 um a finger of M2, which on the same netlists gave 1.67 dBm and 6.20 mV.
