@@ -132,6 +132,64 @@ def levels(spec, run):
     save(fig, "levels", run)
 
 
+# TABLE OF LEVELS
+BAND = (2.40e9, 2.48e9)
+LEVEL_LINE = re.compile(r"^# level (\d): S21\s+(\S+) dB at its best code (\d+),\s+(\S+) dB at code (\d+);"
+                        r" worst over the window S11\s+(\S+), S22\s+(\S+) dB; supply (\S+) mA", re.MULTILINE)
+OUTPUT_LINE = re.compile(r"^# level (\d): outputs .* compression (\S+) dB at (\S+) dBm", re.MULTILINE)
+WINDOW_LINE = re.compile(r"^# level 7: best code (\d+), codes within \S+ dB \[([\d, ]+)\]", re.MULTILINE)
+
+
+def level_rows(folder):
+    """Each level's figures at one corner, from the levels bench's printed lines.
+
+    The bench prints S22 over level 7's calibrated codes. A level whose own best code lies
+    outside them has that code's S22 read from its Touchstone file.
+    """
+    log = log_of(folder)
+    window = WINDOW_LINE.search(log)
+    if window is None:
+        raise SystemExit(f"{folder}: level 7's best code and window were not printed")
+    codes = [int(code) for code in window.group(2).split(",")]
+    gains = {int(found[0]): found for found in LEVEL_LINE.findall(log)}
+    outputs = {int(found[0]): found for found in OUTPUT_LINE.findall(log)}
+    if sorted(gains) != list(range(8)) or sorted(outputs) != list(range(8)):
+        raise SystemExit(f"{folder}: levels printed {sorted(gains)} and compression at {sorted(outputs)}")
+    rows = {}
+    for level in range(8):
+        _, _, best, s21, calibrated, _, s22, current = gains[level]
+        if int(calibrated) != int(window.group(1)):
+            raise SystemExit(f"{folder}: level {level} read at code {calibrated}, not level 7's best")
+        worst = float(s22)
+        if int(best) not in codes:
+            network = sparam.read(folder / f"level{level}_code{best}.s2p")
+            worst = max(worst, sparam.worst_db(network, "S22", *BAND))
+        rows[level] = {"s21": float(s21), "comp": float(outputs[level][1]), "rated": float(outputs[level][2]),
+                       "s22": worst, "idd": float(current)}
+    # the printed figures must agree with the rows they feed
+    for name, key, digits in (("s22_max_db", "s22", 0.006), ("comp_max_db", "comp", 0.0006)):
+        printed = figure_in(log, name)
+        if abs(max(row[key] for row in rows.values()) - printed) > digits:
+            raise SystemExit(f"{folder}: the worst {key} of the levels differs from {name} = {printed}")
+    return rows
+
+
+def levels_table(spec, run):
+    """Markdown table of every level at every corner, from the levels bench's command logs."""
+    lines = ["| corner | level | rated output (dBm) | S21 at level 7's best code (dB)"
+             " | compression at the rated output (dB) | worst S22, level 7's window and own best code (dB)"
+             " | quiescent supply current (mA) |",
+             "|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        rows = level_rows(spec / "levels" / corner)
+        for level in reversed(range(8)):
+            row = rows[level]
+            # + 0.0 prints level 7's -0 dBm as 0
+            lines.append(f"| {corner} | {level} | {row['rated'] + 0.0:.0f} | {row['s21']:.2f} | {row['comp']:.3f}"
+                         f" | {row['s22']:.2f} | {row['idd']:.2f} |")
+    print("\n".join(lines))
+
+
 # CALIBRATION TRACE
 def calibration(spec, run):
     folder = spec / "selftune" / "tt"
@@ -206,10 +264,15 @@ def main():
     parser.add_argument("--run", required=True, help="commit of the signoff run")
     parser.add_argument("--spec", default=str(ROOT / "build" / "signoff" / "parlo" / "spec"))
     parser.add_argument("--table", action="store_true", help="print the table of rows, draw nothing")
+    parser.add_argument("--levels", action="store_true",
+                        help="print the table of output levels at every corner, draw nothing")
     options = parser.parse_args()
     spec = Path(options.spec)
-    if options.table:
-        table(spec, options.run)
+    if options.table or options.levels:
+        if options.table:
+            table(spec, options.run)
+        if options.levels:
+            levels_table(spec, options.run)
         return
     for plot in (s21_codes, match, power, calibration, levels):
         plot(spec, options.run)

@@ -6,7 +6,7 @@ Parlo is judged by three signoff configurations. signoff/parlo.toml simulates ev
 
 ### Whole circuit
 
-Every row of parlo.toml is measured by a command bench in benches/ (sparam, stab, comp, span, supply, step, selftune, pick, offset, logic, model and flow), which prints its figures and its CPU seconds. mu comes from stab and falls toward 1/|S22| at 0.1 GHz, because Cs blocks the output port there.
+Every row of parlo.toml is measured by a command bench in benches/ (sparam, stab, comp, span, supply, step, selftune, pick, offset, logic, model, flow, reload and levels), which prints its figures and its CPU seconds. The benches run the output stage at level 7, with every slice on, except the levels bench and the model bench's sweep of S21 against level. mu comes from stab and falls toward 1/|S22| at 0.1 GHz, because Cs blocks the output port there.
 
 The search benches run with `set xtrtol=7`, because any XSPICE device otherwise lowers trtol to 1 for the whole circuit, and with reltol 1e-3 in their own decks against the header's 1e-4. selftune stops 50 ns after the latest possible DONE (1.81 us) and step 50 ns after its first CMP read. comp keeps its 5 ps step at the best code and uses 10 ps on the codes near it. Each bench whose settings changed was run once at tt on the first cut's design, before the output stage and the comparator changed (old: CI run of commit 0d66e3d; new: `signoff sim` at tt on the same design):
 
@@ -24,13 +24,31 @@ The pick margin moved by 0.33 mV at tt, which we accept for the halved run time.
 The rows of core.toml run on the joined extraction of each block (pre_layout=1), and their table is in the README. Two of them are read as follows.
 
 - The detector's gain is the held difference at VB - VA for a tone 1% larger at T, with the drawn bias and comparator around it. The pick pairs differ by 1 to 2% of T's amplitude.
-- The systematic offset is the offset bench's F - S on the drawn detector and comparator without mismatch, so it is the layout's own share. X and Y differ by 0.032 fF and OA and OB by 0.0006 fF (Magic's extraction, run a5cb5af).
+- The systematic offset is the offset bench's F - S on the drawn detector and comparator without mismatch, so it is the layout's own share. X and Y differ by 0.032 fF and OA and OB by 0.0006 fF (Magic's extraction, run 5b7528e).
 
 ### Top cell
 
 benches/top_s21.sp is a plain deck on the extracted top cell (signoff/top.toml, `extracted` = the joined netlist of `make top-extract`) inside ip/parlo.sp with straps=0, so the coils are added and the drawn straps are not counted twice. It sweeps the 16 codes with `alter` on DC code sources and one `sp` at 2.44 GHz each, and prints the largest S21 and its code, the first on a tie, as sparam does. With the blocks' own extractions and straps=1 in place of the top cell, it gave sparam's figures at all four corners to the digits printed. It is an AC sweep only and takes 5 to 6 CPU s a corner, so no transient was timed on the top cell's netlist.
 
 The top cell's planted fault (tests/faults/top_detector_t_strap.patch) shortens the strap from Cs to the detector, so the detector's coupling capacitor is left apart from T, and LVS of parlo_core must fail.
+
+In run 5b7528e top.toml ran after parlo.toml and passed, and its figures are in the README (Top cell) and the datasheet (Layout).
+
+### Output levels
+
+The levels bench (benches/levels.py) runs the whole circuit, every block extracted, with the slice controls S0 to S6 driven by bench sources in place of the logic:
+- Level 7 at every code, one two-port sweep of 9 points from 2.40 to 2.48 GHz a code. Its best code is the calibrated code, and the codes within 0.5 dB of it are level 7's window.
+- Levels 0 to 6 on the window and two codes either side, where their own best codes lie, with the same sweep. A level whose best code falls on the edge of those codes fails the bench. Each level's quiescent supply current comes from an operating point without a tone.
+- At every level, a transient of 4 ns at 10 ps at the calibrated code for each of three inputs, -30, -16 and -12 dBm. Compression is read at the level's rated output, 0 - 2 (7 - k) dBm at level k, from the three output amplitudes (meas/compression.py). The three inputs bracket every rated output, because each level's gain reaches it near the same input.
+- At tt alone, the level change: the tone at -12 dBm and the calibrated code throughout, level 7 to 0 at 10 ns and back at 140 ns, 270 ns at 25 ps. The amplitude over the four cycles that end 100 ns after each edge is compared with the amplitude at the end of its span.
+
+It prints, for every level, S21 at its own best code and at the calibrated code, the worst S11 and S22 over the window, the supply current and the three outputs. The figures are the smallest and largest step of S21 at the calibrated code between adjacent levels, the worst compression, the worst S11 and S22 over the window and each level's own best code at every level, the largest loss of a level's own best code against the calibrated one, each level's current and, at tt, the larger of the two changes. The bench took 76 to 133 CPU s a corner in run 5b7528e, within the 4 CPU minutes that the plan set.
+
+In run 5b7528e (extracted IP) every level's own best code was level 7's at every corner, the steps lay from 1.84 to 2.10 dB, the worst compression was 0.56 dB (ss_hot, level 7), and the worst S22 was -8.08 dB (tt, level 7). The level change left the output 0.035 dB under its final amplitude 100 ns after the edge from 7 to 0, and 0.082 dB over it 100 ns after the edge from 0 to 7. The datasheet holds the table of every level (`python3 doc/plots.py --run 5b7528e --spec DIR --levels`).
+
+### Code reload
+
+The reload bench (benches/reload.py) runs the whole circuit at tt with cal_search acting through d_cosim, the tone applied, EN at 100 ns, and LOAD high and CODE_IN at 5 before EN rises. Code 5 lies away from the search's idle code 8, so a reload that did not happen shows. The run stops 50 ns after the latest DONE of a reload, 6.5 cycles after EN. It prints the DONE time from EN and the code on the bank after DONE, and reload_ok is 1 when that code is CODE_IN. In run 5b7528e DONE came 0.3504 us after EN at code 5, in 212 CPU s.
 
 ## Decision offset
 
@@ -154,29 +172,41 @@ The rule's sum stays under 5.5 mV, so the row pick_margin keeps its limit. Pick 
 
 ## Model bench
 
-The model bench (benches/model.py) fits the envelope model to the transistors at its own corner and seed and then runs the model. Its transistor runs are the two-port at every code (2.40 to 2.48 GHz in 10 MHz steps), the tank's resonance with Lt at every code, a five-level power sweep at the best code, the detector's held level on VA after one reset and one sample window at four T amplitudes (0.6 to 1.05 times T at the tone), the sampling switch's small-signal admittances, and the offset bench's F - S through the same function (common.decision_offset). model/fit.py turns them into the 30 parameters of parlo_env, which the bench writes to params.json in its run folder before it calls model/run.py.
+The model bench (benches/model.py) fits the envelope model to the transistors at its own corner and seed and then runs the model. Its transistor runs are the two-port at every code (2.40 to 2.48 GHz in 10 MHz steps), S21 at 2.44 GHz at the best code at every output level, the tank's resonance with Lt at every code, a five-level power sweep at the best code, the detector's held level on VA after one reset and one sample window at four T amplitudes (0.6 to 1.05 times T at the tone), the sampling switch's small-signal admittances, and the offset bench's F - S through the same function (common.decision_offset). model/fit.py turns them into the 37 parameters of parlo_env, which the bench writes to params.json in its run folder before it calls model/run.py.
 
 The gain equation is fitted on codes 0, 5, 10 and 15 with complex S21, each at the capacitance of its own resonance, so err_db over the 16 codes tests the form of the equation. Fitted on four codes around the best code instead, the constant-Q form Q (f/f0 - f0/f) misses by 1.2 dB at ss_cold and 1.5 dB at ss_hot (both at code 15), where the linear form misses by 0.07 and 0.09 dB. From magnitudes alone the four codes hardly fix q0, c0 and gsw apart, so the phase is used.
 
-From run 9a5c079, every block extracted:
+The model has seven slice inputs, as the output stage has. Their count of slices on selects the level, and gl0 to gl6 give each level's gain against level 7, taken from the transistors' S21 at the best code at that level (fit.levels). The level scales the gain and the saturation alike, so every level compresses at the same input. The bench then runs the model's S21 at the best code at every level, and level_err_db is the largest difference from the transistors over the eight levels. The calibration of the model runs at level 7, as on transistors.
+
+After the calibration at the -12 dBm tone (loss_db, done_us), the bench runs the same calibration three more times on the same fitted model:
+- with the tone at -18 dBm and at -6 dBm, 6 dB either side of the bench tone (loss_low_db and loss_high_db, rows cal_loss_tone_low and cal_loss_tone_high). The model's gain is small-signal before the Rapp curve, so the best code is the same at every tone level, and each loss is read as loss_db is.
+- with the source at 0 V. It prints the code held and the comparator's offset, and no row judges it.
+
+The detector is fitted from 0.6 to 1.05 times T at the bench tone. At the best code T reaches 0.53 to 0.56 of that at -18 dBm and 1.47 to 1.64 times it at -6 dBm (run 5b7528e), so both calibrations run on the fit's extrapolation, which the bench prints beside each.
+
+From run 5b7528e, every block extracted:
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| err_db (dB) | 0.037 | 0.029 | 0.028 | 0.036 |
-| loss_db (dB) | 0 | 0 | 0 | 0 |
-| held code (transistors' best) | 7 (7) | 4 (4) | 4 (4) | 11 (11) |
+| err_db (dB) | 0.037 | 0.029 | 0.029 | 0.036 |
+| level_err_db (dB) | 0.0018 | 0.0060 | 0.0101 | 0.0012 |
+| loss_db, loss_low_db, loss_high_db (dB) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| held code at -12, -18 and -6 dBm (transistors' best) | 7, 7, 7 (7) | 4, 4, 4 (4) | 4, 4, 4 (4) | 11, 11, 11 (11) |
+| held code without a tone, comparator offset (mV) | 0, +0.066 | 0, +0.046 | 0, +0.063 | 0, +0.068 |
 | done_us (us) | 1.6003 | 1.6003 | 1.6003 | 1.6003 |
-| oip3_dbm (dBm) | 17.44 | 13.77 | 13.71 | 18.37 |
-| q0, c0, gsw | 1.72, 2.39 pF, -0.011 | 1.42, 2.00 pF, -0.023 | 1.21, 1.82 pF, -0.034 | 1.95, 2.73 pF, -0.007 |
-| LSB fitted, swept mean step (fF) | 140.3, 139.9 | 155.9, 155.6 | 156.0, 155.7 | 124.6, 124.3 |
-| asat, prapp | 0.776 V, 1.58 | 0.689 V, 1.41 | 0.677 V, 1.37 | 0.894 V, 1.54 |
-| kdet (V/V) | 0.491 | 0.473 | 0.476 | 0.498 |
-| taudet, taurst (ns) | 8.6, 1.4 | 11.1, 2.2 | 11.6, 2.3 | 6.4, 0.8 |
+| oip3_dbm (dBm) | 16.86 | 13.72 | 13.55 | 17.70 |
+| q0, c0, gsw | 1.85, 2.50 pF, -0.010 | 1.54, 2.11 pF, -0.022 | 1.34, 1.96 pF, -0.032 | 2.09, 2.86 pF, -0.007 |
+| LSB fitted, swept mean step (fF) | 139.6, 139.2 | 155.3, 155.0 | 155.5, 155.2 | 124.0, 123.6 |
+| asat, prapp | 0.791 V, 1.51 | 0.696 V, 1.40 | 0.680 V, 1.36 | 0.916 V, 1.46 |
+| gl0, gl6 (dB) | -13.94, -1.89 | -13.96, -1.89 | -13.87, -1.88 | -13.86, -1.84 |
+| kdet (V/V) | 0.485 | 0.475 | 0.476 | 0.501 |
+| taudet, taurst (ns) | 8.8, 1.4 | 11.4, 2.4 | 11.9, 2.4 | 6.5, 0.9 |
 
-On the 10 seeds at tt (model bench on commit 95b3e86) err_db is 0.036 to 0.038 dB, the model holds code 7 on every seed and loses nothing, and the offset that it measures with its shorter search lies within 0.05 mV of the offset bench's on every seed. That run also took the 10 seeds at the other three corners, which CI does not. There the model's offsets reach 2.55 mV at ss_cold and 3.05 mV at ss_hot (sigma 1.41 and 1.82 mV), against a sigma of 0.59 mV at tt and 0.62 mV at ff_cold, the codes held lie from 3 to 5 at the slow corners, and the largest loss is 0.073 dB (ss_cold). The pick margin there is 11.19 and 9.45 mV. The contribution table runs at tt only, so the slow corners' larger spread is not broken down into terms.
+On the 10 seeds at tt (run 5b7528e) err_db is 0.037 to 0.038 dB, the model holds code 7 on every seed at -12 and -6 dBm and loses nothing, and at -18 dBm it holds code 8 on seed 9 (0.078 dB) and code 7 on the others. Without a tone it holds code 0 on the five seeds of positive offset and code 15 on the five of negative offset. The offset that the model bench measures with its shorter search lies within 0.05 mV of the offset bench's on every seed.
 
 - gsw comes out negative at every corner. The capacitance from the resonance with Lt is not exactly the bank's at the carrier, and gsw takes up the difference.
 - The model holds one reset level for the detector, taken at the tone's amplitude, although on transistors the reset level rises with the tone.
+- The model carries no noise, so without a tone the held levels are equal and every decision follows the offset's sign.
 
 The transistor runs are reduced against the benches they come from. Each reduction was checked at tt when the model bench was written, on the extracted core before every block was drawn, and has not been checked again on the drawn IP:
 
@@ -187,24 +217,32 @@ The transistor runs are reduced against the benches they come from. Each reducti
 | offset | sampling run at 40 ps and reltol 1e-3, 9 trials in place of 11 | F - S within 0.05 mV on all 10 seeds |
 | tank | 301 points in place of 1001 | resonances within 0.1 MHz of span's |
 
-ngspice CPU seconds of each part in run 9a5c079, with other benches sharing the machine:
+ngspice CPU seconds of each part in run 5b7528e, with other benches and other work sharing the machine:
 
 | part | tt | ss_cold |
 |---|---|---|
-| two-port | 5.8 | 4.2 |
-| tank | 6.3 | 5.5 |
-| power sweep | 12.5 | 16.9 |
-| detector transfer | 18.7 | 22.6 |
-| switch | 1.0 | 1.0 |
-| offset | 26.5 | 31.5 |
-| model decks (gains, calibration, two tones) | 0.3 | 0.2 |
-| whole run | 71.3 | 82.0 |
+| two-port | 5.2 | 8.3 |
+| S21 at every level | 2.7 | 4.4 |
+| tank | 8.2 | 10.2 |
+| power sweep | 25.6 | 17.4 |
+| detector transfer | 17.0 | 13.1 |
+| switch | 0.8 | 0.7 |
+| offset | 19.1 | 20.3 |
+| model decks (gains, levels, four calibrations, two tones) | 0.5 | 1.0 |
+| whole run | 79.2 | 75.5 |
 
 ## Logic bench
 
-The logic bench (benches/logic.py) runs cal_search in d_cosim against the envelope model (model/parlo_env.va) with fixed typical parameters, so that it judges the search and not a fit. The parameters are the model bench's fit of the drawn IP at tt (`signoff sim signoff/parlo.toml model --corner tt` on commit 2df2509), within 0.5% of what run 9a5c079 recorded for q0, c0, the bank step, asat, prapp, kdet and taudet and within 4% for gsw and taurst, which that run gave to two digits. The bank takes the fitted capacitance of each bit. The peak is moved onto each code from 0 to 15 through c0, and each peak is searched with comparator offsets of -2, 0 and +2 mV at the -12 dBm tone, the worst of the 10 seeds (1.03 mV) rounded up to the next millivolt. For R2, peak 8 is searched again with the tone at -9.09 dBm, where the output sits at its 1 dB compression point. A run fails when the code it holds lies more than 2 codes from the peak or DONE comes later than 2 us after EN. The Icarus testbench of cal_search runs last and adds its failed cases, and a missing or unreadable result line counts as a failure.
+The logic bench (benches/logic.py) runs cal_search in d_cosim against the envelope model (model/parlo_env.va) with fixed typical parameters, so that it judges the logic and not a fit. The parameters are the model bench's fit of the drawn IP at tt (`signoff sim signoff/parlo.toml model --corner tt` on commit 2df2509), within 0.5% of what run 9a5c079 recorded for q0, c0, the bank step, asat, prapp, kdet and taudet and within 4% for gsw and taurst, which that run gave to two digits. The level gains gl0 to gl6 are the same bench's fit at tt on the sliced output stage. The bank takes the fitted capacitance of each bit. The cases:
+- The search. The peak is moved onto each code from 0 to 15 through c0, and each peak is searched with comparator offsets of -2, 0 and +2 mV at the -12 dBm tone. 2 mV is the worst of the 10 seeds rounded up to the next millivolt (1.03 mV when it was set, 1.76 mV in run 5b7528e). For R2, peak 8 is searched again with the tone at -9.09 dBm, where the output sits at its 1 dB compression point. A search fails when the code it holds lies more than 2 codes from the peak or DONE comes later than 2 us after EN.
+- The reload. LOAD is high and CODE_IN set before EN rises, with the peak at code 8, for codes 0, 5 and 15. Code 5 is loaded once more with LOAD and CODE_IN moved 93.75 ns after EN, between the second and third edges after EN, where a reload that bypassed the synchroniser would take them. A reload fails when the code after DONE is not CODE_IN or moves, when DONE comes later than 0.41 us after EN, or when any search pulse (RST, SA, SB or CCLK) appears.
+- The level change. With the peak at code 11, PWR holds level 3 from the start, so the search must still run at level 7. Level 6 is then written half a cycle before a rising edge and level 0 10 ns after one, 8 cycles apart. The case fails unless the model sees levels 7, 3, 6 and 0 in that order, level 3 not before DONE, levels 6 and 0 2.5 to 3.5 cycles after their writes, each within 1 dB of its final amplitude 100 ns after it is applied and within 0.05 dB of its fitted gain.
+- PWR across an edge. PWR goes from 3 to 4 and back 8 cycles later, with bit 0 moving 2 ns before a rising edge, bit 1 on it and bit 2 2 ns after it. The model must see levels 7, 3, 4 and 3 and no other.
+- EN low in the middle of a search, with the peak at code 4 and PWR at 2. While EN is low the code must be 8, with every slice on and no pulse. After EN rises again a fresh search must end 25.5 to 26.5 cycles later near the peak, and level 2 must be applied after it.
 
-`signoff sim signoff/parlo.toml logic` on commit debd582 gives failures = 0 in 9.4 CPU s. The testbench passes its 130 cases, and DONE comes 1.6003 us after EN in every run. The codes held:
+The Icarus testbench of cal_search runs last and adds its failed cases, and a missing or unreadable result line counts as a failure. It holds 171 cases, any unknown output a failure: the reset, the phase table, the search at every peak and six phases of EN, peaks half way between codes, the levels after the search at every peak and six phases, PWR moved during the search, the reload of every code at six phases, LOAD and CODE_IN moved after EN, LOAD raised after EN (a search runs), all 56 level changes at six phases of PWR against the clock, every mix of PWR bits across a rising edge, and EN falling at six points of a search, during a reload and during a search followed by a reload.
+
+In run 5b7528e the bench gives failures = 0 in 10.1 CPU s. The testbench passes its 171 cases, with EN to DONE at most 1655.8 ns for a search and 405.8 ns for a reload, and PWR reaching the slices 156.75 to 218.25 ns after it is written. Every search ends 1.6003 us after EN, every reload 0.3503 us after EN with its code, and the level change applies level 3 1.00 cycle after DONE and levels 6 and 0 3.00 and 3.34 cycles after their writes. The straddled write shows levels 7, 3, 4 and 3, and after EN fell mid-search the fresh search ends 26.00 cycles after EN rises again at code 4. The codes held by the searches:
 
 | offset | peak 0 to 15 | compressed, peak 8 |
 |---|---|---|
@@ -214,7 +252,7 @@ The logic bench (benches/logic.py) runs cal_search in d_cosim against the envelo
 
 Every case lands within one code of its peak. From peak 8 up, 2 mV moves the code by one, and at peak 7 neither offset moves it. With the parameters of the earlier extracted core and offsets of 3 mV (run 9a5c079) peaks 14 and 15 landed two codes low. With the drawn IP's parameters and offsets of 4 mV (`signoff sim` of this bench on commit 2df2509), five cases landed two codes from the peak and none further.
 
-A calibration run of the model (2.1 us) takes 0.19 CPU s at its 1 ns largest step, and every code and DONE time of the bench is the same at 0.5 ns. The S21 sweep over 16 codes takes 0.02 CPU s. With these parameters the model's OIP3 at the best code is 17.0 dBm at -22 dBm a tone (oip3_dbm's level). The Rapp curve with prapp = 1.5 gives IM3 of fourth order, so OIP3 depends on the level: 20.0 dBm at -28 dBm a tone and 14.1 dBm at -16 dBm.
+A calibration run of the model (2.1 us) takes 0.19 CPU s at its 1 ns largest step, and every code and DONE time of the bench is the same at 0.5 ns. The S21 sweep over 16 codes takes 0.02 CPU s. With these parameters the model's OIP3 at the best code is 17.0 dBm at -22 dBm a tone (oip3_dbm's level). The Rapp curve with prapp = 1.5 gives IM3 of fourth order, so OIP3 depends on the level: 20.0 dBm at -28 dBm a tone and 14.1 dBm at -16 dBm. These figures were taken when the bench was written, before the level cases.
 
 ## Planted faults
 
@@ -222,63 +260,68 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 
 | fault | slip | row | figure with the fault |
 |---|---|---|---|
-| bias_replica_mirror | the mirror branch of the M2 replica loses its four units (bias.sp and bias.py) | s21 | S21 of 4.25, 3.88, 2.36 and 6.31 dB at tt, ss_cold, ss_hot and ff_cold (run a5cb5af) |
-| detector_coupling_vdb | the detector's tank input wired to VDB in the top wiring (parlo_core.sp, sense) | cal_loss | cal_loss of 1.97, 0.98, 0.89 and 3.21 dB at tt, ss_cold, ss_hot and ff_cold, the model holding code 0 (run a5cb5af) |
-| search_lo_mid | the search sets lo = m in place of m + 1 (cal_search.sv) | logic_bench | 121 failures, all of them testbench cases (run a5cb5af; 123 in run 9a5c079 with offsets of 3 mV) |
-| bank_unit_to_bit3 (core) | one unit of bank bit 2 drawn into bit 3 (core.py) | lvs:capbank | LVS mismatch, the cmim areas of XC2u0 and XC3u0 differing between schematic and layout (run a5cb5af) |
-| top_detector_t_strap (top) | the strap from Cs to the detector stops short of Cs (top.py) | lvs:parlo_core | LVS mismatch, 84 nets in the layout against 83 in the schematic, with one cmim top plate missing from port T and left on a net of its own (run a5cb5af) |
+| bias_replica_mirror | the mirror branch of the M2 replica loses its four units (bias.sp and bias.py) | s21 | S21 of 4.16, 3.79, 2.24 and 6.25 dB at tt, ss_cold, ss_hot and ff_cold (run 5b7528e) |
+| detector_coupling_vdb | the detector's tank input wired to VDB in the top wiring (parlo_core.sp, sense) | cal_loss | cal_loss of 2.02, 0.97, 0.88 and 3.36 dB at tt, ss_cold, ss_hot and ff_cold, the model holding code 0 (run 5b7528e) |
+| search_lo_mid | the search sets lo = m in place of m + 1 (cal_search.sv) | logic_bench | 142 failures, all of them testbench cases (run 5b7528e; 121 in run a5cb5af, before the level and reload cases) |
+| reload_bypass | the reload takes LOAD and CODE_IN from the ports on the edge that starts the settling, two cycles after the edge that first saw EN high, in place of the synchronised copies (cal_search.sv) | logic_bench | 13 failures: the logic bench's reload with LOAD and CODE_IN moved after EN (code 8, no DONE within 0.41 us, a search pulse) and 12 testbench cases (run 5b7528e) |
+| bank_unit_to_bit3 (core) | one unit of bank bit 2 drawn into bit 3 (core.py) | lvs:capbank | LVS mismatch, the cmim areas of XC2u0 and XC3u0 differing between schematic and layout (run 5b7528e) |
+| top_detector_t_strap (top) | the strap from Cs to the detector stops short of Cs (top.py) | lvs:parlo_core | LVS mismatch, 142 nets in the layout against 141 in the schematic, with one cmim top plate missing from port T and left on a net of its own (run 5b7528e) |
 
 ## Crossed corners
 
-Each block's short bench was run at six crossings that the specification's ranges allow and the locked corners leave out (`make crossed JOBS=6`, benches/crossed.toml, outside CI) on the drawn IP. The table is in doc/design_review.rst (Crossed corners). S22 over the calibrated codes misses -8 dB at three crossings (-7.88, -7.68 and -7.94 dB), and the pick margin falls to 4.60 mV at ff, 85 C, 1.08 V with bcs passives, under the 5.5 mV budget but over the 2.07 mV that twice the worst seed plus that crossing's offset shift asks. No crossing falls under that sum (run of `make crossed JOBS=6` on commit f3eac41). Every pair picks right at every crossing, and OP1dB with bcs passives at the slow corners is 1.37 and 1.70 dBm. These cases are not in CI.
+Each block's short bench was run at six crossings that the specification's ranges allow and the locked corners leave out (`make crossed JOBS=6`, benches/crossed.toml, outside CI) on the drawn IP. The table is in doc/design_review.rst (Crossed corners). S22 over the calibrated codes misses -8 dB at three crossings (-7.88, -7.68 and -7.94 dB), and the pick margin falls to 4.60 mV at ff, 85 C, 1.08 V with bcs passives, under the 5.5 mV budget but over the 2.07 mV that twice the worst seed plus that crossing's offset shift asks. No crossing falls under that sum (run of `make crossed JOBS=6` on commit f3eac41). Every pair picks right at every crossing, and OP1dB with bcs passives at the slow corners is 1.37 and 1.70 dBm. These cases are not in CI, and they were not run again on the sliced output stage.
 
 ## Logic layout
 
-cal_search is laid out by the stock OpenROAD flow of the kit (flow/config.mk), from the SystemVerilog through Yosys's slang reader to a routed and filled block. The flow repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners at once, with a hold margin of 0.1 ns. The SDC (flow/cal_search.sdc) sets the 62.5 ns clock, a 5% derate early and late, and a fifth of the period for the logic on either side of each port, counted from the mean clock arrival at the registers once the tree is built. CMP counts from the falling edge, because the comparator decides on CCLK, which rises on that edge.
+cal_search is laid out by the stock OpenROAD flow of the kit (flow/config.mk), from the SystemVerilog through Yosys's slang reader to a routed and filled block. The flow repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners at once, with a hold margin of 0.1 ns. The SDC (flow/cal_search.sdc) sets the 62.5 ns clock, a 5% derate early and late, and a fifth of the period for the logic on either side of each port, counted from the mean clock arrival at the registers once the tree is built. LOAD, CODE_IN and PWR are inputs like EN, and the slice controls outputs like the code. CMP counts from the falling edge, because the comparator decides on CCLK, which rises on that edge. The clock tree places its buffers 50 um apart, because at 100 um the 16 leaf buffers of the 61 registers all hung on the root.
 
-Each corner is then timed alone on the routed layout, on the flow's SPEF with the capacitance scaled by 1.12 (slow) and 0.88 (fast). The violations add the detailed router's DRC count, the nets that break the antenna rule, the findings of the kit's minimal KLayout deck on the GDS (density rules aside, because they belong to the filled chip), the slew, capacitance and fanout limits at both corners, and any warning of check_setup. From the flow bench of run 9a5c079, the same figures as the run of commit 84b5651, because the logic did not change:
+Each corner is then timed alone on the routed layout, on the flow's SPEF with the capacitance scaled by 1.12 (slow) and 0.88 (fast). The violations add the detailed router's DRC count, the nets that break the antenna rule, the findings of the kit's minimal KLayout deck on the GDS (density rules aside, because they belong to the filled chip), the slew, capacitance and fanout limits at both corners, and any warning of check_setup. From the flow bench of run 5b7528e:
 
 | figure | slow | fast |
 |---|---|---|
-| setup slack | 17.246 ns | 18.026 ns |
-| hold slack | 0.405 ns | 0.126 ns |
+| setup slack | 17.048 ns | 17.949 ns |
+| hold slack | 0.179 ns | 0.107 ns |
 | slew, capacitance and fanout violations | 0 | 0 |
 
 | figure | value |
 |---|---|
 | violations (routing DRC, antenna, GDS DRC, electrical) | 0 |
-| cells (fillers aside) | 261, of which 34 registers |
-| cell area | 3,749 um2 |
-| core | 9,765 um2 (die 135 x 135 um), 38.4% used |
+| cells after synthesis | 291, of which 61 registers (the flow's synthesis report) |
+| cells in the routed block (fillers aside) | 384 |
+| cell area | 6,314 um2 |
+| core | 14,747 um2 (die 157.5 x 157.5 um), 42.8% used |
 
-The worst setup path runs from CMP into the search bounds, and the worst hold path is at the fast corner. The flow runs on two threads and took 82 to 120 s of wall time and 97 to 141 s of CPU time here (five runs, with other work on the machine), and 161.5 s and 180.5 CPU s in run 9a5c079. The stages themselves take 37 to 56 s, the detailed router 23 to 37 s of it, and the rest goes to the Makefile setting up each step.
+The worst setup path runs from CMP into the search bounds, and the worst hold path is at the fast corner. The flow runs on two threads and took 118.4 s of wall time and 130.0 CPU s in run 5b7528e.
 
 ## Run time
 
-Every bench runs one ngspice process at a time on one thread. The seconds below are the CPU seconds that each bench prints (`# cpu_s`, ngspice's for the simulation benches, OpenROAD's and KLayout's for flow), from the whole `.ci/run` on a clean clone of commit a5cb5af with an empty HOME (run a5cb5af), with up to eight benches sharing the 8 cores of this machine. That run took 20.3 minutes of wall time and 97.5 CPU minutes in all (`time`, 95.6 minutes user and 1.9 minutes system).
+Every bench runs one ngspice process at a time on one thread. The seconds below are the CPU seconds that each bench prints (`# cpu_s`, ngspice's for the simulation benches, with vvp's for logic, and OpenROAD's and KLayout's for flow), from the whole `.ci/run` on a clean clone of commit 5b7528e with an empty HOME (run 5b7528e), with up to eight benches sharing the 8 cores of this machine. The machine also ran other work during that run, so the figures hold that load too. The run took 24 minutes 14 s of wall time and 121.9 CPU minutes in all (`time`, 119 minutes 40 s user and 2 minutes 11 s system), with core.toml, parlo.toml and top.toml each run whole.
 
-The benches of parlo.toml take 82.9 CPU minutes. This is the sum of the unrounded `# cpu_s` lines of all 56 bench runs in build/signoff/parlo/spec, seeds included (4971 s), and the table below rounds each figure to the second. The three planted faults of parlo.toml take 154 s of wall time (the bias fault redraws and re-extracts the cells and reruns sparam, the detector fault reruns the model bench at four corners). signoff/core.toml (DRC, LVS, extraction, nine rows and the layout fault) takes about 75 s of wall time, of which its offset bench takes 211 CPU s (the sum of its four `# cpu_s` lines). signoff/top.toml (DRC, LVS, extraction and LEF abstract of the top cell, top_s21 at four corners and the strap fault) takes about 19 s of wall time, from the time stamps of build/signoff/top. Its top_s21 deck prints no CPU seconds. Run by hand under ngspice on the same extracted netlist, it took 5 to 6 CPU s a corner.
+The benches of parlo.toml take 108.6 CPU minutes. This is the sum of the unrounded `# cpu_s` lines of all 61 bench runs in build/signoff/parlo/spec, one line a run, seeds included (6517.1 s), and the table below rounds each figure to the second, and each total from the unrounded figures. The levels bench takes 76 to 133 CPU s a corner, within the 4 CPU minutes a corner of its plan, and the reload bench 212 CPU s. The four planted faults of parlo.toml take 132 s of wall time and 285 CPU s by their own `# cpu_s` lines (the bias fault redraws and re-extracts the cells and reruns sparam at four corners, the detector fault reruns the model bench at four corners, and the two logic faults rebuild the RTL and rerun the logic bench). signoff/core.toml (DRC, LVS, extraction, nine rows and the layout fault) takes about 72 s of wall time by its checks' own times, of which its offset bench takes 153 CPU s (the sum of its four `# cpu_s` lines). signoff/top.toml (DRC, LVS, extraction and LEF abstract of the top cell, top_s21 at four corners and the strap fault) takes about 41 s by its checks' own times, and its top_s21 deck prints no CPU seconds. All the `# cpu_s` lines of the run sum to 6955 s, 115.9 CPU minutes, and the rest of the 121.9 goes to the builds (layout, extraction, LEF, RTL, model), pytest, Magic, Netgen, top_s21 and signoff itself.
 
-A 2-core machine therefore needs about 50 minutes, the run's 97.5 CPU minutes shared by two cores (48.7 minutes) and rounded up. The longest bench run is selftune at 608 CPU s.
+A 2-core machine therefore needs about 65 minutes for the whole run, its 121.9 CPU minutes shared by two cores (60.9 minutes) and rounded up to the next 5 minutes. That stays within the 120 minutes of the plan, and the CPU time within its 150 minutes. The longest bench run is selftune at 797 CPU s, within the plan's 20 minutes.
 
 | bench | tt | ss_cold | ss_hot | ff_cold | 10 seeds at tt | total |
 |---|---|---|---|---|---|---|
-| sparam | 8 | 7 | 7 | 8 |  | 30 |
-| stab | 5 | 5 | 6 | 5 |  | 20 |
-| span | 7 | 8 | 8 | 8 |  | 30 |
-| supply | 18 |  |  |  |  | 18 |
-| comp | 168 | 205 | 204 | 182 |  | 758 |
-| pick | 216 | 204 | 218 | 212 |  | 849 |
-| offset | 38 | 40 | 40 | 46 | 511 | 675 |
-| step | 264 | 262 | 267 | 281 |  | 1074 |
-| selftune | 608 |  |  |  |  | 608 |
-| model | 57 | 55 | 55 | 50 | 556 | 772 |
-| logic | 8 |  |  |  |  | 8 |
+| sparam | 5 | 8 | 5 | 5 |  | 24 |
+| stab | 5 | 8 | 5 | 5 |  | 23 |
+| span | 8 | 11 | 8 | 7 |  | 34 |
+| supply | 22 |  |  |  |  | 22 |
+| comp | 192 | 284 | 274 | 218 |  | 969 |
+| pick | 298 | 295 | 300 | 293 |  | 1186 |
+| offset | 35 | 36 | 34 | 43 | 387 | 535 |
+| step | 338 | 321 | 379 | 326 |  | 1365 |
+| selftune | 797 |  |  |  |  | 797 |
+| model | 79 | 76 | 57 | 56 | 573 | 841 |
+| logic | 10 |  |  |  |  | 10 |
 | flow | 130 |  |  |  |  | 130 |
+| reload | 212 |  |  |  |  | 212 |
+| levels | 133 | 84 | 78 | 76 |  | 371 |
+| all benches |  |  |  |  |  | 6517 |
 
-The offset bench's trials now run for 34 ns in place of 6 ns, but with the tone off and a 100 ps largest step, so its run time did not grow (52 CPU s at tt in run 9a5c079, 38 CPU s in run a5cb5af). Outside CI, `make offset-budget` took 3157 CPU s for the table (134 runs) and about 28 CPU minutes for the 40 seeds, 14.5 minutes of wall time on six workers.
+The offset bench takes 32 to 47 CPU s a seed and the model bench 52 to 60 CPU s. Against run a5cb5af (97.5 CPU minutes, benches 82.9), the benches grew by 26 CPU minutes: the levels and reload benches add 10 minutes, and comp, pick, step and selftune took 27 to 40% more a run, on the sliced output stage and with the machine's other work. The two causes were not separated. Outside CI, `make offset-budget` took 3157 CPU s for the table (134 runs) and about 28 CPU minutes for the 40 seeds, 14.5 minutes of wall time on six workers, on commit 95b3e86.
 
-Against the run of commit 84b5651 (76 CPU minutes, extracted output stage and bank, the rest as schematic), step grew from about 205 to 330 CPU s a corner and selftune from 552 to 824 CPU s. The cause was not isolated. A 100 ns transient of the whole circuit with the tone at tt (supply deck stretched to 100 ns, best code), the three netlists run side by side, on the circuits of commit ae4ad3f, which are those of this commit except the comparator, resized since with the same devices:
+A 100 ns transient of the whole circuit with the tone at tt (supply deck stretched to 100 ns, best code), the three netlists run side by side, on the circuits of commit ae4ad3f, which are those of commit 95b3e86 except the comparator, resized since with the same devices, and before the output stage was sliced:
 
 | netlist of the six blocks | MOS devices in the blocks | ngspice CPU |
 |---|---|---|
@@ -286,4 +329,4 @@ Against the run of commit 84b5651 (76 CPU minutes, extracted output stage and ba
 | Magic's extraction, one device a finger (pre_layout=0) | 695 | 596.2 s |
 | joined fingers, pre_layout=1 (signed off) | 83 | 69.6 s |
 
-The joined netlist holds three more devices than the schematic, the dummies of the comparator and the bias, which are shorted. The nine kit buffers add their own devices to every netlist alike.
+The joined netlist holds three more devices than the schematic, the dummies of the comparator and the bias, which are shorted. The kit buffers add their own devices to every netlist alike.
