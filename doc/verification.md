@@ -176,7 +176,7 @@ The model bench (benches/model.py) fits the envelope model to the transistors at
 
 The gain equation is fitted on codes 0, 5, 10 and 15 with complex S21, each at the capacitance of its own resonance, so err_db over the 16 codes tests the form of the equation. Fitted on four codes around the best code instead, the constant-Q form Q (f/f0 - f0/f) misses by 1.2 dB at ss_cold and 1.5 dB at ss_hot (both at code 15), where the linear form misses by 0.07 and 0.09 dB. From magnitudes alone the four codes hardly fix q0, c0 and gsw apart, so the phase is used.
 
-The model has seven slice inputs, as the output stage has. Their count of slices on selects the level, and gl0 to gl6 give each level's gain against level 7, taken from the transistors' S21 at the best code at that level (fit.levels). The level scales the gain and the saturation alike, so every level compresses at the same input. The bench then runs the model's S21 at the best code at every level, and level_err_db is the largest difference from the transistors over the eight levels. The calibration of the model runs at level 7, as on transistors.
+The model has seven slice inputs, as the output stage has. Their count of slices on selects the level, and gl0 to gl6 give each level's gain against level 7, taken from the transistors' S21 at the best code at that level (fit.levels). The level scales the gain and the saturation alike, so every level compresses at the same input. The bench then runs the model's S21 at the best code at every level, and level_err_db is the largest difference from the transistors over the eight levels. The level gains are fitted on those same eight transistor figures, so level_err_db checks that the model's level equation reproduces its fit; it predicts nothing beyond them. The calibration of the model runs at level 7, as on transistors.
 
 After the calibration at the -12 dBm tone (loss_db, done_us), the bench runs the same calibration three more times on the same fitted model:
 - with the tone at -18 dBm and at -6 dBm, 6 dB either side of the bench tone (loss_low_db and loss_high_db, rows cal_loss_tone_low and cal_loss_tone_high). The model's gain is small-signal before the Rapp curve, so the best code is the same at every tone level, and each loss is read as loss_db is.
@@ -299,7 +299,7 @@ Every bench runs one ngspice process at a time on one thread. The seconds below 
 
 The benches of parlo.toml take 108.6 CPU minutes. This is the sum of the unrounded `# cpu_s` lines of all 61 bench runs in build/signoff/parlo/spec, one line a run, seeds included (6517.1 s), and the table below rounds each figure to the second, and each total from the unrounded figures. The levels bench takes 76 to 133 CPU s a corner, within the 4 CPU minutes a corner of its plan, and the reload bench 212 CPU s. The four planted faults of parlo.toml take 132 s of wall time and 285 CPU s by their own `# cpu_s` lines (the bias fault redraws and re-extracts the cells and reruns sparam at four corners, the detector fault reruns the model bench at four corners, and the two logic faults rebuild the RTL and rerun the logic bench). signoff/core.toml (DRC, LVS, extraction, nine rows and the layout fault) takes about 72 s of wall time by its checks' own times, of which its offset bench takes 153 CPU s (the sum of its four `# cpu_s` lines). signoff/top.toml (DRC, LVS, extraction and LEF abstract of the top cell, top_s21 at four corners and the strap fault) takes about 41 s by its checks' own times, and its top_s21 deck prints no CPU seconds. All the `# cpu_s` lines of the run sum to 6955 s, 115.9 CPU minutes, and the rest of the 121.9 goes to the builds (layout, extraction, LEF, RTL, model), pytest, Magic, Netgen, top_s21 and signoff itself.
 
-A 2-core machine therefore needs about 65 minutes for the whole run, its 121.9 CPU minutes shared by two cores (60.9 minutes) and rounded up to the next 5 minutes. That stays within the 120 minutes of the plan, and the CPU time within its 150 minutes. The longest bench run is selftune at 797 CPU s, within the plan's 20 minutes.
+A second `.ci/run` on a clean clone of commit 975dead, whose circuits and benches are those of 5b7528e (it changes only documents and doc/plots.py), took 29.4 minutes and 141.9 CPU minutes, 20 CPU minutes more on the same work, so the margin to 150 CPU minutes is thin. A 2-core machine therefore needs about 65 minutes for the whole run, its 121.9 CPU minutes shared by two cores (60.9 minutes) and rounded up to the next 5 minutes. That stays within the 120 minutes of the plan, and the CPU time within its 150 minutes. The longest bench run is selftune at 797 CPU s, within the plan's 20 minutes.
 
 | bench | tt | ss_cold | ss_hot | ff_cold | 10 seeds at tt | total |
 |---|---|---|---|---|---|---|
