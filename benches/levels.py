@@ -18,6 +18,8 @@ WINDOW = 4 / F0
 # LEVEL CHANGE AT TT
 # Level 7 to 0 at SWITCH_DOWN and back at SWITCH_UP, the tone applied throughout; the
 # amplitude is read over four cycles 100 ns after each edge and at the end of each span.
+# The end of a span is 130 ns after its edge, where the output is still settling, so the
+# figure is not the error against the settled amplitude.
 SWITCH_DOWN = 10e-9
 SWITCH_UP = 140e-9
 CHANGE_STOP = 270e-9
@@ -130,6 +132,6 @@ if setting["name"] == "tt":
     errors = []
     for edge, end in ((SWITCH_DOWN, SWITCH_UP), (SWITCH_UP, CHANGE_STOP)):
         error = 20 * math.log10(amplitude(edge + EDGE + SETTLE) / amplitude(end))
-        print(f"# level change at {edge * 1e9:.0f} ns: {error:+.3f} dB from its final amplitude after 100 ns")
+        print(f"# level change at {edge * 1e9:.0f} ns: {error:+.3f} dB after 100 ns against the end of its span")
         errors.append(abs(error))
     figure("change_db", max(errors))

@@ -78,7 +78,7 @@ The extracted (ext) figures come from the whole `signoff run` that `.ci/run` mad
 | S22, worst over levels and calibrated codes | dB |  | -8.08 |  | -8.80 |  | -9.07 |  | -8.75 | <= -8 (own) |
 | loss at level 7's code, worst level | dB |  | 0 |  | 0 |  | 0 |  | 0 | <= 0.25 (own) |
 | quiescent current at level 0 | mA |  | 6.87 |  |  |  |  |  |  | <= 8 at tt (own) |
-| level change, off its final amplitude at 100 ns | dB |  | 0.082 |  |  |  |  |  |  | <= 1 (own) |
+| level change, output at 100 ns against 130 ns after the edge, not settled | dB |  | 0.082 |  |  |  |  |  |  | <= 1 (own) |
 
 Notes on the figures:
 - Run 44a17a6 missed the pick margin at ff_cold (5.46 mV) and OP1dB with bcs passives at ss_hot (1.05 dBm) before the slices' cascode-gate drivers were widened to 1 um a finger of M2 (doc/failures.md). Run 5b7528e meets both, at 6.14 mV (row pick_margin, P1) and 1.66 dBm (row op1db_slow_bcs, N3).
@@ -89,6 +89,7 @@ Notes on the figures:
 - With the logic acting on the whole circuit at tt (selftune), the search held code 6, one under the best code 7, at 14.60 against 14.64 dB (row selftune_loss, 0.0416 dB). The model with the logic acting held the best code at every corner and on each of the 10 seeds (rows cal_loss and cal_loss_mismatch, 0 dB). With the tone at -18 and -6 dBm it held the best code at every corner, on a detector fitted only from 0.6 to 1.05 times T at the bench tone (doc/datasheet.md, Tone level).
 - The level rows come from the levels bench (doc/verification.md). Each level's own best code is level 7's at every corner. The quiescent current at tt falls from 15.55 mA at level 7 to 6.87 mA at level 0, and the supply current of 18.54 mA with the tone misses the estimate of 13 mA (a stretch row, which gates nothing).
 - The installed signoff writes "configured" in the netlist column of spec/values.csv for every figure of parlo.toml. The cells file of each bench run (build/signoff/parlo/spec/BENCH/CORNER/cells.spice) holds the joined extraction of every block, each headed "extracted by the project", and the ext column is taken from those runs.
+- The level change row compares the output 100 ns after each edge with the output 130 ns after it, while the output is still settling. After a step from level 0 to 7 the output lies more than 0.1 dB above its settled amplitude 100 ns after the edge (datasheet, Output level).
 - supply, selftune and reload run at tt alone, and the level-0 current and the level change are judged at tt alone, because their rows are held at typical.
 
 ### Drawn blocks alone
@@ -142,7 +143,7 @@ Benches, run times and the model's details are in doc/verification.md.
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | IREF | in | reference current, 50 uA into the bias block |
 | CLK | in | 16 MHz clock |
-| RSTN, EN | in | reset, and enable (EN high powers the driver and starts the calibration or the reload) |
+| RSTN, EN | in | reset, and enable (EN high turns on the stage currents and starts the calibration or the reload. EN low is not a power-down, because two dividers and the IREF sink still draw current) |
 | DONE, CODE[3:0] | out | calibration finished, and the bank code it holds |
 | LOAD, CODE_IN[3:0] | in | code reload: with LOAD high when EN rises, CODE_IN is applied in place of a search |
 | PWR[2:0] | in | output level, 7 the full gain and each level 2 dB under the next |

@@ -7,7 +7,8 @@ The figures come from the whole `.ci/run` that ran on a clean clone of commit 5b
 ## Operation
 
 The driver is enabled with the calibration tone already applied and CLK running:
-- IREF (50 uA) feeds the bias block, whose replicas set the stage currents. EN low cuts every branch.
+- IREF (50 uA) feeds the bias block, whose replicas set the stage currents.
+- EN low turns off the stage currents and the bias mirrors. It is not a power-down. The VC1 divider (XK1a into XO3) and the bank's mid-rail divider (XRm1 and XRm2) still draw current, and XO6 sinks IREF. No bench reads the supply current with EN low, so the datasheet gives no figure for it.
 - With EN high and LOAD low, cal_search synchronises EN (2 cycles), waits 3 cycles for the bias, and then runs four compare steps of 5 cycles each on the range 0 to 15.
 - In each step the detector holds the tank level at code m on CA and at code m + 1 on CB, and the comparator decides which is larger. The range moves toward the larger.
 - DONE rises 25.5 cycles after EN (1.60 us at 16 MHz, 1.66 us at the worst clock phase). CODE then holds until EN falls.
@@ -47,7 +48,7 @@ PWR[2:0] selects the output level. Level 7 is the full gain, and level k lies 2 
 - A level written at least two cycles before DONE is applied on the falling edge one cycle after DONE.
 - After DONE, PWR passes a two-flop synchroniser and one more flop. A new value is applied on a falling edge 2.5 cycles after the first rising edge that samples it, 2.5 to 3.5 cycles (156 to 219 ns at 16 MHz) after the write, and only when two successive synchronised samples agree. A write whose bits straddle a rising edge therefore applies the old level or the new one and never a mix.
 
-At tt the output lies within 0.1 dB of its new amplitude 100 ns after the falling edge that applies a level, for a change from level 7 to 0 and back (row level_change, Output levels below).
+At tt the output is still settling 100 ns after the falling edge that applies a level. After a step from level 0 to 7 it then lies more than 0.1 dB above its settled amplitude, and within 0.01 dB of it 200 ns after the edge (one run at tt with a lengthened change deck, extracted IP, commit fe11e06, doc/failures.md). The row level_change reads the output 100 ns after each edge against the output 130 ns after it, before the output has settled, so it does not give the error against the settled amplitude (Output levels below).
 
 ### Without a tone
 
@@ -80,7 +81,7 @@ The detector is fitted between 0.6 and 1.05 times the T amplitude at the bench t
 | IREF | in | reference current, 50 uA into the bias block |
 | CLK | in | 16 MHz clock |
 | RSTN | in | reset of the calibration logic, active low |
-| EN | in | enable: powers the driver and starts the calibration or the reload |
+| EN | in | enable: high turns on the stage currents and starts the calibration or the reload. Low is not a power-down (Operation) |
 | LOAD | in | high when EN rises: load CODE_IN in place of a search |
 | CODE_IN[3:0] | in | bank code to load, held with LOAD while EN rises |
 | PWR[2:0] | in | output level after DONE, 7 the full gain and each level 2 dB under the next |
@@ -172,7 +173,7 @@ Notes on the table:
 Stage 2 is M2 in eight slices of 4 um fingers at 0.13 um, 114 fingers in all: a fixed slice of 22 fingers and switched slices of 6, 7, 9, 12, 14, 20 and 24. Every slice has its own cascode, about 1.5 times its width, and all the M2 gates share Cc and Rg. Level 0 is the fixed slice alone, and level k adds the switched slices 0 to k - 1, so the stage's current follows the level.
 - A slice is off when its cascode gate goes from VC2 to VSS. Its driver is an inverter pair whose second inverter runs from VC2, and each cascode gate carries its own decoupling. T sees the same cascode drains whether a slice is on or off, and stage 1 sees only the change of the off segments' gate charge.
 - An on slice loads T with a conductance and less capacitance than an off one. Each switched slice therefore switches a series R and C from T to VSS in while it is off, which keeps the tank's loss and tuning, so the match and the calibrated code hold at every level.
-- The M2 replica in the bias takes its cascode gate from its own copy of VC2 (VC2R). Turning slices on charges their gate decoupling from VC2, which dips for some 20 ns, and a replica on that dip would pull VG2 toward VDD and hold the gain high for over 100 ns.
+- The M2 replica in the bias takes its cascode gate from its own copy of VC2 (VC2R). Turning slices on charges their gate decoupling from VC2, which dips by almost half at a step from level 0 to 7 and recovers over about 100 ns (doc/failures.md), and a replica on that dip would pull VG2 toward VDD and hold the gain high for over 100 ns.
 
 Every level at every corner, from the levels bench of run 5b7528e (extracted IP). S21 is read at 2.44 GHz at level 7's best code (7, 4, 4 and 11 at tt, ss_cold, ss_hot and ff_cold), which every level's own best code equals in this run. Compression is read at the level's rated output, 0 - 2 (7 - k) dBm at level k. S22 is the worst from 2.40 to 2.48 GHz over level 7's calibrated codes (the codes within 0.5 dB of its best) and the level's own best code. The current is the quiescent supply current, without a tone. `python3 doc/plots.py --run 5b7528e --spec DIR --levels` prints the table from the bench's logs.
 
@@ -226,9 +227,9 @@ The rows of the levels bench, run 5b7528e, extracted IP:
 | level_s22 | worst S22 in band at every level, level 7's window and own best code | dB | -8.08 | -8.80 | -9.07 | -8.75 | <= -8 |
 | level_loss | S21 at a level's own best code less S21 at level 7's, worst level | dB | 0 | 0 | 0 | 0 | <= 0.25 |
 | level0_idd | quiescent supply current at level 0 | mA | 6.87 |  |  |  | <= 8 |
-| level_change | output 100 ns after a level change, against its final amplitude | dB | 0.082 |  |  |  | <= 1 |
+| level_change | output 100 ns after a level change, against the output 130 ns after it, not yet settled | dB | 0.082 |  |  |  | <= 1 |
 
-The smallest steps are those from level 6 to 7 and from level 4 to 5, within 0.01 dB of each other at tt, ss_cold and ss_hot, and at ff_cold the one from 6 to 7. Level 0 lies 13.9 to 14.0 dB under level 7 against a nominal 14 dB. At every level and corner S22 over the window lies within 0.52 dB of level 7's (ff_cold, level 0, lower than level 7's), and no level's is more than 0.09 dB above level 7's (ss_hot). At tt the quiescent supply current is 15.55, 13.30, 11.41, 10.09, 8.96, 8.11, 7.45 and 6.87 mA from level 7 to level 0. The level change runs the tone at tt from level 7 to 0 at 10 ns and back at 140 ns. The output then lies 0.035 dB under its final amplitude 100 ns after the first edge and 0.082 dB over it 100 ns after the second.
+The smallest steps are those from level 6 to 7 and from level 4 to 5, within 0.01 dB of each other at tt, ss_cold and ss_hot, and at ff_cold the one from 6 to 7. Level 0 lies 13.9 to 14.0 dB under level 7 against a nominal 14 dB. At every level and corner S22 over the window lies within 0.52 dB of level 7's (ff_cold, level 0, lower than level 7's), and no level's is more than 0.09 dB above level 7's (ss_hot). At tt the quiescent supply current is 15.55, 13.30, 11.41, 10.09, 8.96, 8.11, 7.45 and 6.87 mA from level 7 to level 0. The level change runs the tone at tt from level 7 to 0 at 10 ns and back at 140 ns. 100 ns after the first edge the output lies 0.035 dB under the amplitude it has 130 ns after that edge, and 100 ns after the second edge 0.082 dB over it.
 
 ## Curves
 

@@ -40,11 +40,11 @@ The levels bench (benches/levels.py) runs the whole circuit, every block extract
 - Level 7 at every code, one two-port sweep of 9 points from 2.40 to 2.48 GHz a code. Its best code is the calibrated code, and the codes within 0.5 dB of it are level 7's window.
 - Levels 0 to 6 on the window and two codes either side, where their own best codes lie, with the same sweep. A level whose best code falls on the edge of those codes fails the bench. Each level's quiescent supply current comes from an operating point without a tone.
 - At every level, a transient of 4 ns at 10 ps at the calibrated code for each of three inputs, -30, -16 and -12 dBm. Compression is read at the level's rated output, 0 - 2 (7 - k) dBm at level k, from the three output amplitudes (meas/compression.py). The three inputs bracket every rated output, because each level's gain reaches it near the same input.
-- At tt alone, the level change: the tone at -12 dBm and the calibrated code throughout, level 7 to 0 at 10 ns and back at 140 ns, 270 ns at 25 ps. The amplitude over the four cycles that end 100 ns after each edge is compared with the amplitude at the end of its span.
+- At tt alone, the level change: the tone at -12 dBm and the calibrated code throughout, level 7 to 0 at 10 ns and back at 140 ns, 270 ns at 25 ps. The amplitude over the four cycles that end 100 ns after each edge is compared with the amplitude at the end of its span, 130 ns after the edge, where the output is still settling. The figure is therefore not the error against the settled amplitude.
 
 It prints, for every level, S21 at its own best code and at the calibrated code, the worst S11 and S22 over the window, the supply current and the three outputs. The figures are the smallest and largest step of S21 at the calibrated code between adjacent levels, the worst compression, the worst S11 and S22 over the window and each level's own best code at every level, the largest loss of a level's own best code against the calibrated one, each level's current and, at tt, the larger of the two changes. The bench took 76 to 133 CPU s a corner in run 5b7528e, within the 4 CPU minutes that the plan set.
 
-In run 5b7528e (extracted IP) every level's own best code was level 7's at every corner, the steps lay from 1.84 to 2.10 dB, the worst compression was 0.56 dB (ss_hot, level 7), and the worst S22 was -8.08 dB (tt, level 7). The level change left the output 0.035 dB under its final amplitude 100 ns after the edge from 7 to 0, and 0.082 dB over it 100 ns after the edge from 0 to 7. The datasheet holds the table of every level (`python3 doc/plots.py --run 5b7528e --spec DIR --levels`).
+In run 5b7528e (extracted IP) every level's own best code was level 7's at every corner, the steps lay from 1.84 to 2.10 dB, the worst compression was 0.56 dB (ss_hot, level 7), and the worst S22 was -8.08 dB (tt, level 7). Read 100 ns after each edge against the amplitude 130 ns after it, the output lay 0.035 dB under after the edge from 7 to 0 and 0.082 dB over after the edge from 0 to 7. The datasheet holds the table of every level (`python3 doc/plots.py --run 5b7528e --spec DIR --levels`).
 
 ### Code reload
 
