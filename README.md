@@ -170,6 +170,29 @@ The project needs ngspice 45, OpenVAF, Icarus Verilog, Yosys, OpenROAD with the 
 
 What is not met yet, and every part not built yet, is listed in signoff/pending, which CI prints.
 
+## Run time
+
+The last whole `.ci/run` (run 56e281e, on a clean clone with an empty HOME) ran on an 8-core 2.0 GHz Xeon and took 48.3 minutes of wall time and 239.7 CPU minutes (user time of `.ci/run`). It simulates the circuits of run 5b7528e, and the table of rows that `python3 doc/plots.py --table` prints from it equals the datasheet's table from run 5b7528e in every figure. Its benches took the CPU seconds below, by their own `# cpu_s` lines (13148 s in all, 219.1 minutes), about twice those of run 5b7528e (doc/verification.md, Run time).
+
+| bench | tt | ss_cold | ss_hot | ff_cold | 10 seeds at tt | total |
+|---|---|---|---|---|---|---|
+| sparam | 10 | 15 | 11 | 9 |  | 45 |
+| stab | 12 | 20 | 13 | 13 |  | 58 |
+| span | 13 | 28 | 20 | 20 |  | 81 |
+| supply | 56 |  |  |  |  | 56 |
+| comp | 356 | 509 | 486 | 389 |  | 1741 |
+| pick | 588 | 542 | 578 | 538 |  | 2245 |
+| offset | 66 | 66 | 63 | 68 | 653 | 916 |
+| step | 688 | 689 | 789 | 717 |  | 2883 |
+| selftune | 1671 |  |  |  |  | 1671 |
+| model | 127 | 147 | 129 | 131 | 1245 | 1779 |
+| logic | 16 |  |  |  |  | 16 |
+| flow | 243 |  |  |  |  | 243 |
+| reload | 543 |  |  |  |  | 543 |
+| levels | 322 | 204 | 167 | 177 |  | 870 |
+
+On this machine the run misses two limits of the plan. The whole run takes 239.7 CPU minutes against 150, and selftune takes 27.9 CPU minutes against 20 for one bench run. A 2-core machine of the same speed, both cores busy throughout, would need about 120 minutes, at the limit of the plan, and more wherever a core idles. Run 5b7528e, on a faster machine, met all three (121.9 CPU minutes, selftune 797 CPU s). Neither figure of this run has been brought back inside its limit.
+
 ## Layout of the repository
 
 | folder | holds |

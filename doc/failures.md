@@ -170,4 +170,4 @@ Each switched slice first held its cascode gate at VC2 through a 2 um pMOS. Unde
 The datasheet said that EN low cuts every branch. It does not. XO3 pulls VC1 down against XK1a, so current keeps flowing from VDD through XK1a. XO6 sinks IREF, and the bank's mid-rail divider (XRm1 and XRm2) has no enable. No bench reads the supply current with EN low, so nothing caught it. The datasheet and the README's port table now list what EN low leaves on and give no off-state current.
 
 ## The level change was read before the output settled
-The datasheet said that the output lies within 0.1 dB of its new amplitude 100 ns after a level change. The levels bench takes its reference at the end of each span, 130 ns after the edge, where the output is still settling, so its 0.082 dB (run 5b7528e) was not an error against the settled amplitude. The levels bench at tt on commit fe11e06 (extracted IP) was rerun once with the change deck lengthened to edges at 10 and 410 ns and a stop at 810 ns, a copy not committed. Against the amplitude 400 ns after each edge, the output lay 0.157 dB over it 100 ns after the step from 0 to 7, 0.071 dB at 130 ns and 0.006 dB at 200 ns, and 0.052 dB under it 100 ns after the step from 7 to 0. A second run of the same deck to 650 ns, saving VC2 and VG2, showed VC2 (averaged over 4 ns) falling from 1.07 to 0.57 V at the step up and back within 0.01 V about 120 ns later, while VG2 held within 4 mV. The 0.1 dB statement was withdrawn. The bench keeps its length, because that run of the levels bench took 411 CPU s at tt against 133 s in run 5b7528e, and the whole run already takes 122 to 142 of its 150 CPU minutes.
+The datasheet said that the output lies within 0.1 dB of its new amplitude 100 ns after a level change. The levels bench takes its reference at the end of each span, 130 ns after the edge, where the output is still settling, so its 0.082 dB (run 5b7528e) was not an error against the settled amplitude. The levels bench at tt on commit fe11e06 (extracted IP) was rerun once with the change deck lengthened to edges at 10 and 410 ns and a stop at 810 ns, a copy not committed. Against the amplitude 400 ns after each edge, the output lay 0.157 dB over it 100 ns after the step from 0 to 7, 0.071 dB at 130 ns and 0.006 dB at 200 ns, and 0.052 dB under it 100 ns after the step from 7 to 0. A second run of the same deck to 650 ns, saving VC2 and VG2, showed VC2 (averaged over 4 ns) falling from 1.07 to 0.57 V at the step up and back within 0.01 V about 120 ns later, while VG2 held within 4 mV. The 0.1 dB statement was withdrawn. The bench keeps its length. On the same machine the lengthened levels bench took 411 CPU s at tt against 322 s for the unchanged one in run 56e281e, and that whole run already took 240 CPU minutes against its 150 (README, Run time).
