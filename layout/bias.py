@@ -265,7 +265,9 @@ def draw_bias():
     for box, net in zip(terminals, ("VC1", "VDD")):
         centre = box.center().x
         drop(canvas, centre, box.bottom + 0.1, res_channel.land(net, centre))
-    canvas.place("ptap1", {"w": "1u", "l": "3u"}, outline.right + 1.5, resistor_base)
+    # a substrate tie as tall as the longest resistor, which brings the middle of the nMOS row,
+    # over 20 um from the row's own ties, within 16 um of a tie (LU.b)
+    canvas.place("ptap1", {"w": "1u", "l": f"{longest:g}u"}, outline.right + 1.5, resistor_base)
     tie = outline.right + 2.0
     drop(canvas, tie, resistor_base + 0.2, res_channel.land("VSS", tie))
 

@@ -145,8 +145,9 @@ def draw_bias_lines(canvas):
     wire(canvas, "Metal4", x, 82.14, x, 38.5, 0.6)
     canvas.stack("Metal4", "TopMetal2", -78.5, 37.0, -75.19, 40.0)
     canvas.box("TopMetal2", -78.5, 10.0, -75.5, 40.0)
-    canvas.box("TopMetal2", -78.5, 10.0, -60.0, 16.0)
-    canvas.via_array("TopVia2", -71.0, 10.0, -61.0, 16.0)
+    # the TopVia2 array lies inside the plate, whose TopMetal1 starts at x -69.69
+    canvas.box("TopMetal2", -78.5, 10.0, -59.5, 16.0)
+    canvas.via_array("TopVia2", -69.5, 10.0, -59.5, 16.0)
 
     # VDB: Metal5 over the bias and the comparator, Metal4 under the detector
     x = -73.37

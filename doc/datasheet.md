@@ -370,7 +370,7 @@ The blocks, each drawn by its own script and judged alone by signoff/core.toml (
 
 | block | size (um) | what the layout holds |
 |---|---|---|
-| bias | 57.7 x 61.7 | pMOS and nMOS mirrors interdigitated with dummies and a common gate line, replicas beside their mirrors, the M2 replica's own copy of VC2, folded resistors |
+| bias | 57.7 x 61.7 | pMOS and nMOS mirrors interdigitated with dummies and a common gate line, replicas beside their mirrors, the M2 replica's own copy of VC2, folded resistors, substrate ties at both ends of the nMOS row and one beside the resistors as tall as the longest |
 | instage | 164.0 x 67.2 | M1 and M1c on one diffusion, short gate, source and coil pins |
 | outstage | 190.25 x 80.2 | eight slices of M2 with their cascodes, the slices' gate drivers and decoupling, the compensation R and C of each switched slice, Cc, Cd, Cs and Cp, folded Rg |
 | capbank | 118.5 x 95.9 | 6 x 6 array of unit cmims with a ring of dummies, switches scaled with their caps, folded hold and mid-rail resistors |

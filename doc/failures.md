@@ -171,3 +171,6 @@ The datasheet said that EN low cuts every branch. It does not. XO3 pulls VC1 dow
 
 ## The level change was read before the output settled
 The datasheet said that the output lies within 0.1 dB of its new amplitude 100 ns after a level change. The levels bench takes its reference at the end of each span, 130 ns after the edge, where the output is still settling, so its 0.082 dB (run 5b7528e) was not an error against the settled amplitude. The levels bench at tt on commit fe11e06 (extracted IP) was rerun once with the change deck lengthened to edges at 10 and 410 ns and a stop at 810 ns, a copy not committed. Against the amplitude 400 ns after each edge, the output lay 0.157 dB over it 100 ns after the step from 0 to 7, 0.071 dB at 130 ns and 0.006 dB at 200 ns, and 0.052 dB under it 100 ns after the step from 7 to 0. A second run of the same deck to 650 ns, saving VC2 and VG2, showed VC2 (averaged over 4 ns) falling from 1.07 to 0.57 V at the step up and back within 0.01 V about 120 ns later, while VG2 held within 4 mV. The 0.1 dB statement was withdrawn. The bench keeps its length. On the same machine the lengthened levels bench took 411 CPU s at tt against 322 s for the unchanged one in run 56e281e, and that whole run already took 240 CPU minutes against its 150 (README, Run time).
+
+## Latch-up tie spacing in the bias block and a VC1 via array off its plate
+The bias block's nMOS row is 45 um long and had substrate ties only at its two ends, so the middle of R2c and R2 lay up to 21.5 um from a tie, over LU.b's 20 um. In the top cell the TopVia2 array that takes VC1 onto the instage's Cd plate was laid out on the TopMetal2 strap, and its first column lay 0.68 um past the plate's TopMetal1 (TV2.c). The kit's deck, as signoff runs it, passed both: its LU.b passes a diffusion of which any part lies within 20 um of a tie, and its TV2.c found nothing on the via off the plate. The tie beside the bias resistors is now as tall as the longest resistor, 15.6 um from the farthest part of the row, and the vias of the array lie 0.82 um inside the plate's edge.
