@@ -50,6 +50,10 @@ In run 5b7528e (extracted IP) every level's own best code was level 7's at every
 
 The reload bench (benches/reload.py) runs the whole circuit at tt with cal_search acting through d_cosim, the tone applied, EN at 100 ns, and LOAD high and CODE_IN at 5 before EN rises. Code 5 lies away from the search's idle code 8, so a reload that did not happen shows. The run stops 50 ns after the latest DONE of a reload, 6.5 cycles after EN. It prints the DONE time from EN and the code on the bank after DONE, and reload_ok is 1 when that code is CODE_IN. In run 5b7528e DONE came 0.3504 us after EN at code 5, in 212 CPU s.
 
+## Layout rules
+
+The drc checks of core.toml and top.toml run the kit's KLayout deck, main and extra rules, with no marker allowed. Two of its rules are read more loosely there than they are worded. Its LU.b lets an N+ diffusion outside NWell through when any part of it lies within 20 um of a substrate tie, where the rule asks it of every part. Its TV2.c, an enclosure check, found nothing on a TopVia2 lying 0.68 um past the edge of its TopMetal1 (the top cell of commit 99f4cbe). The stricter readings are not part of CI. On commit 64e159d they were run once, by a KLayout script outside the project, on the six blocks and on parlo_core: every part of N+Activ outside NWell within 20 um of a pSD tie outside NWell, and every TopVia2 inside TopMetal1 and TopMetal2 with 0.5 um to spare. Neither found anything.
+
 ## Decision offset
 
 ### The bench
