@@ -36,7 +36,7 @@ The comparator's inner nets carry the same wiring on both sides (Magic's extract
 
 ## Results
 
-The extracted (ext) figures come from the whole `signoff run` that `.ci/run` made on a clean clone of commit 5b7528e with an empty HOME on 2026-12-21 (run 5b7528e), with every block extracted (capacitance only, joined fingers, pre_layout=1). The straps between the blocks are capacitors in ip/parlo.sp. For T, VC1, VC2, VA and VB they take the top cell's extraction (21.8, 19.8, 23.5, 7.9 and 7.9 fF), and D1, VG1, VG2 and VDB keep estimates of 10 fF. core.toml, parlo.toml and top.toml all ended SIGNOFF PASS in that run. The schematic (sch) figures are `signoff sim signoff/parlo.toml ... --schematic --samples 0` with the straps at their first estimates (10 fF each, 5 fF on VA and VB). For the rows that the comparator can move, marked (c), they come from commit 95b3e86, and for the others from commit 9a5c079. Both predate the sliced output stage, the bias's copy of VC2 and Lt of 1.54 nH (1.60 nH then), so the sch columns are of the earlier circuit and were not rerun. Rows marked "own" belong to the project's configuration, and (m) marks rows run on the model.
+The extracted (ext) figures come from the whole `signoff run` that `.ci/run` made on a clean clone of commit 5b7528e with an empty HOME on 2026-12-21 (run 5b7528e), with every block extracted (capacitance only, joined fingers, pre_layout=1). The straps between the blocks are capacitors in ip/parlo.sp. For T, VC1, VC2, VA and VB they take the top cell's extraction (21.8, 19.8, 23.5, 7.9 and 7.9 fF), and D1, VG1, VG2 and VDB keep estimates of 10 fF. core.toml, parlo.toml and top.toml all ended SIGNOFF PASS in that run. Run 1ad73fc, on the present layout, gave every ext figure of this table to the digits printed, but the decision offset without mismatch at ss_cold, 0.055 mV (Run time, below). The schematic (sch) figures are `signoff sim signoff/parlo.toml ... --schematic --samples 0` with the straps at their first estimates (10 fF each, 5 fF on VA and VB). For the rows that the comparator can move, marked (c), they come from commit 95b3e86, and for the others from commit 9a5c079. Both predate the sliced output stage, the bias's copy of VC2 and Lt of 1.54 nH (1.60 nH then), so the sch columns are of the earlier circuit and were not rerun. Rows marked "own" belong to the project's configuration, and (m) marks rows run on the model.
 
 | figure | unit | tt sch | tt ext | ss_cold sch | ss_cold ext | ss_hot sch | ss_hot ext | ff_cold sch | ff_cold ext | limit |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -172,26 +172,27 @@ What is not met yet, and every part not built yet, is listed in signoff/pending,
 
 ## Run time
 
-The last whole `.ci/run` (run 56e281e, on a clean clone with an empty HOME) ran on an 8-core 2.0 GHz Xeon and took 48.3 minutes of wall time and 239.7 CPU minutes (user time of `.ci/run`). It simulates the circuits of run 5b7528e, and the table of rows that `python3 doc/plots.py --table` prints from it equals the datasheet's table from run 5b7528e in every figure. Its benches took the CPU seconds below, by their own `# cpu_s` lines (13148 s in all, 219.1 minutes), about twice those of run 5b7528e (doc/verification.md, Run time).
+The last whole `.ci/run` (run 1ad73fc, on a clean clone with an empty HOME) ran on an 8-core AMD EPYC and took 23.3 minutes of wall time and 117.1 CPU minutes (`time`, 114.9 minutes user and 2.2 system). Its circuits are those of run 5b7528e but for the bias block's taller substrate tie and the top cell's VC1 via array (doc/failures.md), and the table of rows that `python3 doc/plots.py --table` prints from it equals the datasheet's table from run 5b7528e but for two figures: the decision offset without mismatch at ss_cold, 0.054828 mV against 0.055828, and the level change, 0.081859 dB against 0.081842. Its benches took the CPU seconds below, by their own `# cpu_s` lines (6259 s in all, 104.3 minutes).
 
 | bench | tt | ss_cold | ss_hot | ff_cold | 10 seeds at tt | total |
 |---|---|---|---|---|---|---|
-| sparam | 10 | 15 | 11 | 9 |  | 45 |
-| stab | 12 | 20 | 13 | 13 |  | 58 |
-| span | 13 | 28 | 20 | 20 |  | 81 |
-| supply | 56 |  |  |  |  | 56 |
-| comp | 356 | 509 | 486 | 389 |  | 1741 |
-| pick | 588 | 542 | 578 | 538 |  | 2245 |
-| offset | 66 | 66 | 63 | 68 | 653 | 916 |
-| step | 688 | 689 | 789 | 717 |  | 2883 |
-| selftune | 1671 |  |  |  |  | 1671 |
-| model | 127 | 147 | 129 | 131 | 1245 | 1779 |
-| logic | 16 |  |  |  |  | 16 |
-| flow | 243 |  |  |  |  | 243 |
-| reload | 543 |  |  |  |  | 543 |
-| levels | 322 | 204 | 167 | 177 |  | 870 |
+| sparam | 6 | 7 | 6 | 6 |  | 25 |
+| stab | 6 | 8 | 6 | 7 |  | 27 |
+| span | 8 | 12 | 10 | 8 |  | 39 |
+| supply | 28 |  |  |  |  | 28 |
+| comp | 167 | 248 | 239 | 178 |  | 833 |
+| pick | 247 | 236 | 264 | 260 |  | 1008 |
+| offset | 39 | 40 | 36 | 37 | 331 | 483 |
+| step | 334 | 323 | 364 | 317 |  | 1338 |
+| selftune | 760 |  |  |  |  | 760 |
+| model | 65 | 75 | 69 | 66 | 680 | 955 |
+| logic | 9 |  |  |  |  | 9 |
+| flow | 130 |  |  |  |  | 130 |
+| reload | 234 |  |  |  |  | 234 |
+| levels | 149 | 90 | 76 | 76 |  | 390 |
+| all benches |  |  |  |  |  | 6259 |
 
-On this machine the run misses two limits of the plan. The whole run takes 239.7 CPU minutes against 150, and selftune takes 27.9 CPU minutes against 20 for one bench run. A 2-core machine of the same speed, both cores busy throughout, would need about 120 minutes, at the limit of the plan, and more wherever a core idles. Run 5b7528e, on a faster machine, met all three (121.9 CPU minutes, selftune 797 CPU s). Neither figure of this run has been brought back inside its limit.
+The run stays within the plan's 150 CPU minutes, and its longest bench run, selftune at 760 CPU s, within the 20 minutes of one bench run. A 2-core machine of the same speed, both cores busy throughout, would need about 60 minutes (117.1 CPU minutes over two cores). The times follow the machine: run 56e281e, of the circuits of run 5b7528e on an 8-core 2.0 GHz Xeon, took 239.7 CPU minutes and 1671 CPU s for selftune, over both limits, and no bench has been shortened since.
 
 ## Layout of the repository
 

@@ -303,7 +303,7 @@ Every bench runs one ngspice process at a time on one thread. The seconds below 
 
 The benches of parlo.toml take 108.6 CPU minutes. This is the sum of the unrounded `# cpu_s` lines of all 61 bench runs in build/signoff/parlo/spec, one line a run, seeds included (6517.1 s), and the table below rounds each figure to the second, and each total from the unrounded figures. The levels bench takes 76 to 133 CPU s a corner, within the 4 CPU minutes a corner of its plan, and the reload bench 212 CPU s. The four planted faults of parlo.toml take 132 s of wall time and 285 CPU s by their own `# cpu_s` lines (the bias fault redraws and re-extracts the cells and reruns sparam at four corners, the detector fault reruns the model bench at four corners, and the two logic faults rebuild the RTL and rerun the logic bench). signoff/core.toml (DRC, LVS, extraction, nine rows and the layout fault) takes about 72 s of wall time by its checks' own times, of which its offset bench takes 153 CPU s (the sum of its four `# cpu_s` lines). signoff/top.toml (DRC, LVS, extraction and LEF abstract of the top cell, top_s21 at four corners and the strap fault) takes about 41 s by its checks' own times, and its top_s21 deck prints no CPU seconds. All the `# cpu_s` lines of the run sum to 6955 s, 115.9 CPU minutes, and the rest of the 121.9 goes to the builds (layout, extraction, LEF, RTL, model), pytest, Magic, Netgen, top_s21 and signoff itself.
 
-A second `.ci/run` on a clean clone of commit 975dead, whose circuits and benches are those of 5b7528e (it changes only documents and doc/plots.py), took 29.4 minutes and 141.9 CPU minutes, 20 CPU minutes more on the same work, so the margin to 150 CPU minutes is thin. A 2-core machine therefore needs about 65 minutes for the whole run, its 121.9 CPU minutes shared by two cores (60.9 minutes) and rounded up to the next 5 minutes. That stays within the 120 minutes of the plan, and the CPU time within its 150 minutes. The longest bench run is selftune at 797 CPU s, within the plan's 20 minutes. Run 56e281e, of the same circuits on a slower machine, took 239.7 CPU minutes and 1671 CPU s for selftune, over both limits (README, Run time).
+A second `.ci/run` on a clean clone of commit 975dead, whose circuits and benches are those of 5b7528e (it changes only documents and doc/plots.py), took 29.4 minutes and 141.9 CPU minutes, 20 CPU minutes more on the same work, so the margin to 150 CPU minutes is thin. A 2-core machine therefore needs about 65 minutes for the whole run, its 121.9 CPU minutes shared by two cores (60.9 minutes) and rounded up to the next 5 minutes. That stays within the 120 minutes of the plan, and the CPU time within its 150 minutes. The longest bench run is selftune at 797 CPU s, within the plan's 20 minutes. Run 56e281e, of the same circuits on a slower machine, took 239.7 CPU minutes and 1671 CPU s for selftune, over both limits. Run 1ad73fc, on the present layout and an 8-core AMD EPYC, took 23.3 minutes and 117.1 CPU minutes, with selftune at 760 CPU s; its table is in the README (Run time).
 
 | bench | tt | ss_cold | ss_hot | ff_cold | 10 seeds at tt | total |
 |---|---|---|---|---|---|---|
